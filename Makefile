@@ -29,3 +29,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 clean:
 	rm -rf build
+
+# Synthesise the logic and write it as the kit's transistor-level cells
+LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+rtl: build/rtl/sar_ctrl.spice
+
+build/rtl/sar_ctrl.spice: rtl/sar_ctrl.sv rtl/synth.ys scripts/gates_to_spice.py
+	@mkdir -p $(@D)
+	ln -sf $(LIBERTY) build/rtl/typical.lib
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -s rtl/synth.ys
+	$(PYTHON) scripts/gates_to_spice.py build/rtl/sar_ctrl.json $(CELL_SPICE) --top sar_ctrl > $@
+
+# Run the measurement and logic tests
+test:
+	$(PYTHON) -m unittest discover -s tests -v
