@@ -1,4 +1,5 @@
 // Himmel-SAR conversion control
+`timescale 1ns / 1ps
 
 module sar_ctrl (
     input  logic       clk,

@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Comparator offset before and after the DCIA settles"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import benchdeck  # noqa: E402
+import spicerun  # noqa: E402
+
+SETTLE_CONVERSIONS = 32
+STEPS = 10
+SEARCH_V = 16e-3
+READ_DELAY = 30e-9
+
+
+def bisection(conversion, label):
+    """Control lines that search the input threshold over the ten decisions of one conversion."""
+    lines = [f"let lo = {-SEARCH_V}", f"let hi = {SEARCH_V}"]
+    for cycle in range(2, 2 + STEPS):
+        read_at = benchdeck.edge_time(conversion, cycle, falling=True) + READ_DELAY
+        lines += [
+            "let vd = (lo + hi) / 2",
+            "let vp = vcm_in + vd / 2",
+            "let vn = vcm_in - vd / 2",
+            "alter vinp dc = $&vp",
+            "alter vinn dc = $&vn",
+            f"stop when time = {read_at:.6e}",
+            "resume",
+            "let d = v(dec)[length(v(dec)) - 1]",
+            "if d > vdd_half",
+            "  let hi = vd",
+            "else",
+            "  let lo = vd",
+            "end",
+        ]
+    lines += ["let threshold = 1000 * (lo + hi) / 2", f'echo "{label} = $&threshold"']
+    return lines
+
+
+def deck(environment):
+    vdd = float(environment["SIGNOFF_VDD"])
+    vref = float(environment["SIGNOFF_VREF"])
+    release = benchdeck.edge_time(3, 0) - 20e-9
+    settled = benchdeck.edge_time(3 + SETTLE_CONVERSIONS, 1)
+    end = benchdeck.edge_time(4 + SETTLE_CONVERSIONS, 11, falling=True) + 2 * READ_DELAY
+    lines = [f"* offset search at {environment['SIGNOFF_CORNER']}"]
+    lines += benchdeck.include_lines(environment, ["spice/comparator.spice", "spice/cmp_core.spice"])
+    lines += benchdeck.supply_lines(vdd)
+    lines += [
+        benchdeck.fixture("cmp_fixture.spice"),
+        f"vinp inp_src 0 dc {vref / 2}",
+        f"vinn inn_src 0 dc {vref / 2}",
+        f"vdcia_rst dcia_rst_n 0 pwl(0 0 {release:.6e} 0 {release + 1e-9:.6e} {vdd})",
+        ".option klu",
+        ".control",
+        "save dec",
+        f"let vcm_in = {vref / 2}",
+        f"let vdd_half = {vdd / 2}",
+        f"stop when time = {benchdeck.edge_time(1, 1):.6e}",
+        f"tran 1n {end:.6e}",
+    ]
+
+    # Search the raw offset with the integrators held in reset
+    lines += bisection(1, "raw_chop1_mv") + bisection(2, "raw_chop0_mv")
+
+    # Let the loop settle from reset with no input, then search again
+    lines += [
+        "alter vinp dc = vcm_in",
+        "alter vinn dc = vcm_in",
+        f"stop when time = {settled:.6e}",
+        "resume",
+    ]
+    lines += bisection(3 + SETTLE_CONVERSIONS, "settled_chop1_mv") + bisection(4 + SETTLE_CONVERSIONS, "settled_chop0_mv")
+    lines += ["resume", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main():
+    environment = benchdeck.signoff_environment()
+    print(f"offset: corner {environment['SIGNOFF_CORNER']}, raw search, {SETTLE_CONVERSIONS} conversions of settling, settled search")
+    log = spicerun.run(deck(environment), Path(environment["SIGNOFF_DIR"]) / "offset", timeout_s=3 * 3600)
+    found = spicerun.figures(log)
+    names = ("raw_chop1_mv", "raw_chop0_mv", "settled_chop1_mv", "settled_chop0_mv")
+    missing = [name for name in names if name not in found]
+    if missing:
+        sys.exit(f"offset: the search printed no {', '.join(missing)}")
+    for name in names:
+        value = found[name]
+        if abs(value) > 0.99 * SEARCH_V * 1000:
+            print(f"offset: {name} reached the end of the +-{SEARCH_V * 1000:.0f} mV search range")
+        print(f"{name} = {value:.4f}")
+
+    # Report each state and the chopped and unchopped parts
+    raw = (found["raw_chop1_mv"], found["raw_chop0_mv"])
+    settled = (found["settled_chop1_mv"], found["settled_chop0_mv"])
+    print(f"raw_sum_mv = {(raw[0] + raw[1]) / 2:.4f}")
+    print(f"raw_difference_mv = {(raw[0] - raw[1]) / 2:.4f}")
+    print(f"settled_sum_mv = {(settled[0] + settled[1]) / 2:.4f}")
+    print(f"settled_difference_mv = {(settled[0] - settled[1]) / 2:.4f}")
+    print(f"raw_mv = {max(abs(value) for value in raw):.4f}")
+    print(f"offset_mv = {max(abs(value) for value in settled):.4f}")
+
+
+if __name__ == "__main__":
+    main()

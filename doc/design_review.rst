@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each
+finding below comes with the case that fails, its severity, the fix taken into the design and the bench or run that
+covers it. A run named here is one made in this repository; "open" means that the corner or mismatch run that
+covers the case has not been made yet, and the case stays on the pending list until it has.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - The bit registers are clocked by ``valid`` and take ``dec`` from the SR latch. If ``valid`` is only a gate
+       of the latch outputs, ``dec`` arrives one or two gate delays after the clock, so a bit keeps the previous
+       decision (+0.30 V converts to 768 instead of 640).
+     - ``strongarm`` delays ``valid`` past the SR latch plus the register's setup at every corner.
+     - ``make strongarm-margin`` at ss and ff; ``levels`` with codes 341 and 682 and +0.30 V.
+   * - DR2
+     - high
+     - At ss, 1.62 V, -20 C a transmission gate of standard devices has a dead band near 0.85 V, so a level that
+       puts one input at 0.83 V is sampled 0.1 V short.
+     - The sampler uses lvt devices (NMOS L of at least 0.5 um), sized from an on-resistance sweep at that
+       corner, with the PMOS well on ``vdd``.
+     - ``make sampler-ron`` at tt, ss and ff; ``levels`` holds a level at +0.55 V (0.875 V on ``inp``).
+   * - DR3
+     - high
+     - A sampler sized only for settling lets its time constant vary with the input, which distorts the
+       bin-509 tone by 1.3 to 3.7 mV rms.
+     - Spread of (Ron + 100 ohm) x Ct over 0 to 1.2 V at most 3.5 ns at every corner; sampler junctions are
+       counted in the 3% top-plate budget.
+     - ``make sampler-ron``; the sine run of the model bench is open (model not built).
+   * - DR4
+     - high
+     - With the PMOS current sources of Gm1 outside the output chopper, their mismatch reaches the input in both
+       chopper states and the demodulated DCIA cannot remove it.
+     - A second output chopper at the PMOS cascode sources, so every current source of Gm1 is chopped.
+     - ``offset`` prints the half-sum and half-difference of the two states' offsets for every sample.
+   * - DR5
+     - medium
+     - The DCIA amplifier's own offset lies outside its demodulation and leaves an alternating input offset of
+       Vos/16.
+     - The DCIA amplifier is chopped with ``chop``.
+     - ``offset`` per-state figures; the comparison with each sample's DCIA offset from an operating point is
+       open.
+   * - DR6
+     - high
+     - A PMOS aux pair driven by a telescopic output has almost no correction range at ss.
+     - Aux gm about 5% of Gm1's and an NMOS aux pair at the PMOS chop nodes, with the DCIA output common mode
+       set for it.
+     - DC sweep of the DCIA output at ss and ff (``bench/dcia_range.sp``); ``offset`` at ss is open.
+   * - DR7
+     - medium
+     - In hold the DCIA amplifier's only feedback is Rz and Cint into a floating node, leaving 16 degrees of
+       margin.
+     - About 0.5 pF on each DCIA output.
+     - ``stability`` with the window open and closed.
+   * - DR8
+     - medium
+     - One reset for logic and integrators clears the integrators at the start of ``levels`` and voids the start
+       from settled values.
+     - Separate ``dcia_rst_n``.
+     - ``levels`` logs the integrator nodes at the first null window beside the settled values.
+   * - DR9
+     - medium
+     - ``chop_state`` taken from ``chop`` at r0 labels each code with the next chopper state.
+     - ``chop_state`` is registered with ``data`` from the state of the conversion that produced it.
+     - ``make test`` (Icarus run of ``sar_ctrl`` checks ``chop_state`` against the chopper state while each
+       conversion holds its sample); the whole-converter check is open.
+   * - DR10
+     - medium
+     - The loop factor spreads 0.5x to 2.1x over corners and duty cycle, so a = 0.5 at typical overshoots at ff
+       and a = 0.2 leaves 0.34 mV at ss.
+     - a = 0.33 at typical.
+     - ``offset`` at ss and ff; the runs at 45% and 55% duty are open.
+   * - DR11
+     - high
+     - The plan's CPU time exceeds the CI aim, and a CDAC of repeated unit switches would take hours.
+     - One ``dac_switch`` per bit and side; short benches for faults; each bench's CPU time measured in the first
+       landing.
+     - The CPU times recorded in the README from the CI run.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Case
+     - Failing case
+     - Answer
+     - Covered by
+   * - R2.1
+     - No bench shows that the real logic runs the null loop: logic that opened the window one cycle late would
+       leave the full raw offset, while ``offset`` (bench controls) and ``levels`` (preset integrators) pass.
+     - The comparator benches (``offset``, ``recovery``, ``supply`` and the settling run of ``levels``) take
+       every control from the ``sar_ctrl`` RTL, run inside ngspice through Icarus, so a late window fails
+       ``offset``. The model's own loop is not built yet.
+     - ``offset``; the logic bench around the model is pending.
+   * - R2.2
+     - ``offset`` and ``supply_square`` are judged only on schematics, so wire coupling in the drawn core could
+       add offset that no row sees.
+     - The drawn core's limits file, when the core is drawn, must carry extracted ``offset`` (1.0 mV, ten
+       samples a corner) and ``supply_square`` rows at all three corners.
+     - pending with the drawn core.
+   * - R2.3
+     - A 3 MHz square wave is locked to the 6 MHz clock, so one run tests one phase only, and the null window
+       always sees the same edge.
+     - ``supply`` steps the edge through a full clock period, finer near the latch edge, in both polarities,
+       lets the DCIA settle with the wave present at each phase and sums the wrong decisions.
+     - ``supply``.

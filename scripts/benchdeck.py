@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Deck pieces shared by the command benches"""
+
+import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TCLK = 166.667e-9
+TCLK_START = 20e-9
+CYCLES = 12
+
+
+def signoff_environment():
+    """The corner, header and netlist that signoff hands a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VREF")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise RuntimeError(f"{name} names no file: {os.environ[name]}")
+    return {name: os.environ[name] for name in names}
+
+
+def edge_time(conversion, cycle, falling=False):
+    """Time of r(cycle) or f(cycle) of a conversion, counted from 1 after reset."""
+    return TCLK_START + TCLK * (CYCLES * conversion - CYCLES + 1 + cycle + (0.5 if falling else 0.0))
+
+
+def include_lines(environment, levels):
+    """Models, leaf cells and the hand-written levels, by absolute path."""
+    lines = [f".include {environment['SIGNOFF_HEADER']}", f".include {environment['SIGNOFF_NETLIST']}"]
+    lines += [f".include {ROOT / level}" for level in levels]
+    return lines
+
+
+def fixture(name):
+    """A bench fragment with $ROOT filled in."""
+    return (ROOT / "bench" / name).read_text().replace("$ROOT", str(ROOT))
+
+
+def supply_lines(vdd):
+    """The supply through 0.5 ohm and 2 nH."""
+    return [f"vsupply vdd_ext 0 {vdd}", "rsupply vdd_ext vdd_l 0.5", "lsupply vdd_l vdd 2n"]
+
+
+def standalone_environment(folder, corner="tt", vdd=1.8, temp=27, vref=1.2):
+    """Header and cell netlist for a run outside signoff, from the kit's combined models and build/xschem."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    models = pdk_root / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not models.is_file():
+        raise RuntimeError(f"no models at {models}")
+    header = folder / "header.spice"
+    header.write_text(f".lib {models} {corner}\n.temp {temp}\n.param vdd={vdd}\n.param vref={vref}\n")
+    netlists = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    if not netlists:
+        raise RuntimeError("no leaf netlists in build/xschem; run make build first")
+    cells = folder / "cells.spice"
+    cells.write_text("".join(path.read_text() for path in netlists))
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells),
+            "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": str(vdd), "SIGNOFF_VREF": str(vref)}

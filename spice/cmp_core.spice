@@ -1,0 +1,17 @@
+* Comparator with its offset loop
+
+.subckt cmp_core inp inn vcm zero zerob chop chopb prst prstb latclk win winb rstb dec valid ibg1 ibg2 ibd vdd vss
+
+* preamplifier, latch and nulling pair
+xcmp inp inn vcm zero zerob chop chopb prst prstb latclk auxp auxn prep pren dec valid ibg1 ibg2 vdd vss comparator
+
+* chopped integrator
+xdcia prep pren auxp auxn win winb chop chopb rstb ibd vdd vss dcia
+
+* wire loads between the two
+cwire_prep prep vss 4f
+cwire_pren pren vss 4f
+cwire_auxp auxp vss 6f
+cwire_auxn auxn vss 6f
+
+.ends cmp_core
