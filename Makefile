@@ -12,9 +12,17 @@ export PDK_ROOT PDK
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists cdac rtl build sim test clean
+.PHONY: all convert netlists cdac rtl build sim test clean
 
 all: convert
+
+# Convert +0.30 V once at typical and print the code
+convert: build
+	$(PYTHON) bench/levels.py --single 0.30
+
+# Run one signoff bench at one corner
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 build: netlists cdac rtl
 
@@ -34,7 +42,7 @@ clean:
 LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-rtl: build/rtl/sar_ctrl.spice
+rtl: build/rtl/sar_ctrl.spice build/rtl/sar_ctrl.vvp
 
 build/rtl/sar_ctrl.spice: rtl/sar_ctrl.sv rtl/synth.ys scripts/gates_to_spice.py
 	@mkdir -p $(@D)
@@ -45,3 +53,79 @@ build/rtl/sar_ctrl.spice: rtl/sar_ctrl.sv rtl/synth.ys scripts/gates_to_spice.py
 # Run the measurement and logic tests
 test:
 	$(PYTHON) -m unittest discover -s tests -v
+
+# Compile the logic for mixed-signal comparator benches
+build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# Sampler and CDAC benches at one corner (CORNER=tt|ss|ff)
+RUN_MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/combined
+RUN_LIB_tt := tt
+RUN_LIB_ss := ss
+RUN_LIB_ff := ff
+RUN_RESCAP_ss := high
+RUN_RESCAP_ff := low
+RUN_VDD_tt := 1.8
+RUN_VDD_ss := 1.62
+RUN_VDD_ff := 1.98
+RUN_TEMP_tt := 27
+RUN_TEMP_ss := -20
+RUN_TEMP_ff := 85
+RUN_DIR := build/bench/$(CORNER)
+
+# Wrap a committed deck with the corner's models and the leaf netlists, then run it
+define corner_run
+	@mkdir -p $(RUN_DIR)
+	{ head -n 1 $(1); \
+	  echo '.lib $(RUN_MODELS)/sky130.lib.spice $(RUN_LIB_$(CORNER))'; \
+	  $(if $(RUN_RESCAP_$(CORNER)),echo '.include $(RUN_MODELS)/continuous/parameters_res_$(RUN_RESCAP_$(CORNER)).spice'; \
+	  echo '.include $(RUN_MODELS)/continuous/parameters_cap_$(RUN_RESCAP_$(CORNER)).spice';) \
+	  echo '.temp $(RUN_TEMP_$(CORNER))'; \
+	  echo '.param vdd=$(RUN_VDD_$(CORNER)) vref=1.2'; \
+	  for leaf in $(2); do echo ".include $(CURDIR)/$$leaf"; done; \
+	  tail -n +2 $(1) | sed 's|^\.include spice/|.include $(CURDIR)/spice/|'; } > $(RUN_DIR)/$(notdir $(1))
+	printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(RUN_DIR)/.spiceinit
+	cd $(RUN_DIR) && ngspice -b $(notdir $(1)) > $(basename $(notdir $(1))).log 2>&1 || { tail -20 $(basename $(notdir $(1))).log; exit 1; }
+	@grep -E '^[a-z_0-9]+ += ' $(RUN_DIR)/$(basename $(notdir $(1))).log
+endef
+
+.PHONY: sampler-ron cdac-settle
+
+sampler-ron: build/xschem/tg_sampler.spice
+	$(call corner_run,bench/sampler_ron.sp,build/xschem/tg_sampler.spice)
+
+cdac-settle: spice/cdac.spice build/xschem/tg_sampler.spice build/xschem/dac_switch.spice build/xschem/vcm_gen.spice build/xschem/chopper.spice
+	$(call corner_run,bench/cdac_settle.sp,$(wordlist 2,5,$^))
+
+# Write the CDAC netlist from its script; signoff compares the copy in build with the committed one
+cdac: spice/cdac.spice build/cdac/cdac.spice
+
+spice/cdac.spice: spice/cdac.py
+	$(PYTHON) spice/cdac.py
+
+build/cdac/cdac.spice: spice/cdac.py
+	$(PYTHON) spice/cdac.py $@
+
+# StrongARM margin into a bit register at one corner (CORNER=tt|ss|ff)
+MARGIN_DIR = build/margin/$(CORNER)
+MARGIN_VDD_tt := 1.8
+MARGIN_VDD_ss := 1.62
+MARGIN_VDD_ff := 1.98
+MARGIN_TEMP_tt := 27
+MARGIN_TEMP_ss := -20
+MARGIN_TEMP_ff := 85
+
+.PHONY: strongarm-margin
+strongarm-margin: build/xschem/strongarm.spice bench/strongarm_margin.sp
+	@mkdir -p $(MARGIN_DIR)
+	@printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(MARGIN_DIR)/.spiceinit
+	@{ head -n 1 bench/strongarm_margin.sp; \
+	  echo '.lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice $(CORNER)'; \
+	  echo '.include $(CELL_SPICE)'; \
+	  echo '.include $(abspath build/xschem/strongarm.spice)'; \
+	  echo '.param vdd=$(MARGIN_VDD_$(CORNER))'; \
+	  echo '.temp $(MARGIN_TEMP_$(CORNER))'; \
+	  tail -n +2 bench/strongarm_margin.sp; } > $(MARGIN_DIR)/margin.sp
+	cd $(MARGIN_DIR) && ngspice -b margin.sp > margin.log 2>&1
+	@grep -E '^(decision|margin_ns|wrong_captures)' $(MARGIN_DIR)/margin.log

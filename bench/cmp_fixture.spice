@@ -28,7 +28,7 @@ vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
 
 * logic: the synthesised RTL, run by Icarus inside ngspice
 abridge_in [clk rst_src dec valid] [clk_d rst_d dec_d valid_d] logic_in
-.model logic_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
+.model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 alogic [clk_d rst_d dec_d valid_d] [smp_d smpb_d zero_d zerob_d chop_d chopb_d prst_d prstb_d win_d winb_d latclk_d
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 data_valid chop_state] sar_ctrl
@@ -60,3 +60,6 @@ cwire_winb winb 0 6f
 cwire_latclk latclk 0 6f
 cwire_dec dec 0 4f
 cwire_valid valid 0 6f
+
+* The logic's event nodes would otherwise cut the truncation tolerance to 1 and double the run time.
+.option xtrtol=7

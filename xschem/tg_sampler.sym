@@ -1,0 +1,37 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -70 60 -70 {}
+L 4 -60 70 60 70 {}
+L 4 -60 -70 -60 70 {}
+L 4 60 -70 60 70 {}
+L 4 -80 -40 -60 -40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 60 -40 80 -40 {}
+L 4 60 -20 80 -20 {}
+L 4 -80 20 -60 20 {}
+L 4 -80 40 -60 40 {}
+L 4 0 -90 0 -70 {}
+L 4 0 70 0 90 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=inp dir=in}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=inn dir=in}
+B 5 77.5 -42.5 82.5 -37.5 {name=topp dir=inout}
+B 5 77.5 -22.5 82.5 -17.5 {name=topn dir=inout}
+B 5 -82.5 17.5 -77.5 22.5 {name=smp dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=smpb dir=in}
+B 5 -2.5 -92.5 2.5 -87.5 {name=vdd dir=inout}
+B 5 -2.5 87.5 2.5 92.5 {name=vss dir=inout}
+T {@symname} -40 -60 0 0 0.3 0.3 {}
+T {@name} 65 -85 0 0 0.2 0.2 {}
+T {inp} -55 -45 0 0 0.2 0.2 {}
+T {inn} -55 -25 0 0 0.2 0.2 {}
+T {topp} 55 -45 0 1 0.2 0.2 {}
+T {topn} 55 -25 0 1 0.2 0.2 {}
+T {smp} -55 15 0 0 0.2 0.2 {}
+T {smpb} -55 35 0 0 0.2 0.2 {}
