@@ -21,7 +21,7 @@ SETTLE_CONVERSIONS = 34
 READ_DELAY = 40e-9
 
 # Integrator nodes of the offset loop, inside cmp_core
-SLOW_NODES = ["xdcia.intp", "xdcia.intn", "xdcia.cintp", "xdcia.cintn", "auxp", "auxn"]
+SLOW_NODES = ["xdcia.sp", "xdcia.sn", "xdcia.zp", "xdcia.zn", "auxp", "auxn"]
 CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 

@@ -29,7 +29,7 @@ def bisection(conversion, label):
             f"stop when time = {read_at:.6e}",
             "resume",
             "let d = v(dec)[length(v(dec)) - 1]",
-            "if d > vdd_half",
+            "if d gt vdd_half",
             "  let hi = vd",
             "else",
             "  let lo = vd",

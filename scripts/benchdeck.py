@@ -61,3 +61,34 @@ def standalone_environment(folder, corner="tt", vdd=1.8, temp=27, vref=1.2):
     cells.write_text("".join(path.read_text() for path in netlists))
     return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells),
             "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": str(vdd), "SIGNOFF_VREF": str(vref)}
+
+
+def comparator_deck(environment, title, supply, inputs, dcia_release_s, end_s, control):
+    """The comparator fixture with the given supply lines, differential input points and control lines."""
+    vdd = float(environment["SIGNOFF_VDD"])
+    vref = float(environment["SIGNOFF_VREF"])
+    positive = " ".join(f"{time:.6e} {vref / 2 + level / 2:.6f}" for time, level in inputs)
+    negative = " ".join(f"{time:.6e} {vref / 2 - level / 2:.6f}" for time, level in inputs)
+    lines = [f"* {title} at {environment['SIGNOFF_CORNER']}"]
+    lines += include_lines(environment, ["spice/comparator.spice", "spice/cmp_core.spice"])
+    lines += supply
+    lines += [
+        fixture("cmp_fixture.spice"),
+        f"vinp inp_src 0 pwl({positive})",
+        f"vinn inn_src 0 pwl({negative})",
+        f"vdcia_rst dcia_rst_n 0 pwl(0 0 {dcia_release_s:.6e} 0 {dcia_release_s + 1e-9:.6e} {vdd})",
+        ".option klu",
+        ".control",
+        "save dec",
+        f"tran 1n {end_s:.6e}",
+    ]
+    lines += control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def step_points(steps, ramp_s=1e-9):
+    """PWL points of a staircase given as (time, level) pairs, starting at time zero."""
+    points = [(0.0, steps[0][1])]
+    for (time, level), (_, previous) in zip(steps[1:], steps[:-1]):
+        points += [(time, previous), (time + ramp_s, level)]
+    return points

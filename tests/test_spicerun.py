@@ -18,6 +18,7 @@ class SpiceRunTest(unittest.TestCase):
         self.assertEqual(found["raw_chop1_mv"], 3.125)
         self.assertEqual(found["raw_chop0_mv"], -2.5)
         self.assertAlmostEqual(found["supply_a"], -1.2345e-4)
+        self.assertAlmostEqual(found["current_a"], -1.327044e-4)
         self.assertEqual(found["code0_bit3"], 1.79)
         self.assertNotIn("v(a)", found)
 
