@@ -13,8 +13,8 @@ import benchdeck  # noqa: E402
 import linefit  # noqa: E402
 import spicerun  # noqa: E402
 
-# Alternating signs; codes 341 and 682, +0.30 V, and 0.875 V on inp at +0.55 V
-LEVELS_V = [-1.05, 0.95, -0.3996, 0.30, -0.70, 0.4008, -0.15, 0.55]
+# Alternating signs; codes 341 and 682 at the typical gain (+3.2%), +0.30 V, and 0.875 V on inp at +0.55 V
+LEVELS_V = [-1.05, 0.95, -0.3846, 0.30, -0.70, 0.3896, -0.15, 0.55]
 LEVELS_PER_RUN = 2
 WORKERS = 4
 SETTLE_CONVERSIONS = 34
@@ -181,6 +181,8 @@ def main():
     print(f"fit_error_lsb = {result['fit_error_lsb']:.3f}")
     print(f"gain_error_pct = {result['gain_error_pct']:.3f}")
     print(f"power_uw = {1e6 * sum(powers) / len(powers):.1f}")
+    folders = [path.parent for path in Path(environment["SIGNOFF_DIR"]).glob("*/cpu_seconds")]
+    print(f"levels: CPU {sum(spicerun.cpu_seconds(folder) for folder in folders):.0f} s in {len(folders)} ngspice runs")
 
 
 if __name__ == "__main__":

@@ -101,6 +101,8 @@ def main():
     print(f"settled_difference_mv = {(settled[0] - settled[1]) / 2:.4f}")
     print(f"raw_mv = {max(abs(value) for value in raw):.4f}")
     print(f"offset_mv = {max(abs(value) for value in settled):.4f}")
+    folders = [path.parent for path in Path(environment["SIGNOFF_DIR"]).glob("*/cpu_seconds")]
+    print(f"offset: CPU {sum(spicerun.cpu_seconds(folder) for folder in folders):.0f} s in {len(folders)} ngspice runs")
 
 
 if __name__ == "__main__":

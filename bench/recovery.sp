@@ -67,5 +67,6 @@ let wrong = wrong + (dec7 lt vdd / 2)
 let wrong = wrong + (dec8 gt vdd / 2)
 let wrong = wrong + (dec9 lt vdd / 2)
 echo "wrong_decisions = $&wrong"
+rusage totaltime
 .endc
 .end

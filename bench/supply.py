@@ -81,6 +81,8 @@ def main():
         print(f"supply: {edge} edge {lead * 1e9:5.1f} ns before the latch edge: {wrong} wrong of {count}")
         total += wrong
     print(f"wrong_decisions = {total}")
+    folders = [path.parent for path in Path(environment["SIGNOFF_DIR"]).glob("*/cpu_seconds")]
+    print(f"supply: CPU {sum(spicerun.cpu_seconds(folder) for folder in folders):.0f} s in {len(folders)} ngspice runs")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+\w+\s*=.*)?\s*$")
@@ -39,15 +40,27 @@ def run(deck, folder, timeout_s=3600):
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck_path = folder / "run.sp"
     deck_path.write_text(deck)
+    log_path = folder / "run.log"
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"ngspice in {folder} ran past {timeout_s} s") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice in {folder} exited with {result.returncode}")
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+                                   stdout=log_file, stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout_s, process.kill)
+        timer.start()
+        _, status, usage = os.wait4(process.pid, 0)
+        timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    (folder / "cpu_seconds").write_text(f"{cpu:.1f}\n")
+    if not timer.is_alive() and process.returncode < 0:
+        raise RuntimeError(f"ngspice in {folder} was stopped after {timeout_s} s")
+    log = log_path.read_text()
+    if process.returncode != 0:
+        raise RuntimeError(f"ngspice in {folder} exited with {process.returncode}")
     check_log(log)
     return log
+
+
+def cpu_seconds(folder):
+    """CPU time of a finished run in a folder, as its run recorded it."""
+    return float((Path(folder) / "cpu_seconds").read_text())

@@ -7,9 +7,10 @@ E {}
 T {Chopper} -240 -420 0 0 0.6 0.6 {}
 T {ch low passes ap-bp and an-bn, ch high crosses them} -240 -360 0 0 0.3 0.3 {}
 T {Minimum L keeps the injected charge small.
-Width 1/2 um keeps each gate under 1.5 kohm
-from 0.3 V (folding nodes) to 1.4 V (PMOS
-chop nodes) at ss, 1.62 V.} -240 300 0 0 0.25 0.25 {}
+At ss, 1.62 V, -20 C a gate measures 4.6 kohm
+at 1.3 V but 168 to 310 kohm at 0.8 to 0.9 V,
+so the cell serves only the folding nodes, the
+0.6 V inputs and the PMOS chop nodes.} -240 300 0 0 0.25 0.25 {}
 C {ipin.sym} -220 -280 0 0 {name=p1 lab=ap}
 C {ipin.sym} -220 -250 0 0 {name=p2 lab=an}
 C {iopin.sym} -220 -220 0 1 {name=p3 lab=bp}
