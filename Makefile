@@ -129,3 +129,8 @@ strongarm-margin: build/xschem/strongarm.spice bench/strongarm_margin.sp
 	  tail -n +2 bench/strongarm_margin.sp; } > $(MARGIN_DIR)/margin.sp
 	cd $(MARGIN_DIR) && ngspice -b margin.sp > margin.log 2>&1
 	@grep -E '^(decision|margin_ns|wrong_captures)' $(MARGIN_DIR)/margin.log
+
+# DCIA output range into the aux pair at one corner (CORNER=ss|ff)
+.PHONY: dcia-range
+dcia-range: $(NETLISTS)
+	$(call corner_run,bench/dcia_range.sp,$(NETLISTS))

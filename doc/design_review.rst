@@ -104,8 +104,10 @@ Cases from the second review
      - No bench shows that the real logic runs the null loop: logic that opened the window one cycle late would
        leave the full raw offset, while ``offset`` (bench controls) and ``levels`` (preset integrators) pass.
      - The comparator benches (``offset``, ``recovery``, ``supply`` and the settling run of ``levels``) take
-       every control from the ``sar_ctrl`` RTL, run inside ngspice through Icarus, so a late window fails
-       ``offset``. The model's own loop is not built yet.
+       every control from the ``sar_ctrl`` RTL, run inside ngspice through Icarus. One mismatch sample (tt,
+       seed 3) was run twice through ``bench/offset.py``: with the logic as committed, 2.61 mV of raw offset
+       settled to 0.14 mV after 32 conversions; with the window moved to f1-r2 in a scratch copy of the RTL it
+       stayed at 2.61 mV, which fails the 1.0 mV limit. The model's own loop is not built yet.
      - ``offset``; the logic bench around the model is pending.
    * - R2.2
      - ``offset`` and ``supply_square`` are judged only on schematics, so wire coupling in the drawn core could
