@@ -59,7 +59,7 @@ build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-# Sampler and CDAC benches at one corner (CORNER=tt|ss|ff)
+# Short benches at one corner (CORNER=tt|ss|ff)
 RUN_MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/combined
 RUN_LIB_tt := tt
 RUN_LIB_ss := ss
@@ -83,7 +83,7 @@ define corner_run
 	  echo '.include $(RUN_MODELS)/continuous/parameters_cap_$(RUN_RESCAP_$(CORNER)).spice';) \
 	  echo '.temp $(RUN_TEMP_$(CORNER))'; \
 	  echo '.param vdd=$(RUN_VDD_$(CORNER)) vref=1.2'; \
-	  for leaf in $(2); do echo ".include $(CURDIR)/$$leaf"; done; \
+	  for leaf in $(abspath $(2)); do echo ".include $$leaf"; done; \
 	  tail -n +2 $(1) | sed 's|^\.include spice/|.include $(CURDIR)/spice/|'; } > $(RUN_DIR)/$(notdir $(1))
 	printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(RUN_DIR)/.spiceinit
 	cd $(RUN_DIR) && ngspice -b $(notdir $(1)) > $(basename $(notdir $(1))).log 2>&1 || { tail -20 $(basename $(notdir $(1))).log; exit 1; }
@@ -108,27 +108,10 @@ build/cdac/cdac.spice: spice/cdac.py
 	$(PYTHON) spice/cdac.py $@
 
 # StrongARM margin into a bit register at one corner (CORNER=tt|ss|ff)
-MARGIN_DIR = build/margin/$(CORNER)
-MARGIN_VDD_tt := 1.8
-MARGIN_VDD_ss := 1.62
-MARGIN_VDD_ff := 1.98
-MARGIN_TEMP_tt := 27
-MARGIN_TEMP_ss := -20
-MARGIN_TEMP_ff := 85
-
 .PHONY: strongarm-margin
 strongarm-margin: build/xschem/strongarm.spice bench/strongarm_margin.sp
-	@mkdir -p $(MARGIN_DIR)
-	@printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(MARGIN_DIR)/.spiceinit
-	@{ head -n 1 bench/strongarm_margin.sp; \
-	  echo '.lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice $(CORNER)'; \
-	  echo '.include $(CELL_SPICE)'; \
-	  echo '.include $(abspath build/xschem/strongarm.spice)'; \
-	  echo '.param vdd=$(MARGIN_VDD_$(CORNER))'; \
-	  echo '.temp $(MARGIN_TEMP_$(CORNER))'; \
-	  tail -n +2 bench/strongarm_margin.sp; } > $(MARGIN_DIR)/margin.sp
-	cd $(MARGIN_DIR) && ngspice -b margin.sp > margin.log 2>&1
-	@grep -E '^(decision|margin_ns|wrong_captures)' $(MARGIN_DIR)/margin.log
+	$(call corner_run,bench/strongarm_margin.sp,$(CELL_SPICE) build/xschem/strongarm.spice)
+	@grep -E '^decision ' $(RUN_DIR)/strongarm_margin.log
 
 # DCIA output range into the aux pair at one corner (CORNER=ss|ff)
 .PHONY: dcia-range
