@@ -24,7 +24,9 @@ Findings of the first review
        of the latch outputs, ``dec`` arrives one or two gate delays after the clock, so a bit keeps the previous
        decision (+0.30 V converts to 768 instead of 640).
      - ``strongarm`` delays ``valid`` past the SR latch plus the register's setup at every corner.
-     - ``make strongarm-margin`` at ss and ff; ``levels`` with codes 341 and 682 and +0.30 V.
+     - ``make strongarm-margin`` at tt, ss and ff (no wrong capture); ``levels`` with codes 341 and 682 and
+       +0.30 V, met at tt and ss in the CI run of 2026-12-24; ``levels`` fails at ff for another cause (the
+       logic's phase counter, see the note "Whole converter at ff"), so DR1 is open at ff.
    * - DR2
      - high
      - At ss, 1.62 V, -20 C a transmission gate of standard devices has a dead band near 0.85 V, so a level that
@@ -50,26 +52,31 @@ Findings of the first review
      - The DCIA amplifier's own offset lies outside its demodulation and leaves an alternating input offset of
        Vos/16.
      - The DCIA amplifier is chopped with ``chop``.
-     - ``offset`` per-state figures; the comparison with each sample's DCIA offset from an operating point is
-       open.
+     - ``offset`` per-state figures (CI run of 2026-12-24); the comparison with each sample's DCIA offset from
+       an operating point is open.
    * - DR6
      - high
      - A PMOS aux pair driven by a telescopic output has almost no correction range at ss.
      - Aux gm about 5% of Gm1's and an NMOS aux pair at the PMOS chop nodes, with the DCIA output common mode
        set for it.
-     - DC sweep of the DCIA output at ss and ff (``bench/dcia_range.sp``); ``offset`` at ss is open.
+     - DC sweep of the DCIA output at ss and ff (``make dcia-range``: 0.236 V and 0.293 V of reach, 10.9 mV
+       and 10.4 mV of correction at 0.2 V); ``offset`` at ss fails in one sample of ten for another cause (the
+       note "DCIA output swapped by its chopper just before the null window"), so DR6 is open.
    * - DR7
      - medium
      - In hold the DCIA amplifier's only feedback is Rz and Cint into a floating node, leaving 16 degrees of
        margin.
      - About 0.5 pF on each DCIA output.
-     - ``stability`` with the window open and closed.
+     - ``stability`` with the window open and closed: 65.1, 62.4 and 68.4 degrees in hold at tt, ss and ff
+       (CI run of 2026-12-24).
    * - DR8
      - medium
      - One reset for logic and integrators clears the integrators at the start of ``levels`` and voids the start
        from settled values.
      - Separate ``dcia_rst_n``.
-     - ``levels`` logs the integrator nodes at the first null window beside the settled values.
+     - ``levels`` logs the integrator nodes at the first null window beside the settled values. In the CI run
+       of 2026-12-24 they were within 15 mV of the settled values at tt and ss; at ff one run was 0.26 V off,
+       in the run whose logic skipped states (note "Whole converter at ff").
    * - DR9
      - medium
      - ``chop_state`` taken from ``chop`` at r0 labels each code with the next chopper state.
@@ -81,13 +88,15 @@ Findings of the first review
      - The loop factor spreads 0.5x to 2.1x over corners and duty cycle, so a = 0.5 at typical overshoots at ff
        and a = 0.2 leaves 0.34 mV at ss.
      - a = 0.33 at typical.
-     - ``offset`` at ss and ff; the runs at 45% and 55% duty are open.
+     - ``offset`` at ss and ff, which fails in sample 6 at every corner (see DR6), so DR10 is open; the runs at
+       45% and 55% duty are open.
    * - DR11
      - high
      - The plan's CPU time exceeds the CI aim, and a CDAC of repeated unit switches would take hours.
      - One ``dac_switch`` per bit and side; short benches for faults; each bench's CPU time measured in the first
        landing.
-     - The CPU times recorded in the README from the CI run.
+     - The CPU times recorded in the README from the CI run of 2026-12-24: at most about 2400 s of CPU a bench
+       and corner, 36 minutes for the whole sign-off run on 8 cores.
 
 Cases from the second review
 ----------------------------

@@ -16,23 +16,42 @@ levels above them are SPICE, and the conversion logic is SystemVerilog synthesis
 ## Results
 
 Every figure below is from a schematic simulation with estimated wire loads; nothing has been extracted yet, and
-the real-number model is not built. Each names the run that made it. Figures marked pending are on the
-pending list (`signoff/pending`), which CI prints.
+the real-number model is not built. Unless a row says otherwise, the figures come from the CI run of 2026-12-24
+at commit dec843d (`.ci/run` on a fresh clone with an empty HOME; `signoff run` verdict SIGNOFF FAIL only
+because `offset` and `levels` were not yet on the pending list). The commits after it change documents and the
+pending list only, and every bench uses fixed seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and
+ff (1.98 V, 85 C). Offsets are the worst of ten samples at each corner, with mismatch. Rows marked unmet are on
+the pending list (`signoff/pending`), which CI prints.
 
-| Figure | Limit | Value | Kind | Run |
-|---|---|---|---|---|
-| Eight levels from their fitted line, tt (`conversion_tt`) | at most 1.5 LSB | 0.876 LSB | schematic | `signoff sim` levels, tt, before CI (levels then at codes 336 and 687) |
-| Gain error of the fit | reported | +3.2% | schematic | same run |
-| Power from VDD and VREF, tt | at most 800 uW | 289 uW | schematic | same run |
-| Comparator offset after 32 conversions, nominal devices, tt | at most 1.0 mV | 0.016 mV (search step) | schematic | `signoff sim` offset, tt, no mismatch |
-| Recovery, wrong decisions of 10, tt | 0 | 0 | schematic | `signoff sim` recovery, tt |
-| Supply square wave, wrong decisions of 320 over 16 edge phases, tt | 0 | 0 | schematic | `signoff sim` supply, tt |
-| Sampler spread of (Ron + 100 ohm) x Ct, tt / ss / ff | at most 3.5 ns | 0.62 / 3.18 / 0.19 ns | schematic | `make sampler-ron` |
-| CDAC MSB settling to 0.1 LSB, tt / ss / ff | at most 60 ns | 6.1 / 10.5 / 4.2 ns | schematic | `make cdac-settle` |
-| `dec` to `valid` margin past the register setup, tt / ss / ff | above 0 | 0.585 / 0.729 / 0.527 ns, no wrong capture | schematic | `make strongarm-margin` |
+| Figure | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Eight levels from their fitted line (`conversion_tt` at tt, `levels` at every corner) | at most 1.5 LSB | 1.064 LSB | 0.849 LSB | 141.6 LSB | met at tt and ss; unmet at ff |
+| Gain error of the eight-level fit | reported | +3.2% | +2.5% | -43.3% | |
+| Power from VDD and VREF over whole conversions | at most 800 uW at tt | 289 uW | 202 uW | 438 uW | met |
+| Comparator offset after 32 conversions, worst sample (`offset`) | at most 1.0 mV | 2.08 mV | 1.14 mV | 8.02 mV | unmet; sample 6 at each corner |
+| Offset with the DCIA held in reset, worst sample (`offset_raw`) | reported | 8.02 mV | 8.17 mV | 8.02 mV | |
+| Recovery, wrong decisions of 10 | 0 | 0 | 0 | 0 | met |
+| Supply square wave, wrong decisions of 320 over 16 edge phases | 0 | 0 | 0 | 0 | met |
+| Comparator input noise, estimate from `.noise` | at most 200 uV (stretch) | 128 uV | 119 uV | 142 uV | met |
+| Phase margin of the offset loop (`dcia_pm`) | at least 55 deg | 65.8 deg | 59.0 deg | 64.4 deg | met |
+| Worst phase margin of the DCIA, Gm1 and Gm2 loops (`loops_pm`) | at least 45 deg | 52.3 deg | 59.3 deg | 53.3 deg | met |
+| Bias start-up after 1 us and 100 us supply ramps | at most 10 us | 0 us | 0 us | 0 us | met |
 
-The figures of the CI run at all three corners, with mismatch where the limits ask for it, are in the table of
-the Verification section below.
+A start-up figure of 0 us means that every bias output was within 5% of its final value by the end of each ramp
+(the bench counts settling from the end of the ramp). The bias currents were then 5.13 uA (tt), 4.16 uA (ss) and
+6.64 uA (ff).
+
+The short block benches run outside CI as make targets, one corner each:
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Sampler spread of (Ron + 100 ohm) x Ct over 0 to 1.2 V | at most 3.5 ns | 0.62 ns | 3.18 ns | 0.19 ns | `make sampler-ron` |
+| CDAC MSB settling to 0.1 LSB | at most 60 ns | 6.1 ns | 10.5 ns | 4.2 ns | `make cdac-settle` |
+| `dec` to `valid` margin past the register setup | above 0 | 0.585 ns | 0.729 ns | 0.527 ns | `make strongarm-margin`, no wrong capture |
+| DCIA differential output reach, DC, and the input offset it corrects at 0.2 V | plan: 0.2 V for about 10 mV | not run | 0.236 V, 10.9 mV | 0.293 V, 10.4 mV | `make dcia-range`, 2026-12-25 at commit dec843d |
+
+The two unmet rows have notes in `doc/notes/`: the offset of sample 6 in "DCIA output swapped by its chopper just
+before the null window", and the ff conversion in "Whole converter at ff". Neither is fixed yet.
 
 ## Getting started
 
@@ -79,6 +98,10 @@ conversions sees one chopper state only. Use `chop_state` to track it.
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and design notes |
 
+Some leaf schematics were first typed out by short scripts that are not kept; the schematics in `xschem/` are
+the source and are edited as schematics. The CDAC array is the one netlist still written by a committed script,
+`spice/cdac.py`, whose output `spice/cdac.spice` says so in its first lines.
+
 ## Verification
 
 CI (`.ci/run`) builds everything from source, runs `make test`, and runs `signoff run` on each configuration in
@@ -87,7 +110,25 @@ settling run of `levels`) take every control from the `sar_ctrl` RTL, run inside
 the null loop is operated by the real logic. The `levels` bench runs the whole converter with the logic as the
 kit's transistor-level cells.
 
-CPU_TABLE
+CPU time and memory in the CI run of 2026-12-24 (commit dec843d), on the 8-core machine that ran it. The command
+benches print their own ngspice CPU time; for the plain decks, which print none, the table gives the elapsed time
+from their run folders, with other benches running beside them.
 
-Longer runs outside CI are make targets: `make sampler-ron CORNER=ss`, `make strongarm-margin CORNER=ff` and
-`make cdac-settle CORNER=tt`. Their recorded results are in the table above.
+| Bench | ngspice runs a corner | tt | ss | ff | Measure |
+|---|---|---|---|---|---|
+| `offset` | 10 (one a sample) | 2279 s | 2172 s | 1863 s | CPU; at most 258 s a sample |
+| `levels` | 5 (settling, then four runs of two levels) | 2151 s | 2379 s | 2128 s | CPU; each run holds about 1.7 GB |
+| `supply` | 16 (one an edge phase) | 1162 s | 1204 s | 1097 s | CPU |
+| `recovery` | 1 | 60 s | 59 s | 81 s | elapsed |
+| `stability` | 1 | 12 s | 13 s | 9 s | elapsed |
+| `startup` | 1 | 4 s | 4 s | 3 s | elapsed |
+| `noise`, `dcia_loop` | 1 each | 2 s | 2 s | 2 s | elapsed, each |
+
+The whole `signoff run` took 2165 s of elapsed time and the whole of `.ci/run` about 37 minutes. `signoff`
+runs the three corners at once and `levels` runs four ngspice processes a corner, so twelve `levels` runs held
+about 20 GB together (read with `free` during the run); the machine had 24 GB. Run no other simulation beside CI
+on a machine of that size.
+
+The short block benches are make targets outside CI, one corner a run: `make sampler-ron CORNER=ss`,
+`make strongarm-margin CORNER=ff`, `make cdac-settle CORNER=tt` and `make dcia-range CORNER=ss`. Their recorded
+results are in the Results section.
