@@ -87,7 +87,9 @@ def converter_deck(environment, levels, slow, dcia_reset_s=0.0):
         f"vdcia dcia_rst_n 0 pwl(0 0 {dcia_reset_s:.6e} 0 {dcia_reset_s + 1e-9:.6e} {vdd})" if dcia_reset_s else f"vdcia dcia_rst_n 0 {vdd}",
         "xadc inp inn vref clk rst_n dcia_rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 data_valid chop_state vdd 0 himmel_sar",
         (".ic " + " ".join(f"v(xadc.xcore.{node})={value:.6f}" for node, value in slow.items())) if slow else "",
-        ".option klu",
+        # The kit's flip-flops skip phase states at ff with the default reltol and a 1 ns step cap
+        # (note 'Whole converter at ff')
+        ".option klu reltol=1e-4",
         ".control",
         "save d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 i(vsupply) i(vref_src) " + " ".join(f"v(xadc.xcore.{node})" for node in slow),
         f"tran 1n {end:.6e}",
