@@ -599,7 +599,7 @@ C {lab_pin.sym} -20 280 0 0 {name=l154 lab=cmy}
 C {lab_pin.sym} 20 310 0 1 {name=l155 lab=ep}
 C {lab_pin.sym} 20 280 0 1 {name=l156 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 520 0 0 {name=C3 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 140 490 0 1 {name=l157 lab=op}
+C {lab_pin.sym} 140 490 0 1 {name=l157 lab=auxp}
 C {lab_pin.sym} 140 550 0 1 {name=l158 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 640 0 0 {name=M11
 L=0.5
@@ -662,7 +662,7 @@ C {lab_pin.sym} 280 280 0 0 {name=l172 lab=cmy}
 C {lab_pin.sym} 320 310 0 1 {name=l173 lab=en}
 C {lab_pin.sym} 320 280 0 1 {name=l174 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 520 0 0 {name=C4 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 440 490 0 1 {name=l175 lab=on}
+C {lab_pin.sym} 440 490 0 1 {name=l175 lab=auxn}
 C {lab_pin.sym} 440 550 0 1 {name=l176 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 150 760 0 0 {name=M15
 L=2
@@ -683,7 +683,10 @@ T {About 3.5 uA a side in weak inversion gives 80 uS.
 The 0.5 pF on each output sets the dominant pole, so the
 amplifier keeps its margin while its feedback is Rz and
 Cint into a floating summing node. A wider input pair
-adds gate capacitance behind Rz and costs that margin.} 0 840 0 0 0.25 0.25 {}
+adds gate capacitance behind Rz and costs that margin.
+C3 and C4 sit on auxp and auxn, beyond the output
+chopper: a chop toggle then swaps only op and on, and
+the held output stays put before the null window.} 0 840 0 0 0.25 0.25 {}
 T {common-mode feedback} 700 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 520 0 0 {name=M16
 L=1

@@ -168,7 +168,11 @@ C {lab_pin.sym} 520 -20 0 1 {name=l37 lab=zn}
 C {lab_pin.sym} 520 40 0 1 {name=l38 lab=outp}
 T {CMFB: 250 k sense, 400 k divider
 for vdd/2, lvt pair keeps its tail
-in saturation at 1.62 V.} 760 -420 0 0 0.25 0.25 {}
+in saturation at 1.62 V. M10 gives
+the tail 8 uA, so the loads can reach
+90 uA, 4x the pair's 22.5 uA: a Gm1
+common mode 40 mV high at ff leaves
+the CMFB in range.} 760 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 780 -320 0 0 {name=R3
 W=0.35
 L=270
@@ -241,11 +245,11 @@ C {lab_pin.sym} 800 260 0 1 {name=l57 lab=cs}
 C {lab_pin.sym} 800 230 0 1 {name=l58 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 780 340 0 0 {name=M10
 L=0.5
-W=1.6
+W=3.2
 nf=1
 mult=1
-ad=0.464 as=0.464 pd=3.78 ps=3.78
-nrd=0.1812 nrs=0.1812
+ad=0.928 as=0.928 pd=6.98 ps=6.98
+nrd=0.0906 nrs=0.0906
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
