@@ -12,8 +12,4 @@ Fix: the whole-converter deck of `levels` sets reltol = 1e-4. `signoff sim` of `
 
 ## Offset: the latch gives no decision in some cycles
 
-In the same run sample 1's raw search at ff (DCIA held in reset) got no `valid` from the StrongARM within the half period for +140 mV and -96 mV of preamplifier output, and took 11 ns for -386 mV. One stale decision made the bisection end at +-8.02 mV, and sample 6 stays at +-8.02 mV after settling too. The cause was not found.
-
-## Offset fix, not made yet
-
-The StrongARM's decisions at ff are to be looked at with the same tighter tolerance and the latch's internal nodes saved. Until then `offset` stays on the pending list with these figures.
+In the same run sample 1's raw search at ff (DCIA held in reset) got no `valid` from the StrongARM within the half period for +140 mV of preamplifier output, and one stale decision made the bisection end at +-8.02 mV; sample 6 stayed at +-8.02 mV after settling too. With reltol = 1e-4 the same samples failed the same way, so this one was not numerical: Gm2's output common mode had collapsed. Cause and fix are in the note 'Gm2 common mode collapsed at ff'.
