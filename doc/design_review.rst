@@ -25,8 +25,8 @@ Findings of the first review
        decision (+0.30 V converts to 768 instead of 640).
      - ``strongarm`` delays ``valid`` past the SR latch plus the register's setup at every corner.
      - ``make strongarm-margin`` at tt, ss and ff (no wrong capture); ``levels`` with codes 341 and 682 and
-       +0.30 V, met at tt and ss in the CI run of 2026-12-24; ``levels`` fails at ff for another cause (the
-       logic's phase counter, see the note "Whole converter at ff"), so DR1 is open at ff.
+       +0.30 V, met at tt, ss and ff in the CI run of 2026-12-25 (commit d77dcb0: 1.064, 0.849 and 0.724 LSB).
+       The ff failure of the run of 2026-12-24 was numerical (note "Whole converter at ff").
    * - DR2
      - high
      - At ss, 1.62 V, -20 C a transmission gate of standard devices has a dead band near 0.85 V, so a level that
@@ -52,7 +52,7 @@ Findings of the first review
      - The DCIA amplifier's own offset lies outside its demodulation and leaves an alternating input offset of
        Vos/16.
      - The DCIA amplifier is chopped with ``chop``.
-     - ``offset`` per-state figures (CI run of 2026-12-24); the comparison with each sample's DCIA offset from
+     - ``offset`` per-state figures (CI run of 2026-12-25); the comparison with each sample's DCIA offset from
        an operating point is open.
    * - DR6
      - high
@@ -60,23 +60,24 @@ Findings of the first review
      - Aux gm about 5% of Gm1's and an NMOS aux pair at the PMOS chop nodes, with the DCIA output common mode
        set for it.
      - DC sweep of the DCIA output at ss and ff (``make dcia-range``: 0.236 V and 0.293 V of reach, 10.9 mV
-       and 10.4 mV of correction at 0.2 V); ``offset`` at ss fails in one sample of ten for another cause (the
-       note "DCIA output swapped by its chopper just before the null window"), so DR6 is open.
+       and 10.4 mV of correction at 0.2 V); ``offset`` met at every corner in the CI run of 2026-12-25, with up
+       to 8.08 mV of raw offset (sample 6 at ss) corrected to within 1.0 mV.
    * - DR7
      - medium
      - In hold the DCIA amplifier's only feedback is Rz and Cint into a floating node, leaving 16 degrees of
        margin.
-     - About 0.5 pF on each DCIA output.
-     - ``stability`` with the window open and closed: 65.1, 62.4 and 68.4 degrees in hold at tt, ss and ff
-       (CI run of 2026-12-24).
+     - About 0.5 pF on each DCIA output. The capacitors sit on ``auxp`` and ``auxn``, beyond the output
+       chopper, so that a toggle of ``chop`` does not swap the held value (note "DCIA output swapped by its
+       chopper just before the null window").
+     - ``stability`` with the window open and closed: 66.1, 64.2 and 68.8 degrees in hold at tt, ss and ff
+       (CI run of 2026-12-25).
    * - DR8
      - medium
      - One reset for logic and integrators clears the integrators at the start of ``levels`` and voids the start
        from settled values.
      - Separate ``dcia_rst_n``.
      - ``levels`` logs the integrator nodes at the first null window beside the settled values. In the CI run
-       of 2026-12-24 they were within 15 mV of the settled values at tt and ss; at ff one run was 0.26 V off,
-       in the run whose logic skipped states (note "Whole converter at ff").
+       of 2026-12-25 they were within 2.7 mV, 8.4 mV and 30.6 mV of the settled values at tt, ss and ff.
    * - DR9
      - medium
      - ``chop_state`` taken from ``chop`` at r0 labels each code with the next chopper state.
@@ -88,15 +89,18 @@ Findings of the first review
      - The loop factor spreads 0.5x to 2.1x over corners and duty cycle, so a = 0.5 at typical overshoots at ff
        and a = 0.2 leaves 0.34 mV at ss.
      - a = 0.33 at typical.
-     - ``offset`` at ss and ff, which fails in sample 6 at every corner (see DR6), so DR10 is open; the runs at
-       45% and 55% duty are open.
+     - ``offset`` at tt, ss and ff in the CI run of 2026-12-25: at most 0.672, 0.828 and 0.578 mV after 32
+       conversions, each chopper state's half-difference nulled to within 0.03 mV. The runs at 45% and 55% duty
+       are open.
    * - DR11
      - high
      - The plan's CPU time exceeds the CI aim, and a CDAC of repeated unit switches would take hours.
      - One ``dac_switch`` per bit and side; short benches for faults; each bench's CPU time measured in the first
        landing.
-     - The CPU times recorded in the README from the CI run of 2026-12-24: at most about 2400 s of CPU a bench
-       and corner, 36 minutes for the whole sign-off run on 8 cores.
+     - The CPU times recorded in the README from the CI run of 2026-12-25: at most 4618 s of CPU a bench and
+       corner (``offset`` at ss), 62 minutes for the whole of ``.ci/run`` on 8 cores, against the 30-minute
+       aim. The tighter solver tolerance that ``offset`` and ``levels`` need (note "Whole converter at ff")
+       nearly doubled their time; the aim is not met, and cutting it is open.
 
 Cases from the second review
 ----------------------------

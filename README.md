@@ -16,25 +16,24 @@ levels above them are SPICE, and the conversion logic is SystemVerilog synthesis
 ## Results
 
 Every figure below is from a schematic simulation with estimated wire loads; nothing has been extracted yet, and
-the real-number model is not built. Unless a row says otherwise, the figures come from the CI run of 2026-12-24
-at commit dec843d (`.ci/run` on a fresh clone with an empty HOME; `signoff run` verdict SIGNOFF FAIL only
-because `offset` and `levels` were not yet on the pending list). The commits after it change documents and the
-pending list only, and every bench uses fixed seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and
+the real-number model is not built. Unless a row says otherwise, the figures come from the CI run of 2026-12-25
+at commit d77dcb0 (`.ci/run` on a fresh clone with an empty HOME; `signoff run` verdict SIGNOFF OPEN, exit 0).
+The commits after it change documents only, and every bench uses fixed seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and
 ff (1.98 V, 85 C). Offsets are the worst of ten samples at each corner, with mismatch. Rows marked unmet are on
 the pending list (`signoff/pending`), which CI prints.
 
 | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Eight levels from their fitted line (`conversion_tt` at tt, `levels` at every corner) | at most 1.5 LSB | 1.064 LSB | 0.849 LSB | 141.6 LSB | met at tt and ss; unmet at ff |
-| Gain error of the eight-level fit | reported | +3.2% | +2.5% | -43.3% | |
-| Power from VDD and VREF over whole conversions | at most 800 uW at tt | 289 uW | 202 uW | 438 uW | met |
-| Comparator offset after 32 conversions, worst sample (`offset`) | at most 1.0 mV | 2.08 mV | 1.14 mV | 8.02 mV | unmet; sample 6 at each corner |
-| Offset with the DCIA held in reset, worst sample (`offset_raw`) | reported | 8.02 mV | 8.17 mV | 8.02 mV | |
+| Eight levels from their fitted line (`conversion_tt` at tt, `levels` at every corner) | at most 1.5 LSB | 1.064 LSB | 0.849 LSB | 0.724 LSB | met |
+| Gain error of the eight-level fit | reported | +3.2% | +2.5% | +4.1% | |
+| Power from VDD and VREF over whole conversions | at most 800 uW at tt | 304 uW | 214 uW | 463 uW | met |
+| Comparator offset after 32 conversions, worst sample (`offset`) | at most 1.0 mV | 0.672 mV | 0.828 mV | 0.578 mV | met; sample 10 at each corner |
+| Offset with the DCIA held in reset, worst sample (`offset_raw`) | reported | 7.98 mV | 8.08 mV | 7.86 mV | sample 6 at each corner |
 | Recovery, wrong decisions of 10 | 0 | 0 | 0 | 0 | met |
 | Supply square wave, wrong decisions of 320 over 16 edge phases | 0 | 0 | 0 | 0 | met |
 | Comparator input noise, estimate from `.noise` | at most 200 uV (stretch) | 128 uV | 119 uV | 142 uV | met |
-| Phase margin of the offset loop (`dcia_pm`) | at least 55 deg | 65.8 deg | 59.0 deg | 64.4 deg | met |
-| Worst phase margin of the DCIA, Gm1 and Gm2 loops (`loops_pm`) | at least 45 deg | 52.3 deg | 59.3 deg | 53.3 deg | met |
+| Phase margin of the offset loop (`dcia_pm`) | at least 55 deg | 68.6 deg | 67.4 deg | 66.2 deg | met |
+| Worst phase margin of the DCIA, Gm1 and Gm2 loops (`loops_pm`) | at least 45 deg | 50.6 deg | 52.5 deg | 52.0 deg | met |
 | Bias start-up after 1 us and 100 us supply ramps | at most 10 us | 0 us | 0 us | 0 us | met |
 
 A start-up figure of 0 us means that every bias output was within 5% of its final value by the end of each ramp
@@ -45,13 +44,20 @@ The short block benches run outside CI as make targets, one corner each:
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Sampler spread of (Ron + 100 ohm) x Ct over 0 to 1.2 V | at most 3.5 ns | 0.62 ns | 3.18 ns | 0.19 ns | `make sampler-ron` |
-| CDAC MSB settling to 0.1 LSB | at most 60 ns | 6.1 ns | 10.5 ns | 4.2 ns | `make cdac-settle` |
-| `dec` to `valid` margin past the register setup | above 0 | 0.585 ns | 0.729 ns | 0.527 ns | `make strongarm-margin`, no wrong capture |
-| DCIA differential output reach, DC, and the input offset it corrects at 0.2 V | plan: 0.2 V for about 10 mV | not run | 0.236 V, 10.9 mV | 0.293 V, 10.4 mV | `make dcia-range`, 2026-12-25 at commit dec843d |
+| Sampler spread of (Ron + 100 ohm) x Ct over 0 to 1.2 V | at most 3.5 ns | 0.62 ns | 3.18 ns | 0.19 ns | `make sampler-ron`, 2026-12-25 at commit dec843d |
+| CDAC MSB settling to 0.1 LSB | at most 60 ns | 6.1 ns | 10.5 ns | 4.2 ns | `make cdac-settle`, 2026-12-24 |
+| `dec` to `valid` margin past the register setup | above 0 | 0.585 ns | 0.729 ns | 0.527 ns | `make strongarm-margin`, 2026-12-24, no wrong capture |
+| DCIA differential output reach, DC, and the input offset it corrects at 0.2 V | plan: 0.2 V for about 10 mV | not run | 0.236 V, 10.9 mV | 0.293 V, 10.4 mV | `make dcia-range`, 2026-12-25 at commit b8cf15b (the same figures as at dec843d) |
 
-The two unmet rows have notes in `doc/notes/`: the offset of sample 6 in "DCIA output swapped by its chopper just
-before the null window", and the ff conversion in "Whole converter at ff". Neither is fixed yet.
+The `cdac-settle` and `strongarm-margin` figures come from runs of 2026-12-24 that were not repeated; the cells
+they simulate (`tg_sampler`, `dac_switch`, the CDAC netlist and `strongarm`) and their decks have not changed since
+commit 1e09d00, and only the Makefile's way of running `strongarm-margin` changed after it (commit dec843d).
+
+Three design failures were fixed on the way to these figures, each with a note in `doc/notes/`: the offset of
+sample 6 ("DCIA output swapped by its chopper just before the null window"), the offset at ff ("Gm2 common mode
+collapsed at ff") and the ff conversion, whose skipped logic states were numerical ("Whole converter at ff").
+In the CI run of 2026-12-24 (commit dec843d) before those fixes, `offset` gave 2.08, 1.14 and 8.02 mV and
+`levels` 1.064, 0.849 and 141.6 LSB at tt, ss and ff.
 
 ## Getting started
 
@@ -110,21 +116,25 @@ settling run of `levels`) take every control from the `sar_ctrl` RTL, run inside
 the null loop is operated by the real logic. The `levels` bench runs the whole converter with the logic as the
 kit's transistor-level cells.
 
-CPU time and memory in the CI run of 2026-12-24 (commit dec843d), on the 8-core machine that ran it. The command
+CPU time and memory in the CI run of 2026-12-25 (commit d77dcb0), on the 8-core machine that ran it. The command
 benches print their own ngspice CPU time; for the plain decks, which print none, the table gives the elapsed time
 from their run folders, with other benches running beside them.
 
 | Bench | ngspice runs a corner | tt | ss | ff | Measure |
 |---|---|---|---|---|---|
-| `offset` | 10 (one a sample) | 2279 s | 2172 s | 1863 s | CPU; at most 258 s a sample |
-| `levels` | 5 (settling, then four runs of two levels) | 2151 s | 2379 s | 2128 s | CPU; each run holds about 1.7 GB |
-| `supply` | 16 (one an edge phase) | 1162 s | 1204 s | 1097 s | CPU |
-| `recovery` | 1 | 60 s | 59 s | 81 s | elapsed |
-| `stability` | 1 | 12 s | 13 s | 9 s | elapsed |
-| `startup` | 1 | 4 s | 4 s | 3 s | elapsed |
-| `noise`, `dcia_loop` | 1 each | 2 s | 2 s | 2 s | elapsed, each |
+| `offset` | 10 (one a sample) | 4188 s | 4618 s | 3849 s | CPU; at most 492 s a sample |
+| `levels` | 5 (settling, then four runs of two levels) | 3644 s | 4012 s | 3462 s | CPU; each run holds about 1.7 GB |
+| `supply` | 16 (one an edge phase) | 1073 s | 1105 s | 1020 s | CPU |
+| `recovery` | 1 | 57 s | 59 s | 69 s | elapsed |
+| `stability` | 1 | 13 s | 14 s | 8 s | elapsed |
+| `startup` | 1 | 3 s | 4 s | 3 s | elapsed |
+| `noise`, `dcia_loop` | 1 each | 1 s, 3 s | 1 s, 2 s | 1 s, 3 s | elapsed |
 
-The whole `signoff run` took 2165 s of elapsed time and the whole of `.ci/run` about 37 minutes. `signoff`
+`offset` and the whole-converter runs of `levels` set reltol = 1e-4: with the default tolerance the solver
+stepped across the kit flip-flops' edges at ff (note "Whole converter at ff"). With that and the design fixes of
+2026-12-25, `offset` went from 1863 to 2279 s and `levels` from 2128 to 2379 s of CPU a corner in the CI run of
+2026-12-24 to the figures above.
+The whole `signoff run` took 3566 s of elapsed time and the whole of `.ci/run` about 62 minutes. `signoff`
 runs the three corners at once and `levels` runs four ngspice processes a corner, so twelve `levels` runs held
 about 20 GB together (read with `free` during the run); the machine had 24 GB. Run no other simulation beside CI
 on a machine of that size.

@@ -8,7 +8,7 @@ The synthesised logic alone (the `make build` netlist of `sar_ctrl` on the kit's
 
 The same deck was then run four more ways, one ngspice thread each (CPU time of the analysis in brackets): with a 0.2 ns step, the counter ran 0 to 11 twice over without a skip (166 s); with a 0.2 ns step and a 50 ps clock edge, the same (176 s); with the 1 ns step and reltol = 1e-4, the same (82 s); with the 1 ns step and a 0.5 ns cap on the internal step, it skipped state 6 (91 s); with the 1 ns step alone it had skipped (51 s). The skip is therefore numerical, not a hold violation of the netlist: the default tolerance lets the solver step across the flip-flops' internal edges at ff. It is the same error as in the note 'Wrong latch decision from a loose time step', met here in the logic.
 
-Fix: the whole-converter deck of `levels` sets reltol = 1e-4. `signoff sim` of `levels` at ff_1v98_85c on 2026-12-25 with that change (working tree on commit 1f73325) put the eight codes within 0.724 LSB of their line (gain error 4.131 %, power 440.4 uW) and took 3329 s of ngspice CPU in five runs, against 2128 s before.
+Fix: the whole-converter deck of `levels` sets reltol = 1e-4. `signoff sim` of `levels` at ff_1v98_85c on 2026-12-25 with that change (working tree on commit 1f73325) put the eight codes within 0.724 LSB of their line (gain error 4.131 %, power 440.4 uW) and took 3329 s of ngspice CPU in five runs, against 2128 s before. The CI run of 2026-12-25 (commit d77dcb0) gave 1.064, 0.849 and 0.724 LSB at tt, ss and ff.
 
 ## Offset: the latch gives no decision in some cycles
 

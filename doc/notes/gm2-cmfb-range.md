@@ -5,3 +5,5 @@ In the CI run of 2026-12-24 (commit dec843d) the `offset` bench at ff ended at +
 Cause: Gm1's output common mode, which sets the current of Gm2's NMOS pair, sat at 0.73 V against cmref at 0.691 V in that sample at ff. 40 mV of extra gate drive in moderate inversion at 85 C more than doubles the pair's current, past the 45 uA that Gm2's PMOS loads can carry when all of the 4 uA CMFB tail flows in the load's diode (11.25:1 mirror). The CMFB was at its end (its sense node at 0.13 V against 0.99 V), and the outputs fell until the pair left saturation.
 
 Fix: Gm2's CMFB tail M10 is twice as wide (3.2 um, 8 uA), so the loads can carry up to 90 uA, four times the pair's 22.5 uA. `signoff sim` of `offset` at ff_1v98_85c on 2026-12-25 at commit b8cf15b (with the DCIA change of the note 'DCIA output swapped by its chopper just before the null window') gave at most 0.578 mV after settling over the ten samples, and `stability` at the three corners gave 64.8, 63.8 and 68.8 deg for the Gm2 CMFB loop (tt, ss, ff) in the same session.
+
+The CI run of 2026-12-25 (commit d77dcb0) gave at most 0.578 mV at ff and 0.828 mV at ss (`offset`), and 52.0 deg as the least loop margin at ff (`stability`).
