@@ -53,6 +53,7 @@ def deck(environment):
         f"vinp inp_src 0 dc {vref / 2}",
         f"vinn inn_src 0 dc {vref / 2}",
         f"vdcia_rst dcia_rst_n 0 pwl(0 0 {release:.6e} 0 {release + 1e-9:.6e} {vdd})",
+        # Millivolt latch decisions need the tighter tolerance (note 'Wrong latch decision from a loose time step')
         ".option klu reltol=1e-4",
         ".control",
         "save dec",
