@@ -130,8 +130,11 @@ from their run folders, with other benches running beside them.
 | `startup` | 1 | 3 s | 4 s | 3 s | elapsed |
 | `noise`, `dcia_loop` | 1 each | 1 s, 3 s | 1 s, 2 s | 1 s, 3 s | elapsed |
 
-`offset` and the whole-converter runs of `levels` set reltol = 1e-4: with the default tolerance the solver
-stepped across the kit flip-flops' edges at ff (note "Whole converter at ff"). With that and the design fixes of
+The whole-converter runs of `levels` set reltol = 1e-4, because with the default tolerance the solver stepped
+across the kit flip-flops' edges at ff (note "Whole converter at ff"); `offset` sets it for its millivolt latch
+decisions (note "Wrong latch decision from a loose time step"). `recovery`, `supply` and the settling run of
+`levels` still use the default tolerance; they gave no wrong decision, but they have not been run with the
+tighter one. With that and the design fixes of
 2026-12-25, `offset` went from 1863 to 2279 s and `levels` from 2128 to 2379 s of CPU a corner in the CI run of
 2026-12-24 to the figures above.
 The whole `signoff run` took 3566 s of elapsed time and the whole of `.ci/run` about 62 minutes. `signoff`
