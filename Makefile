@@ -117,3 +117,22 @@ strongarm-margin: build/xschem/strongarm.spice bench/strongarm_margin.sp
 .PHONY: dcia-range
 dcia-range: $(NETLISTS)
 	$(call corner_run,bench/dcia_range.sp,$(NETLISTS))
+
+# Draw the comparator core in Magic from the kit's device generators
+PYTHON_EXE ?= $(PYTHON)
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+.PHONY: layout layout-png
+
+layout: build/layout/cmp_core.gds
+
+build/layout/cmp_core.gds: layout/cmp_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmp_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^layout:' build/layout/magic.log
+
+# Picture of the drawn core
+layout-png: doc/cmp_core.png
+
+doc/cmp_core.png: build/layout/cmp_core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 1000
