@@ -18,6 +18,16 @@ set sizes {
         M19n {W 0.42 L 0.6} M19p {W 1 L 0.6} M20n {W 0.42 L 0.6} M20p {W 1 L 0.6}
         M21n {W 0.84 L 0.15} M21p {W 2 L 0.15}
     }
+    gm2 {
+        M1 {W 4 L 1} M2 {W 4 L 1} M3 {W 2 L 0.5}
+        M4 {W 9 L 0.5 nf 2} M5 {W 9 L 0.5 nf 2} M6 {W 11.25 L 0.5 nf 3} M7 {W 11.25 L 0.5 nf 3}
+        M8 {W 2 L 0.5} M9 {W 2 L 0.5} M10 {W 3.2 L 0.5} M11 {W 1 L 0.5} M12 {W 1 L 0.5}
+        M13 {W 1 L 0.15} M14 {W 2 L 0.35}
+        R1 {W 1 L 12 segments 1} R2 {W 1 L 12 segments 1}
+        R3 {W 0.35 L 270 segments 6} R4 {W 0.35 L 270 segments 6}
+        R5 {W 0.35 L 430 segments 10} R6 {W 0.35 L 430 segments 10}
+        C1 {W 11 L 11} C2 {W 11 L 11}
+    }
 }
 
 set outdir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -119,6 +129,22 @@ proc tfbox {orient x y b} {
     list [expr {min($a,$b)}] [expr {min($c,$d)}] [expr {max($a,$b)}] [expr {max($c,$d)}]
 }
 
+proc boxunion {a b} {
+    lassign $a a1 a2 a3 a4
+    lassign $b b1 b2 b3 b4
+    list [expr {min($a1,$b1)}] [expr {min($a2,$b2)}] [expr {max($a3,$b3)}] [expr {max($a4,$b4)}]
+}
+
+# Extent of one layer in a cell
+proc cellbox {cell layer} {
+    set b {}
+    foreach r $::rects($cell) {
+        if {[lindex $r 0] ne $layer} continue
+        set b [expr {$b eq "" ? [lrange $r 1 4] : [boxunion $b [lrange $r 1 4]]}]
+    }
+    return $b
+}
+
 # Ring box of a cell in an orientation, relative to its origin
 proc ringbox {cell orient} {tfbox $orient 0 0 $::fixed($cell)}
 
@@ -142,6 +168,8 @@ proc place {inst cell x y orient} {
             polycont {lappend pads [list $xc $yc]}
             nwell - pwell {set well $b}
             xpolycontact {lappend heads [list $xc $yc]}
+            mimcapcontact {set ::geo($inst,top) $b}
+            metal3 {set m3 [expr {[info exists m3] ? [boxunion $m3 $b] : $b}]}
         }
     }
     set strips [lsort -integer -index 0 $strips]
@@ -149,6 +177,7 @@ proc place {inst cell x y orient} {
     set ::geo($inst,ring) [tfbox $orient $x $y $::fixed($cell)]
     set ::geo($inst,well) $well
     set ::geo($inst,heads) [lsort -integer -index 0 [lsort -integer -index 1 $heads]]
+    if {[info exists m3]} {set ::geo($inst,plate) $m3}
     set ::geo($inst,cell) $cell
     set ::geo($inst,orient) $orient
     set ::geo($inst,origin) [list $x $y]
@@ -686,10 +715,210 @@ proc draw_strongarm {} {
     leaf_end 0 $ytop {inp inn clk dec valid vdd vss}
 }
 
+# Resistor pair in one array of straight segments joined in series, ABBA with a dummy at each
+# end, so the segments' heads carry the kit's own lengths. A resistor of n segments starts on a
+# bottom head and ends on a bottom head when n is even, on a top head when n is odd.
+proc rescell {leaf a b args} {
+    set n [size $leaf $a segments]
+    if {[size $leaf $b segments] != $n || [size $leaf $b L] != [size $leaf $a L]} {error "$a and $b differ"}
+    set w [size $leaf $a W]
+    set seg [expr {[size $leaf $a L] / double($n)}]
+    if {abs($seg * 200 - round($seg * 200)) > 1e-6} {error "$a: segment length $seg is off the grid"}
+    set model [expr {$w == 0.35 ? "sky130_fd_pr__res_high_po_0p35" : "sky130_fd_pr__res_high_po_0p69"}]
+    set order D
+    if {$n == 1} {
+        append order AB
+    } else {
+        for {set k 0} {$k < $n / 2} {incr k} {append order ABBA}
+    }
+    append order D
+    set ::resorder($a$b) $order
+    mkcell $model w $w l $seg nx [string length $order] guard 1 viagt 100 viagb 100 {*}$args
+}
+# Series nodes of a resistor, as {top nodes} {bottom nodes}
+proc resnodes {name n} {
+    set top {}
+    set bot {}
+    for {set i 1} {$i < $n} {incr i} {
+        if {$i % 2} {lappend top ${name}_$i} else {lappend bot ${name}_$i}
+    }
+    list $top $bot
+}
+# Join one array's segments; a and b are {name start end}
+proc resroute {inst pair a b botch topch} {
+    set order $::resorder($pair)
+    set heads $::geo($inst,heads)
+    foreach spec [list $a $b] letter {A B} {
+        lassign $spec name start end
+        set pos {}
+        for {set k 0} {$k < [string length $order]} {incr k} {
+            if {[string index $order $k] eq $letter} {lappend pos $k}
+        }
+        set n [llength $pos]
+        set net $start
+        set side bot
+        for {set i 0} {$i < $n} {incr i} {
+            set k [lindex $pos $i]
+            set hb [lindex $heads [expr {2*$k}]]
+            set ht [lindex $heads [expr {2*$k+1}]]
+            set h [expr {$side eq "bot" ? $hb : $ht}]
+            link $net [expr {$side eq "bot" ? $botch : $topch}] {*}$h v
+            set side [expr {$side eq "bot" ? "top" : "bot"}]
+            set net [expr {$i == $n-1 ? $end : "${name}_[expr {$i+1}]"}]
+            set h [expr {$side eq "bot" ? $hb : $ht}]
+            link $net [expr {$side eq "bot" ? $botch : $topch}] {*}$h v
+        }
+    }
+    # dummies to the ring's own lines
+    lassign $::geo($inst,ring) x1 y1 x2 y2
+    set rb [rail vss $y1 $x1 $x2 {} 1]
+    set rt [rail vss $y2 $x1 $x2 {} 1]
+    foreach k [list 0 [expr {[string length $order] - 1}]] {
+        link vss $rb {*}[lindex $heads [expr {2*$k}]] v
+        link vss $rt {*}[lindex $heads [expr {2*$k+1}]] v
+    }
+}
+
+# MIM plates down to m2 below the capacitor: the bottom plate on m3, the top plate on m4
+# (other met3 keeps 1.2 um from the plate and 1.34 um from the MIM layer)
+proc capdrop {inst net side x ch} {
+    lassign $::geo($inst,plate) px1 py1 px2 py2
+    if {$side eq "bot"} {
+        set yl [expr {$py1 - 160}]
+        rect m3 [expr {$x-40}] $yl [expr {$x+40}] [expr {$py1+40}]
+        via2 $x $yl
+    } else {
+        set yl [expr {$py1 - 300}]
+        lassign $::geo($inst,top) tx1 ty1 tx2 ty2
+        rect m4 [expr {$x-40}] $yl [expr {$x+40}] [expr {$ty1+40}]
+        via3 $x $yl
+        rect m3 [expr {$x-50}] [expr {$yl-50}] [expr {$x+50}] [expr {$yl+50}]
+        via2 $x $yl
+    }
+    set ty $::track($ch,$net)
+    via1 $x $ty
+    rect m2 [expr {$x-16}] $ty [expr {$x+16}] $yl
+    span $ch $net $x
+    lappend ::m2 [list $net $x $yl $ty 16 [list $yl $ty]]
+}
+
+# Gm2: input pair and loads mirrored about x = 0, reset switches on the axis, CMFB below the
+# resistors, Miller capacitors on top
+proc draw_gm2 {} {
+    set L gm2
+    leaf_begin gm2
+    set c(4) [nfet $L M4 topc 0 viagt 100]
+    set c(13) [mkcell sky130_fd_pr__nfet_01v8_lvt w [size $L M13 W] l [size $L M13 L] nf 1 guard 1 topc 0 viagt 100]
+    set c(6) [pfet $L M6 botc 0 viagb 100]
+    set c(14) [mkcell sky130_fd_pr__pfet_01v8_lvt w [size $L M14 W] l [size $L M14 L] nf 1 guard 1 botc 0 viagb 100]
+    foreach d {M1 M2 M11 M12} {set c($d) [pfet $L $d topc 0 viagt 100]}
+    foreach d {M3 M10} {set c($d) [nfet $L $d botc 0 viagb 100]}
+    foreach d {M8 M9} {set c($d) [dcell $L $d sky130_fd_pr__nfet_01v8_lvt botc 0 viagb 100]}
+    set c(R34) [rescell $L R3 R4]
+    set c(R12) [rescell $L R1 R2]
+    set c(R56) [rescell $L R5 R6]
+    foreach d {C1 C2} {set c($d) [mkcell sky130_fd_pr__cap_mim_m3_1 w [size $L $d W] l [size $L $d L]]}
+
+    # input pair and its reset switch
+    set y [channel c0 100 {{inp inn} prst}]
+    set items [list [list m4 $c(4) 0] [list m13 $c(13) 0] [list m5 $c(4) h]]
+    set ytop [expr {$y + 100 + [rowheight $items]}]
+    row $items top $ytop 240
+    rail vss [ring m4 top] [ring m4 left] [ring m5 right] n1rail
+    set y [channel c1 [expr {$ytop + 100}] {outn outp}]
+    sd m4 {outn vss:n1rail outn} c1
+    sd m5 {outp vss:n1rail outp} c1
+    sd m13 {outn outp} c1
+    link inp c0 [sx m4 1] [gbar m4 {0 1} bot [sx m4 1]]
+    link inn c0 [sx m5 1] [gbar m5 {0 1} bot [sx m5 1]]
+    gates m13 prst bot c0
+
+    # loads, their reset switch, and the mirrors
+    row [list [list m6 $c(6) 0] [list m14 $c(14) 0] [list m7 $c(6) h]] bot [expr {$y + 200}] 240
+    rail vdd [ring m6 bot] [ring m6 left] [ring m7 right] p1rail
+    sd m6 {vdd:p1rail outn vdd:p1rail outn} c1
+    sd m7 {outp vdd:p1rail outp vdd:p1rail} c1
+    sd m14 {outn outp} c1
+    set y [channel c2 [expr {[rowtop {m6 m14 m7}] + 100}] {pb prstb ibg2 {pa}}]
+    link pb c2 [sx m6 2] [gbar m6 {0 1 2} top [sx m6 2]]
+    link pb c2 [sx m7 1] [gbar m7 {0 1 2} top [sx m7 1]]
+    gates m14 prstb top c2
+    set items [list [list m11 $c(M11) 0] [list m1 $c(M1) 0] [list m2 $c(M2) h] [list m12 $c(M12) h]]
+    set ytop [expr {$y + 200 + [rowheight $items]}]
+    row $items top $ytop 240
+    well {m6 m14 m7 m11 m1 m2 m12}
+    rail vdd [ring m11 top] [ring m11 left] [ring m12 right] p2rail
+    gates m11 pa bot c2
+    gates m1 ibg2 bot c2
+    gates m2 ibg2 bot c2
+    gates m12 pb bot c2
+    set y [channel c3 [expr {$ytop + 100}] {ibg2 {pa pb} cmref cs}]
+    sd m11 {vdd:p2rail pa} c3
+    sd m1 {vdd:p2rail ibg2} c3
+    sd m2 {cmref vdd:p2rail} c3
+    sd m12 {pb vdd:p2rail} c3
+    jump pa [expr {[ring m11 left] - 160}] c2 c3
+    jump pb [expr {[ring m12 right] + 160}] c2 c3
+
+    # common-mode loop
+    set items [list [list m3 $c(M3) 0] [list m8 $c(M8) 0] [list m9 $c(M9) h] [list m10 $c(M10) 0]]
+    row $items bot [expr {$y + 200}] 240
+    rail vss [ring m3 bot] [ring m3 left] [ring m10 right] n2rail
+    sd m3 {vss:n2rail cmref} c3
+    sd m8 {pa cs} c3
+    sd m9 {cs pb} c3
+    sd m10 {cs vss:n2rail} c3
+    lassign [resnodes R3 [size $L R3 segments]] t3 b3
+    lassign [resnodes R4 [size $L R4 segments]] t4 b4
+    lassign [resnodes R5 [size $L R5 segments]] t5 b5
+    lassign [resnodes R6 [size $L R6 segments]] t6 b6
+    set y [channel c4 [expr {[rowtop {m3 m8 m9 m10}] + 100}] \
+        [list cmref {cms half} [concat $b3 $b5] [concat $b4 $b6] outp outn vdd vss {inp inn}]]
+    gates m3 cmref top c4
+    gates m8 cms top c4
+    gates m9 half top c4
+    gates m10 cmref top c4
+
+    # resistors
+    set items [list [list r34 $c(R34) 0] [list r12 $c(R12) 0] [list r56 $c(R56) 0]]
+    row $items bot [expr {$y + 200}] 320
+    set y [channel c5 [expr {[rowtop {r34 r12 r56}] + 100}] \
+        [list [concat $t3 $t5] [concat $t4 $t6] {zp zn} outn outp]]
+    resroute r34 R3R4 {R3 cms outp} {R4 cms outn} c4 c5
+    resroute r12 R1R2 {R1 inp zp} {R2 inn zn} c4 c5
+    resroute r56 R5R6 {R5 half vdd} {R6 half vss} c4 c5
+
+    # Miller capacitors, mirrored
+    lassign [cellbox $c(C1) metal3] x1 y1 x2 y2
+    set ycap [expr {$y + 700 - $y1}]
+    place c1 $c(C1) [expr {-150 - $x2}] $ycap 0
+    place c2 $c(C2) [expr {150 + $x2}] $ycap h
+    lassign $::geo(c1,plate) px1 py1 px2 py2
+    capdrop c1 zp top [expr {$px1 + 300}] c5
+    capdrop c1 outn bot [expr {$px2 - 300}] c5
+    capdrop c2 zn top [expr {-$px1 - 300}] c5
+    capdrop c2 outp bot [expr {-$px2 + 300}] c5
+    set ytop [expr {$py2 + 200}]
+
+    set xl 0
+    foreach i [array names ::geo *,ring] {
+        lassign $::geo($i) x1 y1 x2 y2
+        set xl [expr {max($xl, -$x1, $x2)}]
+    }
+    set x [expr {$xl + 300}]
+    foreach {l r} {inp inn outn outp cmref - prst - prstb - ibg2 - vss vss vdd vdd} {
+        if {$l ne "-"} {riser $l -$x}
+        if {$r ne "-"} {riser $r $x}
+        set x [expr {$x + 160}]
+    }
+    leaf_end 0 $ytop {inp inn prst prstb outp outn cmref ibg2 vdd vss}
+}
+
 # Leaves, then the core
 if {[catch {
     draw_chopper chopper chopper sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 {M1 M3 M5 M7} {M2 M4 M6 M8}
     draw_strongarm
+    draw_gm2
     writeall force
 } err]} {
     puts stderr "layout: $err"
