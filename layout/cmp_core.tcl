@@ -18,6 +18,18 @@ set sizes {
         M19n {W 0.42 L 0.6} M19p {W 1 L 0.6} M20n {W 0.42 L 0.6} M20p {W 1 L 0.6}
         M21n {W 0.84 L 0.15} M21p {W 2 L 0.15}
     }
+    gm1 {
+        M1 {W 1 L 0.15} M3 {W 1 L 0.15} M5 {W 1 L 0.15} M7 {W 1 L 0.15}
+        M2 {W 2 L 0.15} M4 {W 2 L 0.15} M6 {W 2 L 0.15} M8 {W 2 L 0.15}
+        M9 {W 24 L 0.5 nf 4} M10 {W 24 L 0.5 nf 4} M11 {W 14.4 L 1 nf 4}
+        M12 {W 4 L 1} M13 {W 2 L 1} M14 {W 8 L 1 nf 2} M15 {W 1 L 1} M16 {W 0.5 L 8}
+        M17 {W 4 L 1 nf 2} M18 {W 0.5 L 1} M19 {W 6 L 1 nf 4} M20 {W 6 L 1 nf 4}
+        M21 {W 6 L 0.5 nf 2} M22 {W 6 L 0.5 nf 2} M23 {W 7.5 L 1 nf 4} M24 {W 7.5 L 1 nf 4}
+        M25 {W 4 L 0.5} M26 {W 4 L 0.5} M27 {W 1 L 8 nf 2} M28 {W 1 L 8 nf 2} M29 {W 6.4 L 1 nf 2}
+        M30 {W 2 L 0.5} M31 {W 2 L 0.5} M32 {W 2 L 0.5} M33 {W 2 L 0.5}
+        M34 {W 1.6 L 1} M35 {W 1.6 L 1} M36 {W 1.2 L 1} M37 {W 1.2 L 1}
+        M38 {W 1 L 0.15} M39 {W 2 L 0.35}
+    }
     gm2 {
         M1 {W 4 L 1} M2 {W 4 L 1} M3 {W 2 L 0.5}
         M4 {W 9 L 0.5 nf 2} M5 {W 9 L 0.5 nf 2} M6 {W 11.25 L 0.5 nf 3} M7 {W 11.25 L 0.5 nf 3}
@@ -397,8 +409,14 @@ proc check_m2 {} {
         set ahi [expr {max($a1,$a2)}]
         for {set j [expr {$i+1}]} {$j < $n} {incr j} {
             lassign [lindex $::m2 $j] nb xb b1 b2 hb vb
-            if {$na eq $nb} continue
             set dx [expr {abs($xa-$xb)}]
+            if {$na eq $nb} {
+                # vias of one net must coincide or keep their spacing too
+                foreach y $va {foreach z $vb {
+                    if {$dx >= 30 && $dx < 80 && abs($y-$z) < 100} {lappend bad "$na vias at $xa and $xb, y $y"}
+                }}
+                continue
+            }
             if {$dx >= 120} continue
             set blo [expr {min($b1,$b2)}]
             set bhi [expr {max($b1,$b2)}]
@@ -455,6 +473,8 @@ proc leaf_end {ybot ytop ports} {
         lassign $r net x
         rect m2 [expr {$x-32}] $ybot [expr {$x+32}] $ytop
     }
+    set ::cellrisers($::leaf) $::riserlist
+    set ::cellheight($::leaf) [list $ybot $ytop]
     # label each port on its first riser
     set n 1
     set ymid [expr {($ybot + $ytop) / 2}]
@@ -467,10 +487,10 @@ proc leaf_end {ybot ytop ports} {
     }
 }
 
-# Chopper: two 2-finger switches a row, mirrored about x = 0 with the sides swapped
-# Strips from the left: bp ap bn | bp an bn. Inner fingers carry ch in the NMOS row and chb
-# in the PMOS row; outer fingers the other phase.
-proc draw_chopper {name leaf nmodel pmodel n p} {
+# Four transmission gates in two rows of 2-finger switches, mirrored about x = 0 with the
+# sides swapped. nets names the six strips from the left, as bp ap bn | bp an bn for a chopper.
+# Inner fingers carry g in the NMOS row and gb in the PMOS row, outer fingers the other phase.
+proc draw_quad {name leaf nmodel pmodel n p nets g gb mid left right ports} {
     leaf_begin $name
     set nw [size $leaf [lindex $n 0] W]
     set nl [size $leaf [lindex $n 0] L]
@@ -482,21 +502,15 @@ proc draw_chopper {name leaf nmodel pmodel n p} {
     set pc [mkcell $pmodel w $pw l $pl nf 2 guard 1 viagt 100]
 
     # rows and channels from the bottom
-    set c0 [channel bot 100 {chb}]
-    set nbot [expr {$c0 + 100}]
-    row [list [list nl $nc 0] [list nr $nc h]] bot $nbot 120
-    set c1 [channel mid [expr {[ring nl top] + 100}] {bp ch {ap an} bn}]
+    set c0 [channel bot 100 [list $gb]]
+    row [list [list nl $nc 0] [list nr $nc h]] bot [expr {$c0 + 100}] 120
+    set c1 [channel mid [expr {[ring nl top] + 100}] $mid]
     row [list [list pl $pc 0] [list pr $pc h]] bot [expr {$c1 + 200}] 120
-    set c2 [channel top [expr {[ring pl top] + 100}] {chb}]
+    set c2 [channel top [expr {[ring pl top] + 100}] [list $gb]]
     set ytop [expr {$c2 + 100}]
-
-    # one well for both PMOS halves
-    lassign $::geo(pl,well) a b c d
-    lassign $::geo(pr,well) e f g h
-    rect nwell [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]
+    well {pl pr}
 
     # strips straight up from NMOS to PMOS
-    set nets {bp ap bn bp an bn}
     set k 0
     foreach dev {l r} {
         for {set s 0} {$s < 3} {incr s} {
@@ -512,33 +526,33 @@ proc draw_chopper {name leaf nmodel pmodel n p} {
     set xo [expr {[ring nr right] + 150}]
     set yt [lindex [gp nl 1 top] 1]
     bar $yt [lindex [gp nl 1 top] 0] [lindex [gp nr 0 top] 0]
-    link ch mid 0 $yt
+    link $g mid 0 $yt
     set yb [lindex [gp nl 0 bot] 1]
     bar $yb -$xo [lindex [gp nl 0 bot] 0]
     bar $yb [lindex [gp nr 1 bot] 0] $xo
-    link chb bot -$xo $yb
-    link chb bot $xo $yb
+    link $gb bot -$xo $yb
+    link $gb bot $xo $yb
     set yt [lindex [gp pl 1 top] 1]
     bar $yt [lindex [gp pl 1 top] 0] [lindex [gp pr 0 top] 0]
-    link chb top 0 $yt
+    link $gb top 0 $yt
     set yb [lindex [gp pl 0 bot] 1]
     bar $yb -$xo [lindex [gp pl 0 bot] 0]
     bar $yb [lindex [gp pr 1 bot] 0] $xo
-    link ch mid -$xo $yb
-    link ch mid $xo $yb
+    link $g mid -$xo $yb
+    link $g mid $xo $yb
 
     # supplies on the ring lines
     rail vss [ring nl bot] [ring nl left] [ring nr right] nrail
     rail vdd [ring pl top] [ring pl left] [ring pr right] prail
 
-    # risers, mirrored
+    # risers from the inside out
     set x [expr {$xo + 200}]
-    foreach {l r} {ap an bp bn ch ch chb chb vss vss vdd vdd} {
-        riser $l -$x
-        riser $r $x
+    foreach l $left r $right {
+        if {$l ne ""} {riser $l -$x}
+        if {$r ne ""} {riser $r $x}
         set x [expr {$x + 160}]
     }
-    leaf_end 0 $ytop {ap an bp bn ch chb vdd vss}
+    leaf_end 0 $ytop $ports
 }
 
 # StrongARM: input, cross-coupled and precharge pairs mirrored about x = 0, then the SR latch
@@ -914,11 +928,255 @@ proc draw_gm2 {} {
     leaf_end 0 $ytop {inp inn prst prstb outp outn cmref ibg2 vdd vss}
 }
 
+# A matched pair as one multi-finger device: each side's fingers in pairs around its own
+# drain strips, AABBBBAA between shared source strips, and a dummy finger at each end
+proc paircell {leaf a b model args} {
+    foreach k {W L nf} {if {[size $leaf $a $k] != [size $leaf $b $k]} {error "$a and $b differ"}}
+    set nf [size $leaf $a nf]
+    if {$nf % 4} {error "$a: the pair needs a multiple of four fingers"}
+    set w [expr {[size $leaf $a W] / double($nf)}]
+    mkcell $model w $w l [size $leaf $a L] nf [expr {2 * $nf + 2}] guard 1 {*}$args
+}
+# Strip and gate nets of such a pair, sources s, drains da and db, gates ga and gb
+proc pairnets {leaf a s da db ga gb} {
+    set n [expr {[size $leaf $a nf] / 4}]
+    set strips [list $s $s]
+    set gates [list $s]
+    foreach half {1 2} {
+        set seq [expr {$half == 1 ? "A B" : "B A"}]
+        foreach x $seq {
+            for {set i 0} {$i < $n} {incr i} {
+                lappend strips [expr {$x eq "A" ? $da : $db}] $s
+                lappend gates [expr {$x eq "A" ? $ga : $gb}] [expr {$x eq "A" ? $ga : $gb}]
+            }
+        }
+    }
+    lappend strips $s
+    lappend gates $s
+    list $strips $gates
+}
+# Tie an end dummy finger's gate pad to its outer strip
+proc dtie {inst k side} {
+    lassign [lindex $::geo($inst,$side) $k] x y
+    set last [expr {$k > 0}]
+    set st [lindex $::geo($inst,strips) [expr {$last ? $k + 1 : $k}]]
+    lassign $st xs y1 y2
+    if {$last} {set xa [expr {$x + 12}]; set xb [expr {$xs + 23}]} else {set xa [expr {$xs - 23}]; set xb [expr {$x - 12}]}
+    if {$side eq "top"} {
+        rect m1 $xa [expr {$y2 - 40}] $xb [expr {$y + 23}]
+    } else {
+        rect m1 $xa [expr {$y - 23}] $xb [expr {$y1 + 40}]
+    }
+}
+# A ring's met1 line out past one side, then down or up to a track
+proc ringtie {inst line side net ch} {
+    set y [ring $inst $line]
+    set x [expr {$side eq "left" ? [ring $inst left] - 160 : [ring $inst right] + 160}]
+    rect m1 [expr {min($x,[ring $inst $side]) - 36}] [expr {$y-23}] [expr {max($x,[ring $inst $side]) + 36}] [expr {$y+23}]
+    link $net $ch $x $y
+}
+# Place a leaf drawn before as a subcell, and drop its risers to this leaf's tracks
+proc placecell {inst cell x y} {
+    box values $x $y $x $y
+    getcell $cell child 0 0 0
+    identify $inst
+    set ::geo($inst,risers) [lmap r $::cellrisers($cell) {list [lindex $r 0] [expr {[lindex $r 1] + $x}]}]
+    set ::geo($inst,y) [expr {$y + [lindex $::cellheight($cell) 0]}]
+    set ::geo($inst,ytop) [expr {$y + [lindex $::cellheight($cell) 1]}]
+}
+proc drop {inst net ch {as ""}} {
+    if {$as eq ""} {set as $net}
+    set y $::geo($inst,y)
+    foreach r $::geo($inst,risers) {
+        lassign $r n x
+        if {$n ne $net} continue
+        set ty $::track($ch,$as)
+        via1 $x $ty
+        rect m2 [expr {$x-16}] $ty [expr {$x+16}] $y
+        span $ch $as $x
+        lappend ::m2 [list $as $x $y $ty 16 [list $ty]]
+    }
+}
+
+# Gm1: folded cascode with the aux pair's 2x2 centroid at the bottom, sinks and cascodes,
+# PMOS cascodes and top sources, input pair and CMFB pairs in their own wells, zero switches
+proc draw_gm1 {} {
+    set L gm1
+    draw_quad gm1_zero gm1 sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 {M1 M3 M5 M7} {M2 M4 M6 M8} \
+        {inp gp vcm vcm gn inn} zero zerob {{inp inn} zero {gp gn} vcm} \
+        {gp inp zero zerob vcm vss vdd} {gn inn zero zerob "" vss vdd} {inp inn vcm zero zerob gp gn vdd vss}
+    save gm1_zero
+    leaf_begin gm1
+    foreach d {M27 M28} {if {[size $L $d nf] != 2} {error "$d: the aux centroid needs two fingers"}}
+    set c(aux) [mkcell sky130_fd_pr__nfet_01v8_lvt w [expr {[size $L M27 W] / 2.0}] l [size $L M27 L] nf 4 guard 1]
+    set c(16) [nfet $L M16 botc 0]
+    foreach d {M29 M17 M14 M36 M37} {set c($d) [nfet $L $d botc 0 viagb 100]}
+    set c(2324) [paircell $L M23 M24 sky130_fd_pr__nfet_01v8 botc 0 viagb 100]
+    foreach d {M25 M26} {set c($d) [nfet $L $d topc 0]}
+    set c(38) [dcell $L M38 sky130_fd_pr__nfet_01v8_lvt topc 0]
+    foreach d {M21 M22} {set c($d) [dcell $L $d sky130_fd_pr__pfet_01v8_lvt botc 0 viagt 100]}
+    set c(39) [dcell $L M39 sky130_fd_pr__pfet_01v8_lvt botc 0 viagt 100]
+    foreach d {M12 M13 M15 M18 M34 M35} {set c($d) [pfet $L $d topc 0 viagt 100]}
+    set c(1920) [paircell $L M19 M20 sky130_fd_pr__pfet_01v8 topc 0 viagt 100]
+    set c(11) [pfet $L M11 botc 0 viagb 100]
+    set c(910) [paircell $L M9 M10 sky130_fd_pr__pfet_01v8_lvt botc 0 viagb 100]
+    foreach {a b} {M30 M31 M32 M33} {
+        foreach k {W L} {if {[size $L $a $k] != [size $L $b $k]} {error "$a and $b differ"}}
+        set c($a) [mkcell sky130_fd_pr__pfet_01v8_lvt w [size $L $a W] l [size $L $a L] nf 2 guard 1 botc 0 viagb 100]
+    }
+
+    # aux pair: two rows, crossed, with the gates facing each other. Each gate pad is as long as
+    # the channel, so the two rows' stubs sit a micron apart on it.
+    set y [channel c0 100 {{tap tan} auxs vbnc vss}]
+    row [list [list na $c(aux) 0] [list m16 $c(16) 0 400]] bot [expr {$y + 100}] 240
+    sd na {tap tap auxs tan tan} c0
+    sd m16 {vbnc vss} c0
+    set y [channel c1 [expr {[rowtop {na m16}] + 100}] {auxp auxn vbnc}]
+    lassign [ringbox $c(aux) h] x1 y1 x2 y2
+    place nb $c(aux) [lindex $::geo(na,origin) 0] [expr {$y + 200 - $y1}] h
+    foreach k {1 2} na {auxp auxn} nb {auxn auxp} {
+        lassign [gp na $k top] x yt
+        link $na c1 [expr {$x - 200}] $yt
+        lassign [gp nb $k bot] x yb
+        link $nb c1 [expr {$x + 200}] $yb
+    }
+    gates m16 vbnc top c1
+    dtie na 0 top
+    dtie na 3 top
+    dtie nb 0 bot
+    dtie nb 3 bot
+    set y [channel c2 [expr {[ring nb top] + 100}] {tap tan auxs vbpc vbn fap fan cmfb cma}]
+    sd nb {tan tan auxs tap tap} c2
+    jump auxs [expr {[ring na right] + 200}] c0 c2
+
+    # bias mirror, sinks and CMFB loads
+    set items [list [list m29 $c(M29) 0] [list m17 $c(M17) 0] [list m14 $c(M14) 0] \
+        [list m2324 $c(2324) 0] [list m37 $c(M37) 0] [list m36 $c(M36) 0]]
+    row $items bot [expr {$y + 200}] 240
+    set n1 {m29 m17 m14 m2324 m37 m36}
+    rail vss [ring m29 bot] [ring m29 left] [ring m36 right] n1rail
+    lassign [pairnets $L M23 vss fap fan cmfb cmfb] strips gnets
+    sd m2324 [lmap n $strips {expr {$n eq "vss" ? "vss:n1rail" : $n}}] c2
+    sd m29 {auxs vss:n1rail auxs} c2
+    sd m17 {vbpc vss:n1rail vbpc} c2
+    sd m14 {vbn vss:n1rail vbn} c2
+    sd m37 {cmfb vss:n1rail} c2
+    sd m36 {vss:n1rail cma} c2
+    set y [channel c3 [expr {[rowtop $n1] + 100}] {vbn cmfb cma vbnc prst}]
+    foreach i {m29 m17 m14} {link vbn c3 [sx $i 1] [gbar $i {0 1} top [sx $i 1]]}
+    set nf [llength $gnets]
+    set x [sx m2324 [expr {$nf / 2}]]
+    link cmfb c3 $x [gbar m2324 [lrange [lsearch -all $gnets cmfb] 0 end] top $x]
+    dtie m2324 0 top
+    dtie m2324 [expr {$nf - 1}] top
+    gates m37 cmfb top c3
+    gates m36 cma top c3
+
+    # NMOS cascodes and the reset switch
+    set items [list [list m25 $c(M25) 0] [list m38 $c(38) 0] [list m26 $c(M26) h]]
+    set ytop [expr {$y + 200 + [rowheight $items]}]
+    row $items top $ytop 240
+    set y [channel c4 [expr {$ytop + 100}] {{fbp fbn} outn outp {tbp tbn}}]
+    sd m25 {fbp outn} c4
+    sd m38 {outn outp} c4
+    sd m26 {outp fbn} c4
+    gates m25 vbnc bot c3
+    gates m26 vbnc bot c3
+    gates m38 prst bot c3
+
+    # PMOS cascodes and the reset switch
+    set items [list [list m21 $c(M21) 0] [list m39 $c(39) 0] [list m22 $c(M21) h]]
+    row $items bot [expr {$y + 200}] 240
+    rail vdd [ring m21 top] [ring m21 left] [ring m22 right] p1rail
+    sd m21 {outn tbp outn} c4
+    sd m39 {outn outp} c4
+    sd m22 {outp tbn outp} c4
+    set y [channel c5 [expr {[rowtop {m21 m39 m22}] + 100}] {prstb vbpc ibg1}]
+    link vbpc c5 [sx m21 1] [gbar m21 {0 1} top [sx m21 1]]
+    link vbpc c5 [sx m22 1] [gbar m22 {0 1} top [sx m22 1]]
+    gates m39 prstb top c5
+
+    # top sources, mirror and CMFB tails
+    set items [list [list m34 $c(M34) 0] [list m18 $c(M18) 0] [list m15 $c(M15) 0] [list m13 $c(M13) 0] \
+        [list m12 $c(M12) 0] [list m1920 $c(1920) 0] [list m35 $c(M35) 0]]
+    set p2 {m34 m18 m15 m13 m12 m1920 m35}
+    set ytop [expr {$y + 200 + [rowheight $items]}]
+    row $items top $ytop 240
+    well [concat {m21 m39 m22} $p2]
+    rail vdd [ring m34 top] [ring m34 left] [ring m35 right] p2rail
+    set y [channel c6 [expr {$ytop + 100}] {ibg1 vbn vbnc vbpc tap tan cs1 cs2 src fap fan cma cmfb vdd}]
+    lassign [pairnets $L M19 vdd tap tan ibg1 ibg1] strips gnets
+    set nf [llength $gnets]
+    sd m1920 [lmap n $strips {expr {$n eq "vdd" ? "vdd:p2rail" : $n}}] c6
+    set x [sx m1920 [expr {$nf / 2}]]
+    link ibg1 c5 $x [gbar m1920 [lsearch -all $gnets ibg1] bot $x]
+    dtie m1920 0 bot
+    dtie m1920 [expr {$nf - 1}] bot
+    foreach i {m15 m13 m12 m34 m35} {gates $i ibg1 bot c5}
+    gates m18 vbpc bot c5
+    sd m18 {vdd:p2rail vbpc} c6
+    sd m15 {vdd:p2rail vbnc} c6
+    sd m13 {vdd:p2rail vbn} c6
+    sd m12 {vdd:p2rail ibg1} c6
+    sd m34 {cs1 vdd:p2rail} c6
+    sd m35 {cs2 vdd:p2rail} c6
+    jump vbpc [expr {[ring m18 left] - 160}] c5 c6
+
+    # tail, input pair and CMFB pairs, each in its own well
+    set items [list [list m11 $c(11) 0] [list m3031 $c(M30) 0 440] [list m910 $c(910) 0 440] [list m3233 $c(M32) h 440]]
+    row $items bot [expr {$y + 300}] 440
+    set p3 {m11 m3031 m910 m3233}
+    sd m11 {src vdd src vdd src} c6
+    ringtie m11 bot left vdd c6
+    lassign [pairnets $L M9 src fap fan gp gn] strips gnets
+    sd m910 $strips c6
+    ringtie m910 bot left src c6
+    sd m3031 {cma cs1 cmfb} c6
+    ringtie m3031 bot left cs1 c6
+    sd m3233 {cmfb cs2 cma} c6
+    ringtie m3233 bot right cs2 c6
+    set y [channel c7 [expr {[rowtop $p3] + 100}] {ibg1 outp outn cmref gp gn}]
+    set y [channel c8 [expr {$y + 200}] {gp gn {inp inn} vcm zero zerob vdd vss}]
+    link ibg1 c7 [sx m11 2] [gbar m11 {0 1 2 3} top [sx m11 2]]
+    set nf [llength $gnets]
+    gates m910 [lreplace [lreplace $gnets 0 0 -] end end -] top c7
+    dtie m910 0 top
+    dtie m910 [expr {$nf - 1}] top
+    gates m3031 {outp cmref} top c7
+    gates m3233 {cmref outn} top c7
+
+    # zero switches on top
+    lassign $::cellheight(gm1_zero) zb zt
+    placecell zero gm1_zero 0 [expr {$y + 300}]
+    foreach n {inp inn vcm zero zerob gp gn vdd vss} {drop zero $n c8}
+    jump gp [expr {[ring m910 left] - 160}] c7 c8
+    jump gn [expr {[ring m910 right] + 160}] c7 c8
+    set ytop [expr {$::geo(zero,ytop) + 100}]
+
+    set xl 0
+    foreach i [array names ::geo *,ring] {
+        lassign $::geo($i) x1 y1 x2 y2
+        set xl [expr {max($xl, -$x1, $x2)}]
+    }
+    foreach r $::geo(zero,risers) {set xl [expr {max($xl, abs([lindex $r 1]))}]}
+    set x [expr {$xl + 300}]
+    foreach l {inp auxp fap tap fbp tbp outn vcm zero prst ibg1 vbn cma vbpc vss vdd} \
+        r {inn auxn fan tan fbn tbn outp cmref zerob prstb vbnc cmfb "" vss vdd ""} {
+        if {$l ne ""} {riser $l -$x}
+        if {$r ne ""} {riser $r $x}
+        set x [expr {$x + 160}]
+    }
+    leaf_end 0 $ytop {inp inn vcm zero zerob prst prstb auxp auxn cmref outp outn fap fan fbp fbn tap tan tbp tbn ibg1 vdd vss}
+}
+
 # Leaves, then the core
 if {[catch {
-    draw_chopper chopper chopper sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 {M1 M3 M5 M7} {M2 M4 M6 M8}
+    draw_quad chopper chopper sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 {M1 M3 M5 M7} {M2 M4 M6 M8} \
+        {bp ap bn bp an bn} ch chb {bp ch {ap an} bn} \
+        {ap bp ch chb vss vdd} {an bn ch chb vss vdd} {ap an bp bn ch chb vdd vss}
     draw_strongarm
     draw_gm2
+    draw_gm1
     writeall force
 } err]} {
     puts stderr "layout: $err"
