@@ -30,6 +30,25 @@ set sizes {
         M34 {W 1.6 L 1} M35 {W 1.6 L 1} M36 {W 1.2 L 1} M37 {W 1.2 L 1}
         M38 {W 1 L 0.15} M39 {W 2 L 0.35}
     }
+    dcia {
+        M101 {W 1 L 0.15} M103 {W 1 L 0.15} M105 {W 1 L 0.15} M107 {W 1 L 0.15}
+        M102 {W 2 L 0.35} M104 {W 2 L 0.35} M106 {W 2 L 0.35} M108 {W 2 L 0.35}
+        M109 {W 1 L 0.15} M111 {W 1 L 0.15} M113 {W 1 L 0.15} M115 {W 1 L 0.15}
+        M110 {W 2 L 0.35} M112 {W 2 L 0.35} M114 {W 2 L 0.35} M116 {W 2 L 0.35}
+        M117 {W 1 L 0.15} M119 {W 1 L 0.15} M121 {W 1 L 0.15} M123 {W 1 L 0.15}
+        M118 {W 2 L 0.35} M120 {W 2 L 0.35} M122 {W 2 L 0.35} M124 {W 2 L 0.35}
+        M1 {W 1 L 0.15} M2 {W 2 L 0.35} M3 {W 1 L 0.15} M4 {W 2 L 0.35} M5 {W 1 L 0.35} M6 {W 1 L 0.35}
+        M7 {W 4 L 0.5 nf 4} M8 {W 4 L 0.5} M9 {W 4 L 0.5} M10 {W 8 L 1 nf 2}
+        M11 {W 4 L 0.5 nf 4} M12 {W 4 L 0.5} M13 {W 4 L 0.5} M14 {W 8 L 1 nf 2}
+        M15 {W 4 L 2 nf 2} M16 {W 1 L 1} M17 {W 1 L 1} M18 {W 0.75 L 2} M19 {W 1 L 1} M20 {W 1 L 1}
+        M21 {W 0.75 L 2} M22 {W 2.8 L 1} M23 {W 2.8 L 1} M24 {W 10 L 1 nf 2} M25 {W 1.5 L 1}
+        M26 {W 0.5 L 2} M27 {W 2 L 1} M28 {W 0.42 L 4} M29 {W 0.42 L 4} M30 {W 0.5 L 2}
+        M31 {W 2 L 1} M32 {W 0.42 L 5}
+        R1 {W 0.35 L 174 segments 4} R2 {W 0.35 L 174 segments 4}
+        R3 {W 0.35 L 150 segments 4} R4 {W 0.35 L 150 segments 4}
+        C1 {W 22.2 L 22.2} C2 {W 22.2 L 22.2} C3 {W 15.6 L 15.6} C4 {W 15.6 L 15.6}
+        C5 {W 6.5 L 6.5} C6 {W 6.5 L 6.5}
+    }
     gm2 {
         M1 {W 4 L 1} M2 {W 4 L 1} M3 {W 2 L 0.5}
         M4 {W 9 L 0.5 nf 2} M5 {W 9 L 0.5 nf 2} M6 {W 11.25 L 0.5 nf 3} M7 {W 11.25 L 0.5 nf 3}
@@ -177,10 +196,10 @@ proc place {inst cell x y orient} {
         set yc [expr {($y1+$y2)/2}]
         switch $layer {
             ndiffc - pdiffc {lappend strips [list $xc $y1 $y2]}
-            polycont {lappend pads [list $xc $yc]}
+            polycont {lappend pads [list $xc $yc [expr {($x2 - $x1) / 2}]]}
             nwell - pwell {set well $b}
             xpolycontact {lappend heads [list $xc $yc]}
-            mimcapcontact {set ::geo($inst,top) $b}
+            mimcapcontact {set ::geo($inst,capc) $b}
             metal3 {set m3 [expr {[info exists m3] ? [boxunion $m3 $b] : $b}]}
         }
     }
@@ -230,7 +249,32 @@ proc gp {inst k side} {
     set p [lindex $::geo($inst,$side) $k]
     if {$p eq ""} {error "$inst finger $k has no $side gate pad"}
     lassign $p x y
+    set ::padused($inst,$k,$side) 1
     list $x [expr {$side eq "top" ? $y + 20 : $y - 20}]
+}
+# Unused gate pads under met1's minimum area grow away from the channel of their device
+proc padfill {} {
+    foreach key [array names ::geo *,top] {
+        set inst [lindex [split $key ,] 0]
+        foreach side {top bot} {
+            set k 0
+            foreach p $::geo($inst,$side) {
+                if {$p ne "" && ![info exists ::padused($inst,$k,$side)]} {
+                    lassign $p x y hw
+                    set w [expr {2 * $hw + 24}]
+                    if {$w * 46 < 3320} {
+                        set h [expr {int(ceil(3400.0 / $w))}]
+                        if {$side eq "top"} {
+                            rect m1 [expr {$x-$hw-12}] [expr {$y-23}] [expr {$x+$hw+12}] [expr {$y-23+$h}]
+                        } else {
+                            rect m1 [expr {$x-$hw-12}] [expr {$y+23-$h}] [expr {$x+$hw+12}] [expr {$y+23}]
+                        }
+                    }
+                }
+                incr k
+            }
+        }
+    }
 }
 proc ring {inst side} {
     lassign $::geo($inst,ring) x1 y1 x2 y2
@@ -273,7 +317,8 @@ proc row {items align y {gap 160}} {
 proc leaf_begin {name} {
     set ::leaf $name
     load $name
-    foreach v {track tx risers local} {array unset ::$v}
+    foreach v {track tx risers local tvias padused} {array unset ::$v}
+    array unset ::geo
     array set ::risers {}
     set ::m2 {}
     set ::riserlist {}
@@ -299,14 +344,32 @@ proc span {ch net x} {
     }
 }
 
+# A via onto a track; one within a via's pitch of another of its net joins that one on met2
+# instead, because two cuts that close break the via spacing. Returns the via's height or "".
+proc tvia {ch net x} {
+    set ty $::track($ch,$net)
+    if {[info exists ::tvias($ch,$net)]} {
+        foreach v $::tvias($ch,$net) {
+            if {$v == $x} {return $ty}
+            if {abs($v - $x) < 80} {
+                rect m2 [expr {min($v,$x)-26}] [expr {$ty-36}] [expr {max($v,$x)+26}] [expr {$ty+36}]
+                return ""
+            }
+        }
+    }
+    lappend ::tvias($ch,$net) $x
+    via1 $x $ty
+    return $ty
+}
+
 # met2 from a via at a pad to the net's track
 proc link {net ch x y {dir h}} {
     set ty $::track($ch,$net)
     via1 $x $y $dir
-    via1 $x $ty
+    set v [tvia $ch $net $x]
     rect m2 [expr {$x-16}] $y [expr {$x+16}] $ty
     span $ch $net $x
-    lappend ::m2 [list $net $x $y $ty 16 [list $y $ty]]
+    lappend ::m2 [list $net $x $y $ty 16 [concat $y $v]]
 }
 # met2 between two pads, tapping the net's tracks on the way
 proc strap {net x y1 y2 {chs {}} {dir1 v} {dir2 v}} {
@@ -315,9 +378,8 @@ proc strap {net x y1 y2 {chs {}} {dir1 v} {dir2 v}} {
     rect m2 [expr {$x-16}] $y1 [expr {$x+16}] $y2
     set vias [list $y1 $y2]
     foreach ch $chs {
-        via1 $x $::track($ch,$net)
+        lappend vias {*}[tvia $ch $net $x]
         span $ch $net $x
-        lappend vias $::track($ch,$net)
     }
     lappend ::m2 [list $net $x $y1 $y2 16 $vias]
 }
@@ -370,9 +432,12 @@ proc gbar {inst fingers side xto} {
 }
 # met2 between the tracks of a net in two channels, in a gap between devices
 proc jump {net x cha chb} {
-    strap $net $x $::track($cha,$net) $::track($chb,$net) {} h h
+    set ya [tvia $cha $net $x]
+    set yb [tvia $chb $net $x]
+    rect m2 [expr {$x-16}] $::track($cha,$net) [expr {$x+16}] $::track($chb,$net)
     span $cha $net $x
     span $chb $net $x
+    lappend ::m2 [list $net $x $::track($cha,$net) $::track($chb,$net) 16 [concat $ya $yb]]
 }
 # Top and bottom ring lines of a row, and one well over its PMOS
 proc rowheight {items} {
@@ -444,6 +509,7 @@ proc check_tracks {} {
 }
 
 proc leaf_end {ybot ytop ports} {
+    padfill
     foreach r $::riserlist {
         lassign $r net x
         lappend ::m2 [list $net $x $ybot $ytop 32 {}]
@@ -506,18 +572,25 @@ proc draw_quad {name leaf nmodel pmodel n p nets g gb mid left right ports} {
     row [list [list nl $nc 0] [list nr $nc h]] bot [expr {$c0 + 100}] 120
     set c1 [channel mid [expr {[ring nl top] + 100}] $mid]
     row [list [list pl $pc 0] [list pr $pc h]] bot [expr {$c1 + 200}] 120
-    set c2 [channel top [expr {[ring pl top] + 100}] [list $gb]]
+    set aligned [expr {$nl == $pl}]
+    set tracks [list $gb]
+    if {!$aligned} {foreach t $mid {if {$t ne $g} {lappend tracks $t}}}
+    set c2 [channel top [expr {[ring pl top] + 100}] $tracks]
     set ytop [expr {$c2 + 100}]
     well {pl pr}
 
-    # strips straight up from NMOS to PMOS
+    # strips straight up from NMOS to PMOS where their lengths match, else each row up to
+    # its own channel, the two joined by the risers
     set k 0
     foreach dev {l r} {
         for {set s 0} {$s < 3} {incr s} {
             set net [lindex $nets $k]
-            set x [sx n$dev $s]
-            if {$x != [sx p$dev $s]} {error "$name: NMOS and PMOS strips do not line up"}
-            strap $net $x [sy n$dev $s] [sy p$dev $s] {mid}
+            if {$aligned} {
+                strap $net [sx n$dev $s] [sy n$dev $s] [sy p$dev $s] {mid}
+            } else {
+                link $net mid [sx n$dev $s] [sy n$dev $s] v
+                link $net top [sx p$dev $s] [sy p$dev $s] v
+            }
             incr k
         }
     }
@@ -795,25 +868,28 @@ proc resroute {inst pair a b botch topch} {
 
 # MIM plates down to m2 below the capacitor: the bottom plate on m3, the top plate on m4
 # (other met3 keeps 1.2 um from the plate and 1.34 um from the MIM layer)
-proc capdrop {inst net side x ch} {
+proc capdrop {inst net side x ch {dir down}} {
     lassign $::geo($inst,plate) px1 py1 px2 py2
+    lassign $::geo($inst,capc) tx1 ty1 tx2 ty2
+    set up [expr {$dir eq "up"}]
+    set edge [expr {$up ? $py2 : $py1}]
+    set s [expr {$up ? 1 : -1}]
     if {$side eq "bot"} {
-        set yl [expr {$py1 - 160}]
-        rect m3 [expr {$x-40}] $yl [expr {$x+40}] [expr {$py1+40}]
+        set yl [expr {$edge + $s * 160}]
+        rect m3 [expr {$x-40}] $yl [expr {$x+40}] [expr {$edge - $s * 40}]
         via2 $x $yl
     } else {
-        set yl [expr {$py1 - 300}]
-        lassign $::geo($inst,top) tx1 ty1 tx2 ty2
-        rect m4 [expr {$x-40}] $yl [expr {$x+40}] [expr {$ty1+40}]
+        set yl [expr {$edge + $s * 300}]
+        rect m4 [expr {$x-40}] $yl [expr {$x+40}] [expr {($up ? $ty2 : $ty1) - $s * 40}]
         via3 $x $yl
         rect m3 [expr {$x-50}] [expr {$yl-50}] [expr {$x+50}] [expr {$yl+50}]
         via2 $x $yl
     }
     set ty $::track($ch,$net)
-    via1 $x $ty
+    set v [tvia $ch $net $x]
     rect m2 [expr {$x-16}] $ty [expr {$x+16}] $yl
     span $ch $net $x
-    lappend ::m2 [list $net $x $yl $ty 16 [list $yl $ty]]
+    lappend ::m2 [list $net $x $yl $ty 16 [concat $yl $v]]
 }
 
 # Gm2: input pair and loads mirrored about x = 0, reset switches on the axis, CMFB below the
@@ -961,11 +1037,12 @@ proc dtie {inst k side} {
     set last [expr {$k > 0}]
     set st [lindex $::geo($inst,strips) [expr {$last ? $k + 1 : $k}]]
     lassign $st xs y1 y2
-    if {$last} {set xa [expr {$x + 12}]; set xb [expr {$xs + 23}]} else {set xa [expr {$xs - 23}]; set xb [expr {$x - 12}]}
+    if {$last} {set xa [expr {$x + 12}]; set xb [expr {$xs + 26}]} else {set xa [expr {$xs - 26}]; set xb [expr {$x - 12}]}
+    set ym [expr {($y1 + $y2) / 2}]
     if {$side eq "top"} {
-        rect m1 $xa [expr {$y2 - 40}] $xb [expr {$y + 23}]
+        rect m1 $xa [expr {$ym - 36}] $xb [expr {$y + 23}]
     } else {
-        rect m1 $xa [expr {$y - 23}] $xb [expr {$y1 + 40}]
+        rect m1 $xa [expr {$y - 23}] $xb [expr {$ym + 36}]
     }
 }
 # A ring's met1 line out past one side, then down or up to a track
@@ -984,17 +1061,18 @@ proc placecell {inst cell x y} {
     set ::geo($inst,y) [expr {$y + [lindex $::cellheight($cell) 0]}]
     set ::geo($inst,ytop) [expr {$y + [lindex $::cellheight($cell) 1]}]
 }
-proc drop {inst net ch {as ""}} {
+proc rise {inst net ch {as ""}} {drop $inst $net $ch $as ytop}
+proc drop {inst net ch {as ""} {edge y}} {
     if {$as eq ""} {set as $net}
-    set y $::geo($inst,y)
+    set y $::geo($inst,$edge)
     foreach r $::geo($inst,risers) {
         lassign $r n x
         if {$n ne $net} continue
         set ty $::track($ch,$as)
-        via1 $x $ty
+        set v [tvia $ch $as $x]
         rect m2 [expr {$x-16}] $ty [expr {$x+16}] $y
         span $ch $as $x
-        lappend ::m2 [list $as $x $y $ty 16 [list $ty]]
+        lappend ::m2 [list $as $x $y $ty 16 $v]
     }
 }
 
@@ -1169,6 +1247,242 @@ proc draw_gm1 {} {
     leaf_end 0 $ytop {inp inn vcm zero zerob prst prstb auxp auxn cmref outp outn fap fan fbp fbn tap tan tbp tbn ibg1 vdd vss}
 }
 
+# DCIA: telescopic OTA with its CMFB at the bottom, output caps below it, choppers, window
+# and reset switches, the resistor pairs and the integrating and window capacitors on top
+proc draw_dcia {} {
+    set L dcia
+    draw_quad dcia_chop dcia sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt \
+        {M101 M103 M105 M107 M109 M111 M113 M115 M117 M119 M121 M123} \
+        {M102 M104 M106 M108 M110 M112 M114 M116 M118 M120 M122 M124} \
+        {bp ap bn bp an bn} ch chb {bp ch {ap an} bn} \
+        {ap bp ch chb vss vdd} {an bn ch chb vss vdd} {ap an bp bn ch chb vdd vss}
+    leaf_begin dcia
+    set nl sky130_fd_pr__nfet_01v8_lvt
+    set pl sky130_fd_pr__pfet_01v8_lvt
+    foreach d {M26 M30 M18 M15 M21 M28 M32} {set c($d) [nfet $L $d topc 0]}
+    foreach d {M16 M19} {
+        set e [expr {$d eq "M16" ? "M17" : "M20"}]
+        foreach k {W L} {if {[size $L $d $k] != [size $L $e $k]} {error "$d and $e differ"}}
+        set c($d) [mkcell sky130_fd_pr__nfet_01v8 w [size $L $d W] l [size $L $d L] nf 2 guard 1 botc 0]
+    }
+    set c(711) [paircell $L M7 M11 sky130_fd_pr__nfet_01v8 botc 0]
+    foreach d {M8 M12} {set c($d) [nfet $L $d botc 0]}
+    foreach d {M9 M13} {set c($d) [pfet $L $d topc 0 viagt 100]}
+    foreach d {M24 M25 M27 M10 M22 M23 M14 M31 M29} {set c($d) [pfet $L $d botc 0 viagb 100]}
+    foreach d {M1 M3} {set c($d) [dcell $L $d $nl topc 0]}
+    foreach d {M2 M4 M5 M6} {set c($d) [dcell $L $d $pl botc 0 viagt 100]}
+    foreach d {C1 C2 C3 C4 C5 C6} {set c($d) [mkcell sky130_fd_pr__cap_mim_m3_1 w [size $L $d W] l [size $L $d L]]}
+    set c(R12) [rescell $L R1 R2]
+    set c(R34) [rescell $L R3 R4]
+
+    # output load capacitors at the bottom, mirrored, feeding up
+    lassign [cellbox $c(C3) metal3] x1 y1 x2 y2
+    place c3 $c(C3) [expr {-300 - $x2}] [expr {100 - $y1}] 0
+    place c4 $c(C4) [expr {300 + $x2}] [expr {100 - $y1}] h
+    lassign $::geo(c3,plate) px1 py1 px2 py2
+    set y [channel c0 [expr {$py2 + 500}] {{auxp auxn} vss nb cmref vcn}]
+    capdrop c3 auxp top [expr {$px1 + 300}] c0 up
+    capdrop c3 vss bot [expr {$px2 - 300}] c0 up
+    capdrop c4 auxn top [expr {-$px1 - 300}] c0 up
+    capdrop c4 vss bot [expr {-$px2 + 300}] c0 up
+
+    # tail, CMFB tails and bias sinks
+    set n1 {m26 m30 m18 m15 m21 m28 m32}
+    set items [list [list m26 $c(M26) 0] [list m30 $c(M30) 0] [list m18 $c(M18) 0] [list m15 $c(M15) 0] \
+        [list m21 $c(M21) h] [list m28 $c(M28) 0] [list m32 $c(M32) 0]]
+    set ytop [expr {$y + 200 + [rowheight $items]}]
+    row $items top $ytop 240
+    set y [channel c1 [expr {$ytop + 100}] {vss nb vcp vcn cmref tail {ta tb} cmx cmy cp cn}]
+    sd m26 {nb vss} c1
+    sd m30 {vcp vss} c1
+    sd m18 {ta vss} c1
+    sd m15 {tail vss tail} c1
+    sd m21 {vss tb} c1
+    sd m28 {vcn tail} c1
+    sd m32 {cmref vss} c1
+    foreach i {m26 m30 m18 m21} {gates $i nb bot c0}
+    link nb c0 [sx m15 1] [gbar m15 {0 1} bot [sx m15 1]]
+    gates m28 vcn bot c0
+    gates m32 cmref bot c0
+
+    # input pair in the middle of the two CMFB pairs
+    set items [list [list m1617 $c(M16) 0] [list m711 $c(711) 0] [list m1920 $c(M19) h]]
+    row $items bot [expr {$y + 200}] 240
+    sd m1617 {cmx ta cmy} c1
+    sd m1920 {cmy tb cmx} c1
+    lassign [pairnets $L M7 tail cp cn gp gn] strips gnets
+    sd m711 $strips c1
+    set y [channel c2 [expr {[rowtop {m1617 m711 m1920}] + 100}] {cmref gp gn op on cp cn}]
+    gates m1617 {op cmref} top c2
+    gates m1920 {cmref on} top c2
+    gates m711 [lreplace [lreplace $gnets 0 0 -] end end -] top c2
+    dtie m711 0 top
+    dtie m711 [expr {[llength $gnets] - 1}] top
+    jump cp [expr {[ring m1617 left] - 160}] c1 c2
+    jump cn [expr {[ring m1920 right] + 160}] c1 c2
+
+    # cascodes
+    row [list [list m8 $c(M8) 0] [list m12 $c(M12) h]] bot [expr {$y + 200}] 240
+    sd m8 {cp op} c2
+    sd m12 {on cn} c2
+    set y [channel c3 [expr {[rowtop {m8 m12}] + 100}] {vcn vcp}]
+    gates m8 vcn top c3
+    gates m12 vcn top c3
+    set items [list [list m9 $c(M9) 0] [list m13 $c(M13) h]]
+    set ytop [expr {$y + 200 + [rowheight $items]}]
+    row $items top $ytop 240
+    rail vdd [ring m9 top] [ring m9 left] [ring m13 right] p1rail
+    gates m9 vcp bot c3
+    gates m13 vcp bot c3
+    set y [channel c4 [expr {$ytop + 100}] {{op on} {ep en} cmx cmy ibd nb vcn cmref vcp}]
+    sd m9 {op ep} c4
+    sd m13 {en on} c4
+
+    # loads, CMFB diodes and bias mirrors
+    set items [list [list m24 $c(M24) 0] [list m25 $c(M25) 0] [list m27 $c(M27) 0] [list m10 $c(M10) 0] \
+        [list m22 $c(M22) 0] [list m23 $c(M23) h] [list m14 $c(M14) h] [list m31 $c(M31) 0] [list m29 $c(M29) 0]]
+    set p2 {m24 m25 m27 m10 m22 m23 m14 m31 m29}
+    row $items bot [expr {$y + 200}] 240
+    well [concat {m9 m13} $p2]
+    rail vdd [ring m24 bot] [ring m24 left] [ring m29 right] p2rail
+    sd m24 {ibd vdd:p2rail ibd} c4
+    sd m25 {nb vdd:p2rail} c4
+    sd m27 {vcn vdd:p2rail} c4
+    sd m10 {vdd:p2rail ep vdd:p2rail} c4
+    sd m22 {cmx vdd:p2rail} c4
+    sd m23 {vdd:p2rail cmy} c4
+    sd m14 {vdd:p2rail en vdd:p2rail} c4
+    sd m31 {cmref vdd:p2rail} c4
+    sd m29 {vcp vdd:p2rail} c4
+    set y [channel c5 [expr {[rowtop $p2] + 100}] {ibd cmy cmx vcp win gp gn {op on} chop chopb vdd vss prep pren}]
+    link ibd c5 [sx m24 1] [gbar m24 {0 1} top [sx m24 1]]
+    foreach i {m25 m27 m31} {gates $i ibd top c5}
+    link cmy c5 [sx m10 1] [gbar m10 {0 1} top [sx m10 1]]
+    link cmy c5 [sx m14 1] [gbar m14 {0 1} top [sx m14 1]]
+    gates m22 cmx top c5
+    gates m23 cmy top c5
+    gates m29 vcp top c5
+
+    # choppers: input demodulator, amplifier input, amplifier output
+    lassign $::cellheight(dcia_chop) cb ct
+    set wch 0
+    foreach r $::cellrisers(dcia_chop) {set wch [expr {max($wch, abs([lindex $r 1]))}]}
+    set pitch [expr {2 * $wch + 600}]
+    set ych [expr {$y + 300}]
+    placecell ch1 dcia_chop -$pitch $ych
+    placecell ch2 dcia_chop 0 $ych
+    placecell ch3 dcia_chop $pitch $ych
+    foreach i {ch1 ch2 ch3} {
+        foreach n {ch chb vdd vss} as {chop chopb vdd vss} {drop $i $n c5 $as}
+    }
+    drop ch1 ap c5 prep
+    drop ch1 an c5 pren
+    drop ch2 bp c5 gp
+    drop ch2 bn c5 gn
+    drop ch3 ap c5 op
+    drop ch3 an c5 on
+    set y [channel c6 [expr {$::geo(ch1,ytop) + 200}] {dp dn sp sn auxp auxn}]
+    rise ch1 bp c6 dp
+    rise ch1 bn c6 dn
+    rise ch2 ap c6 sp
+    rise ch2 an c6 sn
+    rise ch3 bp c6 auxp
+    rise ch3 bn c6 auxn
+
+    # window and reset switches
+    set items [list [list m1 $c(M1) 0] [list m3 $c(M3) h]]
+    row $items bot [expr {$y + 300}] 240
+    set y [channel c7 [expr {[rowtop {m1 m3}] + 100}] {dp dn wp wn win sp sn auxp auxn}]
+    sd m1 {dp wp} c7
+    sd m3 {wn dn} c7
+    set xo [expr {[ring m1 left] - 160}]
+    link win c7 $xo [gbar m1 {0} bot $xo]
+    set xo [expr {[ring m3 right] + 160}]
+    link win c7 $xo [gbar m3 {0} bot $xo]
+    set items [list [list m5 $c(M5) 0] [list m2 $c(M2) 0] [list m4 $c(M4) h] [list m6 $c(M6) h]]
+    row $items bot [expr {$y + 200}] 240
+    well {m5 m2 m4 m6}
+    sd m5 {auxp sp} c7
+    sd m2 {dp wp} c7
+    sd m4 {wn dn} c7
+    sd m6 {sn auxn} c7
+    set y [channel c8 [expr {[rowtop {m5 m2 m4 m6}] + 100}] {winb rstb vdd}]
+    gates m2 winb top c8
+    gates m4 winb top c8
+    gates m5 rstb top c8
+    gates m6 rstb top c8
+    foreach {i side} {m5 left m6 right} {ringtie $i top $side vdd c8}
+    set xj [expr {min([ring m1 left], [ring m5 left]) - 400}]
+    foreach {l r} {dp dn sp sn auxp auxn} {
+        jump $l $xj c6 c7
+        jump $r [expr {-$xj}] c6 c7
+        set xj [expr {$xj - 160}]
+    }
+
+    set xj [expr {min([ring m1 left], [ring m5 left]) - 400}]
+    foreach {l r} {dp dn sp sn auxp auxn} {set xj [expr {$xj - 160}]}
+
+    # resistor pairs
+    lassign [resnodes R1 4] t1 b1
+    lassign [resnodes R2 4] t2 b2
+    lassign [resnodes R3 4] t3 b3
+    lassign [resnodes R4 4] t4 b4
+    set y [channel c9 [expr {$y + 200}] [list sp sn wp wn auxp auxn zp zn [concat $b1 $b3] [concat $b2 $b4]]]
+    set items [list [list r12 $c(R12) 0] [list r34 $c(R34) 0]]
+    row $items bot [expr {$y + 200}] 400
+    set y [channel c10 [expr {[rowtop {r12 r34}] + 100}] [list [concat $t1 $t3] [concat $t2 $t4] sp sn wp wn zp zn]]
+    resroute r12 R1R2 {R1 sp wp} {R2 sn wn} c9 c10
+    resroute r34 R3R4 {R3 auxp zp} {R4 auxn zn} c9 c10
+    foreach {l r} {sp sn wp wn} {
+        jump $l $xj c7 c9
+        jump $r [expr {-$xj}] c7 c9
+        set xj [expr {$xj - 160}]
+    }
+    foreach n {sp sn wp wn zp zn} x [list [expr {[ring r12 left] - 400}] [expr {[ring r34 right] + 400}] \
+        [expr {[ring r12 left] - 560}] [expr {[ring r34 right] + 560}] \
+        [expr {[ring r12 left] - 720}] [expr {[ring r34 right] + 720}]] {jump $n $x c9 c10}
+
+    # integrating and window capacitors, mirrored
+    lassign [cellbox $c(C1) metal3] x1 y1 x2 y2
+    lassign [cellbox $c(C5) metal3] u1 v1 u2 v2
+    set ycap [expr {$y + 700}]
+    place c1 $c(C1) [expr {-300 - $x2}] [expr {$ycap - $y1}] 0
+    place c2 $c(C2) [expr {300 + $x2}] [expr {$ycap - $y1}] h
+    set xc5 [expr {[lindex $::geo(c1,plate) 0] - 300 - $u2}]
+    place c5 $c(C5) $xc5 [expr {$ycap - $v1}] 0
+    place c6 $c(C6) [expr {-$xc5}] [expr {$ycap - $v1}] h
+    lassign $::geo(c1,plate) px1 py1 px2 py2
+    capdrop c1 sp top [expr {$px1 + 300}] c10
+    capdrop c1 zp bot [expr {$px2 - 300}] c10
+    capdrop c2 sn top [expr {-$px1 - 300}] c10
+    capdrop c2 zn bot [expr {-$px2 + 300}] c10
+    lassign $::geo(c5,plate) px1 py1 px2 py2
+    capdrop c5 sp top [expr {$px1 + 300}] c10
+    capdrop c5 wp bot [expr {$px2 - 300}] c10
+    capdrop c6 sn top [expr {-$px1 - 300}] c10
+    capdrop c6 wn bot [expr {-$px2 + 300}] c10
+    set ytop [expr {[lindex $::geo(c1,plate) 3] + 200}]
+
+    set xl 0
+    foreach i [array names ::geo *,ring] {
+        lassign $::geo($i) x1 y1 x2 y2
+        set xl [expr {max($xl, -$x1, $x2)}]
+    }
+    foreach i [array names ::geo *,plate] {
+        lassign $::geo($i) x1 y1 x2 y2
+        set xl [expr {max($xl, -$x1, $x2)}]
+    }
+    foreach i {ch1 ch3} {foreach r $::geo($i,risers) {set xl [expr {max($xl, abs([lindex $r 1]))}]}}
+    set x [expr {$xl + 300}]
+    foreach l {prep auxp chop op gp cmref vcn nb cmx win rstb ibd vss vdd} \
+        r {pren auxn chopb on gn vcp cmy winb "" "" "" "" vss vdd} {
+        if {$l ne ""} {riser $l -$x}
+        if {$r ne ""} {riser $r $x}
+        set x [expr {$x + 160}]
+    }
+    leaf_end 0 $ytop {prep pren auxp auxn win winb chop chopb rstb ibd vdd vss}
+}
+
 # Leaves, then the core
 if {[catch {
     draw_quad chopper chopper sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 {M1 M3 M5 M7} {M2 M4 M6 M8} \
@@ -1177,6 +1491,7 @@ if {[catch {
     draw_strongarm
     draw_gm2
     draw_gm1
+    draw_dcia
     writeall force
 } err]} {
     puts stderr "layout: $err"
