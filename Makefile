@@ -131,6 +131,15 @@ build/layout/cmp_core.gds: layout/cmp_core.tcl
 		|| { tail -20 build/layout/magic.log; exit 1; }
 	@grep '^layout:' build/layout/magic.log
 
+# LVS schematic of the drawn core: its leaves and the two levels above them
+CORE_LEAVES := chopper gm1 gm2 strongarm dcia
+.PHONY: core-netlist
+core-netlist: build/lvs/cmp_core.spice
+
+build/lvs/cmp_core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/comparator.spice spice/cmp_core.spice
+	@mkdir -p $(@D)
+	{ echo '* Comparator core for LVS'; cat $^; } > $@
+
 # Picture of the drawn core
 layout-png: doc/cmp_core.png
 

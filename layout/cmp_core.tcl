@@ -317,7 +317,7 @@ proc row {items align y {gap 160}} {
 proc leaf_begin {name} {
     set ::leaf $name
     load $name
-    foreach v {track tx risers local tvias padused} {array unset ::$v}
+    foreach v {track tx risers local tvias padused twidth} {array unset ::$v}
     array unset ::geo
     array set ::risers {}
     set ::m2 {}
@@ -326,13 +326,17 @@ proc leaf_begin {name} {
 }
 
 # Tracks of a channel from y0 upwards; each track holds one or more nets
+proc halfwidth {net} {expr {[info exists ::twidth($net)] ? $::twidth($net) : 26}}
 proc channel {ch y0 tracks} {
     set y $y0
+    set prev ""
     foreach t $tracks {
+        set h [tcl::mathfunc::max {*}[lmap net $t {halfwidth $net}]]
+        if {$prev ne ""} {set y [expr {$y + $prev + $::trackpitch - 52 + $h}]} else {set y [expr {$y + $h - 26}]}
         foreach net $t {set ::track($ch,$net) $y}
-        set y [expr {$y + $::trackpitch}]
+        set prev $h
     }
-    return [expr {$y - $::trackpitch}]
+    return $y
 }
 proc span {ch net x} {
     if {![info exists ::track($ch,$net)]} {error "no track for $net in $ch"}
@@ -533,7 +537,8 @@ proc leaf_end {ybot ytop ports} {
                 via1 $rx $y
             }
         }
-        rect m1 [expr {$xa-36}] [expr {$y-26}] [expr {$xb+36}] [expr {$y+26}]
+        set hw [halfwidth $net]
+        rect m1 [expr {$xa-36}] [expr {$y-$hw}] [expr {$xb+36}] [expr {$y+$hw}]
     }
     foreach r $::riserlist {
         lassign $r net x
@@ -1060,6 +1065,7 @@ proc placecell {inst cell x y} {
     set ::geo($inst,risers) [lmap r $::cellrisers($cell) {list [lindex $r 0] [expr {[lindex $r 1] + $x}]}]
     set ::geo($inst,y) [expr {$y + [lindex $::cellheight($cell) 0]}]
     set ::geo($inst,ytop) [expr {$y + [lindex $::cellheight($cell) 1]}]
+    set ::geo($inst,origin) [list $x $y]
 }
 proc rise {inst net ch {as ""}} {drop $inst $net $ch $as ytop}
 proc drop {inst net ch {as ""} {edge y}} {
@@ -1483,6 +1489,61 @@ proc draw_dcia {} {
     leaf_end 0 $ytop {prep pren auxp auxn win winb chop chopb rstb ibd vdd vss}
 }
 
+# Extent of a drawn leaf, from its outermost risers
+proc extent {cell} {
+    set xs [lmap r $::cellrisers($cell) {lindex $r 1}]
+    list [expr {[tcl::mathfunc::min {*}$xs] - 100}] [expr {[tcl::mathfunc::max {*}$xs] + 100}]
+}
+
+# Core: Gm1, Gm2, the latch and the DCIA on one channel below them, the three choppers over
+# Gm1 on a channel of their own, ports on the left
+proc draw_core {} {
+    leaf_begin cmp_core
+    set ::twidth(vdd) 100
+    set ::twidth(vss) 100
+    set ports {inp inn vcm zero zerob chop chopb prst prstb latclk win winb rstb dec valid ibg1 ibg2 ibd vdd vss}
+    set y [channel tb 100 [concat {vss vdd} [lrange $ports 0 end-2] {g1p g1n prep pren cmref auxp auxn}]]
+    set ybase [expr {$y + 300}]
+
+    # bottom row, left to right
+    set x 0
+    foreach {inst cell} {gm1 gm1 gm2 gm2 latch strongarm dcia dcia} {
+        lassign [extent $cell] a b
+        set x [expr {$x - $a}]
+        placecell $inst $cell $x $ybase
+        set x [expr {$x + $b + 400}]
+    }
+    foreach n {vcm zero zerob prst prstb auxp auxn cmref ibg1 vdd vss} {drop gm1 $n tb}
+    drop gm1 outp tb g1p
+    drop gm1 outn tb g1n
+    foreach n {prst prstb cmref ibg2 vdd vss} {drop gm2 $n tb}
+    foreach {n as} {inp g1p inn g1n outp prep outn pren} {drop gm2 $n tb $as}
+    foreach {n as} {inp prep inn pren clk latclk dec dec valid valid vdd vdd vss vss} {drop latch $n tb $as}
+    foreach n {prep pren auxp auxn win winb chop chopb rstb ibd vdd vss} {drop dcia $n tb}
+
+    # choppers over Gm1: input in the middle, folding nodes left, top sources right
+    set y [channel tt [expr {$::geo(gm1,ytop) + 200}] {gip gin fap fan fbp fbn tap tan tbp tbn chop chopb vdd vss inp inn}]
+    foreach {n as} {inp gip inn gin fap fap fan fan fbp fbp fbn fbn tap tap tan tan tbp tbp tbn tbn} {rise gm1 $n tt $as}
+    lassign [extent chopper] a b
+    set w [expr {$b - $a}]
+    set xm [lindex $::geo(gm1,origin) 0]
+    set ych [expr {$y + 300}]
+    foreach {inst dx ap an bp bn} [list chfold -1 fap fan fbp fbn chin 0 inp inn gip gin chtop 1 tap tan tbp tbn] {
+        placecell $inst chopper [expr {$xm + $dx * ($w + 400)}] $ych
+        foreach n {ap an bp bn} {drop $inst $n tt [set $n]}
+        foreach n {ch chb vdd vss} as {chop chopb vdd vss} {drop $inst $n tt $as}
+    }
+    set ytop [expr {max($::geo(chin,ytop), $::geo(dcia,ytop), $::geo(gm2,ytop)) + 100}]
+
+    # ports on risers at the left edge
+    set x [expr {[lindex [extent gm1] 0] + $xm - 300}]
+    foreach n [lreverse $ports] {
+        riser $n $x
+        set x [expr {$x - 160}]
+    }
+    leaf_end 0 $ytop $ports
+}
+
 # Leaves, then the core
 if {[catch {
     draw_quad chopper chopper sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 {M1 M3 M5 M7} {M2 M4 M6 M8} \
@@ -1492,7 +1553,10 @@ if {[catch {
     draw_gm2
     draw_gm1
     draw_dcia
+    draw_core
     writeall force
+    load cmp_core
+    gds write cmp_core.gds
 } err]} {
     puts stderr "layout: $err"
     puts stderr $::errorInfo

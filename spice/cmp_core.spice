@@ -8,10 +8,4 @@ xcmp inp inn vcm zero zerob chop chopb prst prstb latclk auxp auxn prep pren dec
 * chopped integrator
 xdcia prep pren auxp auxn win winb chop chopb rstb ibd vdd vss dcia
 
-* wire loads between the two
-cwire_prep prep vss 4f
-cwire_pren pren vss 4f
-cwire_auxp auxp vss 6f
-cwire_auxn auxn vss 6f
-
 .ends cmp_core

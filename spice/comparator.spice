@@ -16,21 +16,4 @@ xchtop tap tan tbp tbn chop chopb vdd vss chopper
 xgm2 g1p g1n prst prstb prep pren cmref ibg2 vdd vss gm2
 xlatch prep pren latclk dec valid vdd vss strongarm
 
-* estimated wire loads
-cw1 gip vss 4f
-cw2 gin vss 4f
-cw3 fap vss 3f
-cw4 fan vss 3f
-cw5 fbp vss 3f
-cw6 fbn vss 3f
-cw7 tap vss 3f
-cw8 tan vss 3f
-cw9 tbp vss 3f
-cw10 tbn vss 3f
-cw11 g1p vss 5f
-cw12 g1n vss 5f
-cw13 prep vss 8f
-cw14 pren vss 8f
-cw15 cmref vss 5f
-
 .ends comparator
