@@ -25,7 +25,7 @@ set sizes {
         M12 {W 4 L 1} M13 {W 2 L 1} M14 {W 8 L 1 nf 2} M15 {W 1 L 1} M16 {W 0.5 L 8}
         M17 {W 4 L 1 nf 2} M18 {W 0.5 L 1} M19 {W 6 L 1 nf 4} M20 {W 6 L 1 nf 4}
         M21 {W 6 L 0.5 nf 2} M22 {W 6 L 0.5 nf 2} M23 {W 7.5 L 1 nf 4} M24 {W 7.5 L 1 nf 4}
-        M25 {W 4 L 0.5} M26 {W 4 L 0.5} M27 {W 1 L 8 nf 2} M28 {W 1 L 8 nf 2} M29 {W 6.4 L 1 nf 2}
+        M25 {W 4 L 0.5 nf 2} M26 {W 4 L 0.5 nf 2} M27 {W 1 L 8 nf 2} M28 {W 1 L 8 nf 2} M29 {W 6.4 L 1 nf 2}
         M30 {W 2 L 0.5} M31 {W 2 L 0.5} M32 {W 2 L 0.5} M33 {W 2 L 0.5}
         M34 {W 1.6 L 1} M35 {W 1.6 L 1} M36 {W 1.2 L 1} M37 {W 1.2 L 1}
         M38 {W 1 L 0.15} M39 {W 2 L 0.35}
@@ -1096,9 +1096,13 @@ proc draw_gm1 {} {
     set c(16) [nfet $L M16 botc 0]
     foreach d {M29 M17 M14 M36 M37} {set c($d) [nfet $L $d botc 0 viagb 100]}
     set c(2324) [paircell $L M23 M24 sky130_fd_pr__nfet_01v8 botc 0 viagb 100]
-    foreach d {M25 M26} {set c($d) [nfet $L $d topc 0]}
+    foreach {a b} {M25 M26 M21 M22} {
+        foreach k {W L nf} {if {[size $L $a $k] != [size $L $b $k]} {error "$a and $b differ"}}
+        if {[size $L $a nf] != 2} {error "$a: the cascodes are drawn as two fingers each"}
+    }
+    set c(M25) [mkcell sky130_fd_pr__nfet_01v8 w [expr {[size $L M25 W] / 2.0}] l [size $L M25 L] nf 1 guard 1 topc 0]
+    set c(M21) [mkcell sky130_fd_pr__pfet_01v8_lvt w [expr {[size $L M21 W] / 2.0}] l [size $L M21 L] nf 1 guard 1 botc 0 viagt 100]
     set c(38) [dcell $L M38 sky130_fd_pr__nfet_01v8_lvt topc 0]
-    foreach d {M21 M22} {set c($d) [dcell $L $d sky130_fd_pr__pfet_01v8_lvt botc 0 viagt 100]}
     set c(39) [dcell $L M39 sky130_fd_pr__pfet_01v8_lvt botc 0 viagt 100]
     foreach d {M12 M13 M15 M18 M34 M35} {set c($d) [pfet $L $d topc 0 viagt 100]}
     set c(1920) [paircell $L M19 M20 sky130_fd_pr__pfet_01v8 topc 0 viagt 100]
@@ -1156,28 +1160,33 @@ proc draw_gm1 {} {
     gates m37 cmfb top c3
     gates m36 cma top c3
 
-    # NMOS cascodes and the reset switch
-    set items [list [list m25 $c(M25) 0] [list m38 $c(38) 0] [list m26 $c(M26) h]]
+    # NMOS cascodes, ABBA as single fingers, with the reset switch between the B halves
+    set items [list [list m25a $c(M25) 0] [list m26a $c(M25) 0] [list m38 $c(38) 0] \
+        [list m26b $c(M25) h] [list m25b $c(M25) h]]
     set ytop [expr {$y + 200 + [rowheight $items]}]
     row $items top $ytop 240
-    set y [channel c4 [expr {$ytop + 100}] {{fbp fbn} outn outp {tbp tbn}}]
-    sd m25 {fbp outn} c4
+    set y [channel c4 [expr {$ytop + 100}] {fbp fbn outn outp tbp tbn}]
+    sd m25a {fbp outn} c4
+    sd m26a {fbn outp} c4
     sd m38 {outn outp} c4
-    sd m26 {outp fbn} c4
-    gates m25 vbnc bot c3
-    gates m26 vbnc bot c3
+    sd m26b {outp fbn} c4
+    sd m25b {outn fbp} c4
+    foreach i {m25a m26a m26b m25b} {gates $i vbnc bot c3}
     gates m38 prst bot c3
 
-    # PMOS cascodes and the reset switch
-    set items [list [list m21 $c(M21) 0] [list m39 $c(39) 0] [list m22 $c(M21) h]]
+    # PMOS cascodes the same way
+    set p1 {m21a m22a m39 m22b m21b}
+    set items [list [list m21a $c(M21) 0] [list m22a $c(M21) 0] [list m39 $c(39) 0] \
+        [list m22b $c(M21) h] [list m21b $c(M21) h]]
     row $items bot [expr {$y + 200}] 240
-    rail vdd [ring m21 top] [ring m21 left] [ring m22 right] p1rail
-    sd m21 {outn tbp outn} c4
+    rail vdd [ring m21a top] [ring m21a left] [ring m21b right] p1rail
+    sd m21a {tbp outn} c4
+    sd m22a {tbn outp} c4
     sd m39 {outn outp} c4
-    sd m22 {outp tbn outp} c4
-    set y [channel c5 [expr {[rowtop {m21 m39 m22}] + 100}] {prstb vbpc ibg1}]
-    link vbpc c5 [sx m21 1] [gbar m21 {0 1} top [sx m21 1]]
-    link vbpc c5 [sx m22 1] [gbar m22 {0 1} top [sx m22 1]]
+    sd m22b {outp tbn} c4
+    sd m21b {outn tbp} c4
+    set y [channel c5 [expr {[rowtop $p1] + 100}] {prstb vbpc ibg1}]
+    foreach i {m21a m22a m22b m21b} {gates $i vbpc top c5}
     gates m39 prstb top c5
 
     # top sources, mirror and CMFB tails
@@ -1186,7 +1195,7 @@ proc draw_gm1 {} {
     set p2 {m34 m18 m15 m13 m12 m1920 m35}
     set ytop [expr {$y + 200 + [rowheight $items]}]
     row $items top $ytop 240
-    well [concat {m21 m39 m22} $p2]
+    well [concat $p1 $p2]
     rail vdd [ring m34 top] [ring m34 left] [ring m35 right] p2rail
     set y [channel c6 [expr {$ytop + 100}] {ibg1 vbn vbnc vbpc tap tan cs1 cs2 src fap fan cma cmfb vdd}]
     lassign [pairnets $L M19 vdd tap tan ibg1 ibg1] strips gnets
