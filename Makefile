@@ -123,7 +123,7 @@ PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 .PHONY: layout layout-png
 
-layout: build/layout/cmp_core.gds
+layout: build/layout/cmp_core.gds build/lvs/cmp_core.spice
 
 build/layout/cmp_core.gds: layout/cmp_core.tcl
 	rm -rf build/layout && mkdir -p build/layout
