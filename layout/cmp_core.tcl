@@ -1,6 +1,7 @@
 # Comparator core layout
 
-# Device sizes as in the schematics: W is the total width, nf the schematic's fingers
+# Device sizes, named as in the schematics: W is the total width, nf the drawn fingers (one where
+# none is given), segments the straight pieces of a poly resistor
 set sizes {
     chopper {
         M1 {W 1 L 0.15} M3 {W 1 L 0.15} M5 {W 1 L 0.15} M7 {W 1 L 0.15}
