@@ -123,13 +123,19 @@ PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 .PHONY: layout layout-png
 
-layout: build/layout/cmp_core.gds build/lvs/cmp_core.spice
+layout: build/layout/cmp_core.gds build/layout/bias.gds build/lvs/cmp_core.spice
 
-build/layout/cmp_core.gds: layout/cmp_core.tcl
+build/layout/cmp_core.gds: layout/cmp_core.tcl layout/lib.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmp_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
 		|| { tail -20 build/layout/magic.log; exit 1; }
 	@grep '^layout:' build/layout/magic.log
+
+# Draw the bias and the common-mode reference beside the core's cells
+build/layout/bias.gds: layout/references.tcl layout/lib.tcl build/layout/cmp_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/references.tcl < /dev/null > build/layout/references.log 2>&1 \
+		|| { tail -20 build/layout/references.log; exit 1; }
+	@grep '^layout:' build/layout/references.log
 
 # LVS schematic of the drawn core: its leaves and the two levels above them
 CORE_LEAVES := chopper gm1 gm2 strongarm dcia
