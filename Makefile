@@ -146,8 +146,11 @@ build/lvs/cmp_core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/comparator
 	@mkdir -p $(@D)
 	{ echo '* Comparator core for LVS'; cat $^; } > $@
 
-# Picture of the drawn core
-layout-png: doc/cmp_core.png
+# Pictures of the drawn core and the references
+layout-png: doc/cmp_core.png doc/bias.png doc/vcm_gen.png
 
 doc/cmp_core.png: build/layout/cmp_core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@ 1000
+
+doc/bias.png doc/vcm_gen.png: doc/%.png: build/layout/bias.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py build/layout/$*.gds $@ 600

@@ -146,10 +146,112 @@ proc draw_bias {} {
     leaf_end 0 $ytop {ibg1 ibg2 ibd vdd vss}
 }
 
+# A plate's via stack from m2 up to m4
+proc stack {x y} {
+    via2 $x $y
+    via3 $x $y
+    rect m3 [expr {$x-50}] [expr {$y-50}] [expr {$x+50}] [expr {$y+50}]
+}
+
+# Common-mode reference: the divider pair in the top left place of a five by four array of MIM
+# plates, with the vcm plates in the column below it and the vref plates in the other four.
+# The bottom plates join on met3 across the gaps, the top plates on met4 down each column,
+# and the vref columns on a met4 bus above the array.
+proc draw_vcm_gen {} {
+    set L vcm_gen
+    leaf_begin vcm_gen
+    set c(R) [rescell $L R1 R2]
+    set c(C) [mkcell sky130_fd_pr__cap_mim_m3_1 w [size $L C W] l [size $L C L]]
+
+    # divider, ABBA with a dummy at each end
+    set y [channel c0 100 {vref vcm vss}]
+    row [list [list r $c(R) 0]] bot [expr {$y + 200}]
+    set y [channel c1 [expr {[ring r top] + 100}] {R1_1 R2_1}]
+    resroute r R1R2 {R1 vref vcm} {R2 vcm vss} c0 c1
+    ringtie r bot right vss c0
+    set ytop [expr {$y + 100}]
+    set x [expr {[ring r right] + 300}]
+    foreach net {vref vcm vss} {
+        set xr($net) $x
+        riser $net $x
+        set x [expr {$x + 160}]
+    }
+    leaf_end 0 $ytop {}
+
+    # plates on a pitch of the met3 plate and the kit's 1.2 um spacing; the vcm stack lands on
+    # its column's top plate, clear of the bottom plate's via3 strip on the right of each unit
+    lassign [cellbox $c(C) metal3] p1 q1 p2 q2
+    lassign [cellbox $c(C) mimcapcontact] t1 u1 t2 u2
+    set px [expr {$p2 - $p1 + 240}]
+    set py [expr {$q2 - $q1 + 240}]
+    set x0 [expr {$xr(vcm) - $t2 + 200}]
+    set y3 [expr {$py - $q2 - 600}]
+    for {set col 0} {$col < 5} {incr col} {
+        set xc($col) [expr {$x0 + $col * $px}]
+    }
+    for {set r 0} {$r < 4} {incr r} {
+        set yc($r) [expr {$y3 - (3 - $r) * $py}]
+    }
+    set n 0
+    foreach col {0 1 2 3 4} {
+        foreach r {0 1 2 3} {
+            if {$col == 0 && $r == 3} continue
+            place c[incr n] $c(C) $xc($col) $yc($r) 0
+        }
+    }
+
+    # bottom plates joined across the gaps
+    for {set col 0} {$col < 4} {incr col} {
+        set top [expr {$col == 0 ? $yc(2) : $yc(3)}]
+        rect m3 [expr {$xc($col) + $p2}] [expr {$yc(0) + $q1}] [expr {$xc([expr {$col + 1}]) + $p1}] [expr {$top + $q2}]
+    }
+    for {set r 0} {$r < 3} {incr r} {
+        set left [expr {$r == 2 ? $xc(1) : $xc(0)}]
+        rect m3 [expr {$left + $p1}] [expr {$yc($r) + $q2}] [expr {$xc(4) + $p2}] [expr {$yc([expr {$r + 1}]) + $q1}]
+    }
+
+    # top plates joined down each column, the vref columns on the bus
+    set ybus [expr {$yc(3) + $q2 + 100}]
+    foreach col {0 1 2 3 4} {
+        set last [expr {$col == 0 ? 2 : 3}]
+        for {set r 0} {$r < $last} {incr r} {
+            rect m4 [expr {$xc($col) + $t1 - 1}] [expr {$yc($r) + $u2 + 1}] [expr {$xc($col) + $t2 + 1}] [expr {$yc([expr {$r + 1}]) + $u1 - 1}]
+        }
+        if {$col > 0} {
+            rect m4 [expr {$xc($col) + $t1 - 1}] [expr {$yc(3) + $u2 + 1}] [expr {$xc($col) + $t2 + 1}] [expr {$ybus + 400}]
+        }
+    }
+    rect m4 [expr {$xr(vref) - 40}] $ybus [expr {$xc(4) + $t2 + 1}] [expr {$ybus + 400}]
+
+    # divider to the plates: vref up to the bus, vcm down to its column, vss onto a tab of the
+    # bottom plate beside it
+    stack $xr(vref) [expr {$ytop - 60}]
+    rect m4 [expr {$xr(vref) - 40}] [expr {$ytop - 100}] [expr {$xr(vref) + 40}] $ybus
+    stack $xr(vcm) 60
+    rect m4 [expr {$xr(vcm) - 40}] [expr {$yc(2) + $u2 + 1}] [expr {$xr(vcm) + 40}] 100
+    set ym [expr {$ytop / 2}]
+    rect m3 [expr {$xr(vss) - 80}] [expr {$ym - 300}] [expr {$xc(1) + $p1}] [expr {$ym + 300}]
+    via2 $xr(vss) $ym
+
+    # ports on the plates' metal
+    set k 1
+    foreach net {vref vcm vss} layer {met4 met4 met3} b [list \
+        [list $xc(2) [expr {$ybus + 200}]] \
+        [list $xc(0) [expr {($yc(0) + $yc(1)) / 2}]] \
+        [list [expr {($xc(0) + $xc(1)) / 2}] [expr {$yc(0)}]]] {
+        lassign $b x y
+        box values [expr {$x-50}] [expr {$y-50}] [expr {$x+50}] [expr {$y+50}]
+        label $net FreeSans 0.2um 0 0 0 c $layer
+        port make $k
+        incr k
+    }
+}
+
 if {[catch {
     draw_bias
+    draw_vcm_gen
     writeall force
-    foreach cell {bias} {
+    foreach cell {bias vcm_gen} {
         load $cell
         gds write $cell.gds
     }
