@@ -133,6 +133,7 @@ build/layout/cmp_core.gds: layout/cmp_core.tcl layout/lib.tcl
 
 # Draw the bias and the common-mode reference beside the core's cells
 build/layout/bias.gds: layout/references.tcl layout/lib.tcl build/layout/cmp_core.gds
+	rm -f build/layout/bias.* build/layout/vcm_gen.*
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/references.tcl < /dev/null > build/layout/references.log 2>&1 \
 		|| { tail -20 build/layout/references.log; exit 1; }
 	@grep '^layout:' build/layout/references.log

@@ -4,11 +4,11 @@
 # none is given), segments the straight pieces of a poly resistor
 set sizes {
     bias {
-        M1 {W 2 L 2 nf 4} M2 {W 2 L 2 nf 4} M8 {W 2 L 2 nf 4}
-        M3 {W 2 L 2 nf 2} M4 {W 8 L 2 nf 8} M11 {W 4 L 2 nf 4} M13 {W 4 L 2 nf 4} M15 {W 4 L 2 nf 4}
+        M1 {W 2 L 2} M2 {W 2 L 2} M8 {W 2 L 2}
+        M3 {W 2 L 2} M4 {W 8 L 2 nf 4} M11 {W 4 L 2} M13 {W 4 L 2} M15 {W 4 L 2}
         M5a {W 0.42 L 8} M5b {W 0.42 L 8} M5c {W 0.42 L 8} M5d {W 0.42 L 8}
         M6 {W 1 L 1} M7 {W 0.42 L 1} M9 {W 0.42 L 4}
-        M10 {W 4 L 0.5 nf 2} M12 {W 4 L 0.5 nf 2} M14 {W 4 L 0.5 nf 2}
+        M10 {W 4 L 0.5} M12 {W 4 L 0.5} M14 {W 4 L 0.5}
         R1 {W 0.35 L 27.5 segments 1}
     }
     vcm_gen {
@@ -24,48 +24,18 @@ snap internal
 source [file join [file dirname [info script]] lib.tcl]
 cd $outdir
 
-# Devices of one gate as a single multi-finger cell: each listed name is a pair of fingers around
-# its own drain strip, between shared source strips, with a dummy finger at each end
-proc unitcell {leaf pairs model args} {
-    set w ""
-    foreach d [lsort -unique $pairs] {
-        set n [llength [lsearch -all $pairs $d]]
-        set nf [size $leaf $d nf]
-        if {$nf != 2 * $n} {error "$d: $nf fingers, but $n pairs placed"}
-        set wd [expr {[size $leaf $d W] / double($nf)}]
-        if {$w ne "" && ($wd != $w || [size $leaf $d L] != $l)} {error "$d: its fingers differ from the others"}
-        set w $wd
-        set l [size $leaf $d L]
-    }
-    mkcell $model w $w l $l nf [expr {2 * [llength $pairs] + 2}] guard 1 {*}$args
-}
-# Strip nets of such a cell, source s and a drain net for each pair
-proc unitstrips {drains s} {
-    set strips [list $s $s]
-    foreach d $drains {lappend strips $d $s}
-    lappend strips $s
-}
-# Join the active fingers' gate pads on one side and take them to a track at the middle strip
-proc unitgate {inst net side ch} {
-    set nf [expr {[llength $::geo($inst,strips)] - 1}]
-    set fingers {}
-    for {set k 1} {$k < $nf - 1} {incr k} {lappend fingers $k}
-    set x [sx $inst [expr {$nf / 2}]]
-    link $net $ch $x [gbar $inst $fingers $side $x]
-    dtie $inst 0 $side
-    dtie $inst [expr {$nf - 1}] $side
-}
-
-# Constant-gm bias: M4 with the resistor on its source at the bottom, the NMOS mirror with M3 at
-# its centre, the cascodes, then the PMOS mirror and the start-up chain; the resistor stands
-# beside the rows on the right
+# Constant-gm bias: M4 in two halves about M3 over the resistor's node at the bottom, the NMOS
+# mirrors, the cascodes, then the PMOS mirror about M2 and the start-up chain; the resistor
+# stands beside the rows on the right. Every device keeps its schematic's fingers, so the
+# extracted netlist simulates as the schematic does.
 proc draw_bias {} {
     set L bias
     leaf_begin bias
-    set c(M4) [unitcell $L {M4 M4 M4 M4} sky130_fd_pr__nfet_01v8 botc 0 viagb 100]
-    set c(mn) [unitcell $L {M11 M13 M15 M3 M15 M13 M11} sky130_fd_pr__nfet_01v8 botc 0 viagb 100]
-    set c(pn) [unitcell $L {M8 M1 M2 M2 M1 M8} sky130_fd_pr__pfet_01v8 topc 0 viagt 100]
-    foreach d {M6 M7 M9 M10 M12 M14} {set c($d) [nfet $L $d botc 0 viagb 100]}
+    if {[size $L M4 nf] != 4} {error "M4: the halves about M3 need four fingers"}
+    set c(M4) [mkcell sky130_fd_pr__nfet_01v8 w [expr {[size $L M4 W] / 4.0}] l [size $L M4 L] nf 2 \
+        guard 1 botc 0 viagb 100]
+    foreach d {M3 M6 M7 M9 M10 M11 M12 M13 M14 M15} {set c($d) [nfet $L $d botc 0 viagb 100]}
+    foreach d {M1 M2 M8} {set c($d) [pfet $L $d topc 0 viagt 100]}
     foreach d {M5b M5c M5d} {
         foreach k {W L} {if {[size $L $d $k] != [size $L M5a $k]} {error "$d differs from M5a"}}
     }
@@ -73,25 +43,34 @@ proc draw_bias {} {
     set c(R1) [mkcell sky130_fd_pr__res_high_po_0p35 w [size $L R1 W] l [size $L R1 L] nx 3 \
         guard 1 viagt 100 viagb 100]
 
-    # M4 and the start-up pull-down
+    # M4 about M3, with the start-up pull-downs at the ends
     set y [channel c0 100 {rs}]
-    set ra {m6 m4 m7}
-    row [list [list m6 $c(M6) 0] [list m4 $c(M4) 0] [list m7 $c(M7) 0]] bot [expr {$y + 200}] 240
+    set ra {m6 m4a m3 m4b m7}
+    row [list [list m6 $c(M6) 0] [list m4a $c(M4) 0] [list m3 $c(M3) 0] [list m4b $c(M4) h] [list m7 $c(M7) 0]] \
+        bot [expr {$y + 200}] 240
     set y [channel c1 [expr {[rowtop $ra] + 100}] {nbias kick pbias}]
-    rail vss [ring m4 bot] [ring m6 left] [ring m7 right] arail
-    sd m4 [unitstrips {pbias:c1 pbias:c1 pbias:c1 pbias:c1} rs] c0
-    unitgate m4 nbias top c1
+    rail vss [ring m6 bot] [ring m6 left] [ring m7 right] arail
+    foreach i {m4a m4b} side {right left} {
+        sd $i {rs pbias:c1 rs} c0
+        set xo [expr {$side eq "right" ? [ring $i right] + 120 : [ring $i left] - 120}]
+        link nbias c1 $xo [gbar $i {0 1} top $xo]
+    }
+    sd m3 {vss:arail nbias} c1
+    gates m3 nbias top c1
     sd m6 {vss:arail kick} c1
     gates m6 nbias top c1
     sd m7 {pbias vss:arail} c1
     gates m7 kick top c1
 
-    # NMOS mirror, AABBCCDCCBBAA about M3
-    row [list [list mn $c(mn) 0]] bot [expr {$y + 200}]
-    rail vss [ring mn bot] [ring mn left] [ring mn right] brail
-    set y [channel c2 [expr {[ring mn top] + 100}] {nbias m1 m2 m3}]
-    sd mn [lmap n [unitstrips {m1 m2 m3 nbias m3 m2 m1} vss] {expr {$n eq "vss" ? "vss:brail" : $n}}] c2
-    unitgate mn nbias top c2
+    # output mirrors
+    set rb {m11 m13 m15}
+    row [list [list m11 $c(M11) 0] [list m13 $c(M13) 0] [list m15 $c(M15) 0]] bot [expr {$y + 200}] 240
+    rail vss [ring m11 bot] [ring m11 left] [ring m15 right] brail
+    set y [channel c2 [expr {[rowtop $rb] + 100}] {nbias m1 m2 m3}]
+    foreach i $rb m {m1 m2 m3} {
+        sd $i [list vss:brail $m] c2
+        gates $i nbias top c2
+    }
 
     # cascodes and their gate diode
     set rc {m10 m12 m14 m9}
@@ -100,30 +79,34 @@ proc draw_bias {} {
     rail vss [ring m10 bot] [ring m10 left] [ring m9 right] crail
     set y [channel c3 [expr {[rowtop $rc] + 100}] {ibg1 ibg2 ibd ncas pbias nbias kick vss}]
     foreach i {m10 m12 m14} m {m1 m2 m3} out {ibg1 ibg2 ibd} {
-        sd $i [list $m:c2 $out $m:c2] c3
+        sd $i [list $m:c2 $out] c3
         set xo [expr {[ring $i right] + 120}]
-        link ncas c3 $xo [gbar $i {0 1} top $xo]
+        link ncas c3 $xo [gbar $i {0} top $xo]
     }
     sd m9 {ncas vss:crail} c3
     gates m9 ncas top c3
 
-    # PMOS mirror, AABBCCCCBBAA about M2, and the start-up chain in one well
-    set rd {pn m5}
-    set ytop [expr {$y + 200 + [rowheight [list [list pn $c(pn) 0] [list m5 $c(M5) 0]]]}]
-    row [list [list pn $c(pn) 0] [list m5 $c(M5) 0]] top $ytop 240
+    # PMOS mirror about M2 and the start-up chain in one well
+    set rd {m1 m2 m8 m5}
+    set items [list [list m1 $c(M1) 0] [list m2 $c(M2) 0] [list m8 $c(M8) h] [list m5 $c(M5) 0]]
+    set ytop [expr {$y + 200 + [rowheight $items]}]
+    row $items top $ytop 240
     well $rd
-    rail vdd [ring pn top] [ring pn left] [ring m5 right] drail
-    sd pn [lmap n [unitstrips {ncas nbias pbias pbias nbias ncas} vdd] {expr {$n eq "vdd" ? "vdd:drail" : $n}}] c3
-    unitgate pn pbias bot c3
+    rail vdd [ring m1 top] [ring m1 left] [ring m5 right] drail
+    sd m1 {nbias vdd:drail} c3
+    sd m2 {pbias vdd:drail} c3
+    sd m8 {ncas vdd:drail} c3
+    foreach i {m1 m2 m8} {gates $i pbias bot c3}
     sd m5 {vdd:drail - - - kick} c3
     set x [sx m5 2]
     link vss c3 $x [gbar m5 {0 1 2 3} bot $x]
 
     # resistor beside the rows, its ring on the bottom rail of the first row
+    set all [concat $ra $rb $rc $rd]
     set xr 0
-    foreach i [concat $ra mn $rc $rd] {set xr [expr {max($xr, [ring $i right])}]}
+    foreach i $all {set xr [expr {max($xr, [ring $i right])}]}
     lassign [ringbox $c(R1) 0] x1 y1 x2 y2
-    place r1 $c(R1) [expr {$xr + 400 - $x1}] [expr {[ring m4 bot] - $y1}] 0
+    place r1 $c(R1) [expr {$xr + 400 - $x1}] [expr {[ring m3 bot] - $y1}] 0
     span arail vss [ring r1 right]
     set rt [rail vss [ring r1 top] [ring r1 left] [ring r1 right] {} 1]
     set heads $::geo(r1,heads)
@@ -133,11 +116,11 @@ proc draw_bias {} {
         link vss arail {*}[lindex $heads $k] v
         link vss $rt {*}[lindex $heads [expr {$k + 1}]] v
     }
-    set ytop [expr {max([ring pn top], [ring r1 top]) + 100}]
+    set ytop [expr {max([ring m1 top], [ring r1 top]) + 100}]
 
     # risers on the left
     set xl 0
-    foreach i [concat $ra mn $rc $rd] {set xl [expr {min($xl, [ring $i left])}]}
+    foreach i $all {set xl [expr {min($xl, [ring $i left])}]}
     set x [expr {$xl - 300}]
     foreach net {ibg1 ibg2 ibd kick pbias nbias vss vdd} {
         riser $net $x
