@@ -131,7 +131,8 @@ build/layout/cmp_core.gds: layout/cmp_core.tcl layout/lib.tcl
 		|| { tail -20 build/layout/magic.log; exit 1; }
 	@grep '^layout:' build/layout/magic.log
 
-# Draw the bias and the common-mode reference beside the core's cells
+# Draw the bias and the common-mode reference beside the core's cells. Their old cells go first,
+# because Magic would load them and draw over them.
 build/layout/bias.gds: layout/references.tcl layout/lib.tcl build/layout/cmp_core.gds
 	rm -f build/layout/bias.* build/layout/vcm_gen.*
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/references.tcl < /dev/null > build/layout/references.log 2>&1 \

@@ -10,4 +10,4 @@ The first draw of the bias cell (commit eac44ee) split the mirrors into unit fin
 
 Cause: the narrow-width behaviour of the models makes a 1 um finger carry less current than its share of a 2 um or 4 um device, and the beta multiplier and its mirrors were sized on the schematic's own fingers (M3 one 2 um finger, M4 four 2 um fingers, each output mirror one 4 um finger).
 
-Fix: every device is drawn with its schematic's fingers. M4 stands in two halves of two fingers on either side of M3, and M2 stands between M1 and M8. The last column was run the same way after the fix. The difference left at ss and ff comes from the schematic's M4, which ngspice simulates as one W = 8 um device with nf = 4, against four separate 2 um fingers in the extracted netlist.
+Fix: every device is drawn with its schematic's fingers. M4 stands in two halves of two fingers on either side of M3, and M2 stands between M1 and M8. The last column was run the same way on commit 9dc502e. The difference left at ss and ff comes from the schematic's M4, which ngspice simulates as one W = 8 um device with nf = 4, against four separate 2 um fingers in the extracted netlist.
