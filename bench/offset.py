@@ -53,14 +53,20 @@ def deck(environment):
         f"vinp inp_src 0 dc {vref / 2}",
         f"vinn inn_src 0 dc {vref / 2}",
         f"vdcia_rst dcia_rst_n 0 pwl(0 0 {release:.6e} 0 {release + 1e-9:.6e} {vdd})",
-        # Millivolt latch decisions need the tighter tolerance (note 'Wrong latch decision from a loose time step')
-        ".option klu reltol=1e-4",
+    ]
+
+    # Hold the step small only where the searched decisions regenerate
+    # (note 'Wrong latch decision from a loose time step'); settling decides nothing.
+    searched = (1, 2, 3 + SETTLE_CONVERSIONS, 4 + SETTLE_CONVERSIONS)
+    lines += benchdeck.step_cap_lines(benchdeck.latch_edges(searched))
+    lines += [
+        ".option klu",
         ".control",
         "save dec",
         f"let vcm_in = {vref / 2}",
         f"let vdd_half = {vdd / 2}",
         f"stop when time = {benchdeck.edge_time(1, 1):.6e}",
-        f"tran 1n {end:.6e}",
+        f"tran {benchdeck.TRAN_STEP} {end:.6e}",
     ]
 
     # Search the raw offset with the integrators held in reset
@@ -74,7 +80,7 @@ def deck(environment):
         "resume",
     ]
     lines += bisection(3 + SETTLE_CONVERSIONS, "settled_chop1_mv") + bisection(4 + SETTLE_CONVERSIONS, "settled_chop0_mv")
-    lines += ["resume", ".endc", ".end", ""]
+    lines += ["resume", "rusage", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -102,8 +108,7 @@ def main():
     print(f"settled_difference_mv = {(settled[0] - settled[1]) / 2:.4f}")
     print(f"raw_mv = {max(abs(value) for value in raw):.4f}")
     print(f"offset_mv = {max(abs(value) for value in settled):.4f}")
-    folders = [path.parent for path in Path(environment["SIGNOFF_DIR"]).glob("*/cpu_seconds")]
-    print(f"offset: CPU {sum(spicerun.cpu_seconds(folder) for folder in folders):.0f} s in {len(folders)} ngspice runs")
+    spicerun.print_usage("offset", environment["SIGNOFF_DIR"])
 
 
 if __name__ == "__main__":

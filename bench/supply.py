@@ -54,8 +54,9 @@ def run_phase(environment, index, lead, inverted):
     end = benchdeck.edge_time(SETTLE_CONVERSIONS + 2, 11, falling=True) + 2 * READ_DELAY
     control = [f"meas tran dec{number} find v(dec) at={benchdeck.edge_time(conversion, cycle, falling=True) + READ_DELAY:.6e}"
                for number, (conversion, cycle, _) in enumerate(slots)]
+    decided = [benchdeck.edge_time(conversion, cycle, falling=True) for conversion, cycle, _ in slots]
     deck = benchdeck.comparator_deck(environment, "supply square wave", supply, benchdeck.step_points(steps),
-                                     100e-9, end, control)
+                                     100e-9, end, control, decided)
     log = spicerun.run(deck, Path(environment["SIGNOFF_DIR"]) / f"phase{index}", timeout_s=3 * 3600)
     found = spicerun.figures(log)
     wrong = 0
@@ -73,7 +74,8 @@ def main():
     phases = [(lead, inverted) for inverted in (False, True) for lead in LEADS_S]
     print(f"supply: {len(phases)} edge phases at {environment['SIGNOFF_CORNER']}, "
           f"{SETTLE_CONVERSIONS} conversions of settling with the wave, then 20 decisions of +-2 mV each")
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    at_once = spicerun.workers(WORKERS)
+    with ThreadPoolExecutor(max_workers=at_once) as pool:
         results = list(pool.map(lambda item: run_phase(environment, item[0], *item[1]), enumerate(phases)))
     total = 0
     for (lead, inverted), (wrong, count) in zip(phases, results):
@@ -81,8 +83,7 @@ def main():
         print(f"supply: {edge} edge {lead * 1e9:5.1f} ns before the latch edge: {wrong} wrong of {count}")
         total += wrong
     print(f"wrong_decisions = {total}")
-    folders = [path.parent for path in Path(environment["SIGNOFF_DIR"]).glob("*/cpu_seconds")]
-    print(f"supply: CPU {sum(spicerun.cpu_seconds(folder) for folder in folders):.0f} s in {len(folders)} ngspice runs")
+    spicerun.print_usage("supply", environment["SIGNOFF_DIR"], at_once)
 
 
 if __name__ == "__main__":

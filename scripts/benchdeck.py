@@ -9,6 +9,14 @@ TCLK = 166.667e-9
 TCLK_START = 20e-9
 CYCLES = 12
 
+# Step cap of the comparator runs; at 10 ns the Icarus shim stops on a time reversal
+TRAN_STEP = "5n"
+
+# Breakpoints after each latch edge, where the StrongARM regenerates
+CAP_SPACING_S = 50e-12
+CAP_FROM_S = 1.5e-9
+CAP_TO_S = 6.5e-9
+
 
 def signoff_environment():
     """The corner, header and netlist that signoff hands a command bench."""
@@ -25,6 +33,26 @@ def signoff_environment():
 def edge_time(conversion, cycle, falling=False):
     """Time of r(cycle) or f(cycle) of a conversion, counted from 1 after reset."""
     return TCLK_START + TCLK * (CYCLES * conversion - CYCLES + 1 + cycle + (0.5 if falling else 0.0))
+
+
+def latch_edges(conversions):
+    """Falling edges f2 to f11, on which the latch decides, of the given conversions."""
+    return [edge_time(conversion, cycle, falling=True) for conversion in conversions for cycle in range(2, 12)]
+
+
+def step_cap_lines(edges):
+    """A source into a resistor whose dense breakpoints hold the time step near 50 ps after each edge."""
+    if not edges:
+        raise ValueError("a step cap needs at least one edge")
+    count = int(round((CAP_TO_S - CAP_FROM_S) / CAP_SPACING_S))
+    points = ["0 0"]
+    for edge in sorted(edges):
+        points += [f"{edge + CAP_FROM_S + index * CAP_SPACING_S:.6e} {index % 2}" for index in range(count + 1)]
+    lines = []
+    for start in range(0, len(points), 8):
+        lines.append(("vstep_cap step_cap 0 pwl(" if start == 0 else "+ ") + " ".join(points[start:start + 8]))
+    lines[-1] += ")"
+    return lines + ["rstep_cap step_cap 0 1k"]
 
 
 def include_lines(environment, levels):
@@ -63,8 +91,11 @@ def standalone_environment(folder, corner="tt", vdd=1.8, temp=27, vref=1.2):
             "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": str(vdd), "SIGNOFF_VREF": str(vref)}
 
 
-def comparator_deck(environment, title, supply, inputs, dcia_release_s, end_s, control):
-    """The comparator fixture with the given supply lines, differential input points and control lines."""
+def comparator_deck(environment, title, supply, inputs, dcia_release_s, end_s, control, decided=()):
+    """The comparator fixture with the given supply lines, differential input points and control lines.
+
+    The latch edges in decided get the local step cap; the rest of the run keeps the default tolerance.
+    """
     vdd = float(environment["SIGNOFF_VDD"])
     vref = float(environment["SIGNOFF_VREF"])
     positive = " ".join(f"{time:.6e} {vref / 2 + level / 2:.6f}" for time, level in inputs)
@@ -77,12 +108,16 @@ def comparator_deck(environment, title, supply, inputs, dcia_release_s, end_s, c
         f"vinp inp_src 0 pwl({positive})",
         f"vinn inn_src 0 pwl({negative})",
         f"vdcia_rst dcia_rst_n 0 pwl(0 0 {dcia_release_s:.6e} 0 {dcia_release_s + 1e-9:.6e} {vdd})",
+    ]
+    if decided:
+        lines += step_cap_lines(decided)
+    lines += [
         ".option klu",
         ".control",
         "save dec",
-        f"tran 1n {end_s:.6e}",
+        f"tran {TRAN_STEP} {end_s:.6e}",
     ]
-    lines += control + [".endc", ".end", ""]
+    lines += control + ["rusage", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
