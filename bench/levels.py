@@ -15,21 +15,38 @@ import spicerun  # noqa: E402
 
 # Alternating signs; codes 341 and 682 at the typical gain (+3.2%), +0.30 V, and 0.875 V on inp at +0.55 V
 LEVELS_V = [-1.05, 0.95, -0.3846, 0.30, -0.70, 0.3896, -0.15, 0.55]
-LEVELS_PER_RUN = 2
-WORKERS = 4
-SETTLE_CONVERSIONS = 34
+LEVELS_PER_RUN = 4
+WORKERS = 2
 READ_DELAY = 40e-9
+LIMIT_MV = 2.0
+
+# An even count leaves the chopper low in the last settling conversion, as the logic is after its reset.
+SETTLE_CONVERSIONS = 34
 
 # Integrator nodes of the offset loop, inside cmp_core
 SLOW_NODES = ["xdcia.sp", "xdcia.sn", "xdcia.zp", "xdcia.zn", "auxp", "auxn"]
 CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
+# Fixture nets that the converter holds under the same names, one level down
+SHARED_NETS = ("ibg1", "ibg2", "ibd", "vcm")
+SHARED_BLOCKS = ("xcore.", "xbias.", "xvcm.")
+
+
+def quiet_time():
+    """r11 plus 40 ns of the last settling conversion: latch and preamplifier reset released, window closed."""
+    return benchdeck.edge_time(SETTLE_CONVERSIONS, 11) + 40e-9
+
+
+def reference_time(conversion):
+    """Just before the null window of a conversion opens."""
+    return benchdeck.edge_time(conversion, 0, falling=True) - 2e-9
+
 
 def settle_deck(environment):
-    """The comparator bench, settled over 34 conversions from reset; prints its slow nodes."""
+    """The comparator bench, settled from reset; writes every node from the quiet instant on."""
     vdd = float(environment["SIGNOFF_VDD"])
     vref = float(environment["SIGNOFF_VREF"])
-    end = benchdeck.edge_time(SETTLE_CONVERSIONS, 11, falling=True) + 60e-9
+    end = reference_time(SETTLE_CONVERSIONS + 1) + 5e-9
     lines = [f"* comparator settling at {environment['SIGNOFF_CORNER']}"]
     lines += benchdeck.include_lines(environment, ["spice/comparator.spice", "spice/cmp_core.spice"])
     lines += benchdeck.supply_lines(vdd)
@@ -40,32 +57,49 @@ def settle_deck(environment):
         f"vdcia_rst dcia_rst_n 0 pwl(0 0 100n 0 101n {vdd})",
         ".option klu",
         ".control",
-        "save " + " ".join(f"v(xcore.{node})" for node in SLOW_NODES),
-        f"tran 1n {end:.6e}",
-        "let last = length(time) - 1",
+        "save all",
+        f"tran {benchdeck.TRAN_STEP} {end:.6e} {quiet_time() - 10e-9:.6e}",
+        "set filetype=ascii",
+        "write state.raw",
+        "rusage",
+        ".endc",
+        ".end",
+        "",
     ]
-    for node in SLOW_NODES:
-        lines += [f"let slow = v(xcore.{node})[last]", f'echo "slow_{node.replace(".", "_")} = $&slow"']
-    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def converter_deck(environment, levels, slow, dcia_reset_s=0.0):
-    """Whole converter from a logic reset, with the integrators started from settled values."""
+def converter_state(names, rows):
+    """Every comparator, bias and VCM node at the quiet instant, named as in the converter."""
+    state = spicerun.state_at(names, rows, quiet_time())
+    start = {}
+    for name, value in state.items():
+        if "#" in name or name.startswith("m."):
+            continue
+        if name.startswith(SHARED_BLOCKS) or name in SHARED_NETS:
+            start[f"xadc.{name}"] = value
+    missing = [node for node in SLOW_NODES if f"xadc.xcore.{node}" not in start]
+    if missing:
+        raise RuntimeError(f"the settling run wrote no {', '.join(missing)}")
+    return start
+
+
+def converter_deck(environment, levels, start, dcia_reset_s=0.0):
+    """Whole converter from a logic reset, with the comparator started from its settled state."""
     vdd = float(environment["SIGNOFF_VDD"])
     vref = float(environment["SIGNOFF_VREF"])
     count = len(levels)
-    start = benchdeck.edge_time(1, 0)
+    begin = benchdeck.edge_time(1, 0)
     stop = benchdeck.edge_time(count + 1, 0)
     end = stop + READ_DELAY + 5e-9
 
-    # Step the input while the sampler of the previous conversion is open
-    points = [f"0 {levels[0]}"]
-    for index in range(1, count):
-        change = benchdeck.edge_time(index, 11)
-        points += [f"{change:.6e} {levels[index - 1]}", f"{change + 2e-9:.6e} {levels[index]}"]
-    positive = " ".join(f"{time} {vref / 2 + float(level) / 2:.6f}" for time, level in (point.split() for point in points))
-    negative = " ".join(f"{time} {vref / 2 - float(level) / 2:.6f}" for time, level in (point.split() for point in points))
+    # Hold the input at zero until the first r0, as in the settling run, then step each level in the cycle
+    # before the sampler opens
+    steps = [(0.0, 0.0), (begin + 2e-9, levels[0])]
+    steps += [(benchdeck.edge_time(index, 11), levels[index]) for index in range(1, count)]
+    points = benchdeck.step_points(steps, 2e-9)
+    positive = " ".join(f"{time:.6e} {vref / 2 + level / 2:.6f}" for time, level in points)
+    negative = " ".join(f"{time:.6e} {vref / 2 - level / 2:.6f}" for time, level in points)
 
     lines = [f"* eight-level conversion at {environment['SIGNOFF_CORNER']}"]
     lines += benchdeck.include_lines(environment, [
@@ -86,30 +120,34 @@ def converter_deck(environment, levels, slow, dcia_reset_s=0.0):
         f"vrst rst_n 0 pwl(0 0 100n 0 101n {vdd})",
         f"vdcia dcia_rst_n 0 pwl(0 0 {dcia_reset_s:.6e} 0 {dcia_reset_s + 1e-9:.6e} {vdd})" if dcia_reset_s else f"vdcia dcia_rst_n 0 {vdd}",
         "xadc inp inn vref clk rst_n dcia_rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 data_valid chop_state vdd 0 himmel_sar",
-        (".ic " + " ".join(f"v(xadc.xcore.{node})={value:.6f}" for node, value in slow.items())) if slow else "",
-        # The kit's flip-flops skip phase states at ff with the default reltol and a 1 ns step cap
-        # (note 'Whole converter at ff')
+    ]
+    if start:
+        lines.append(".ic")
+        lines += [f"+ v({node})={value:.9e}" for node, value in start.items()]
+    lines += [
+        # The kit's flip-flops skip phase states at ff with the default reltol (note 'Whole converter at ff')
         ".option klu reltol=1e-4",
         ".control",
-        "save d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 i(vsupply) i(vref_src) " + " ".join(f"v(xadc.xcore.{node})" for node in slow),
-        f"tran 1n {end:.6e}",
-        f"meas tran supply_a avg i(vsupply) from={start:.6e} to={stop:.6e}",
-        f"meas tran reference_a avg i(vref_src) from={start:.6e} to={stop:.6e}",
+        "save d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 i(vsupply) i(vref_src) "
+        + " ".join(f"v(xadc.xcore.{node})" for node in SLOW_NODES if start),
+        f"tran {benchdeck.TRAN_STEP} {end:.6e}",
+        f"meas tran supply_a avg i(vsupply) from={begin:.6e} to={stop:.6e}",
+        f"meas tran reference_a avg i(vref_src) from={begin:.6e} to={stop:.6e}",
     ]
-    first_window = benchdeck.edge_time(1, 1) - 2e-9
-    for node in slow:
-        lines += [f"meas tran start_{node.replace('.', '_')} find v(xadc.xcore.{node}) at={first_window:.6e}"]
+    if start:
+        for node in SLOW_NODES:
+            lines += [f"meas tran start_{node.replace('.', '_')} find v(xadc.xcore.{node}) at={reference_time(1):.6e}"]
     for index in range(count):
         read_at = benchdeck.edge_time(index + 2, 0) + READ_DELAY
         for bit in range(10):
             lines += [f"meas tran code{index}_bit{bit} find v(d{bit}) at={read_at:.6e}"]
-    lines += [".endc", ".end", ""]
+    lines += ["rusage", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def convert(environment, group, levels, slow, dcia_reset_s=0.0):
+def convert(environment, group, levels, start, dcia_reset_s=0.0):
     folder = Path(environment["SIGNOFF_DIR"]) / f"levels{group}"
-    log = spicerun.run(converter_deck(environment, levels, slow, dcia_reset_s), folder, timeout_s=4 * 3600)
+    log = spicerun.run(converter_deck(environment, levels, start, dcia_reset_s), folder, timeout_s=4 * 3600)
     found = spicerun.figures(log)
     vdd = float(environment["SIGNOFF_VDD"])
     codes = []
@@ -125,7 +163,13 @@ def convert(environment, group, levels, slow, dcia_reset_s=0.0):
         if name not in found:
             raise RuntimeError(f"run {group} printed no {name}")
     power = -found["supply_a"] * vdd - found["reference_a"] * float(environment["SIGNOFF_VREF"])
-    starts = {node: found.get(f"start_{node.replace('.', '_')}") for node in slow}
+    starts = {}
+    if start:
+        for node in SLOW_NODES:
+            name = f"start_{node.replace('.', '_')}"
+            if name not in found:
+                raise RuntimeError(f"run {group} printed no {name}")
+            starts[node] = found[name]
     return codes, power, starts
 
 
@@ -145,29 +189,36 @@ def main():
     environment = benchdeck.signoff_environment()
     corner = environment["SIGNOFF_CORNER"]
 
-    # Settle the comparator bench at this corner
+    # Settle the comparator bench at this corner and take its state
     print(f"levels: settling the comparator bench at {corner} over {SETTLE_CONVERSIONS} conversions")
-    log = spicerun.run(settle_deck(environment), Path(environment["SIGNOFF_DIR"]) / "settle", timeout_s=3 * 3600)
-    found = spicerun.figures(log)
-    slow = {}
+    folder = Path(environment["SIGNOFF_DIR"]) / "settle"
+    spicerun.run(settle_deck(environment), folder, timeout_s=3 * 3600)
+    names, rows = spicerun.read_ascii_raw((folder / "state.raw").read_text())
+    start = converter_state(names, rows)
+    reference = spicerun.state_at(names, rows, reference_time(SETTLE_CONVERSIONS + 1))
+    settled = {node: reference[f"xcore.{node}"] for node in SLOW_NODES}
+    print(f"levels: {len(start)} nodes start from {quiet_time() * 1e6:.4f} us of the settling run")
     for node in SLOW_NODES:
-        name = f"slow_{node.replace('.', '_')}"
-        if name not in found:
-            sys.exit(f"levels: the settling run printed no {name}")
-        slow[node] = found[name]
-        print(f"levels: settled {node} = {slow[node]:.5f} V")
+        print(f"levels: settled {node} = {settled[node]:.6f} V before the null window")
 
-    # Convert the levels, a few to a run, in parallel
+    # Convert the levels, a few to a run
     groups = [LEVELS_V[index:index + LEVELS_PER_RUN] for index in range(0, len(LEVELS_V), LEVELS_PER_RUN)]
-    print(f"levels: {len(LEVELS_V)} levels in {len(groups)} runs")
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda item: convert(environment, item[0], item[1], slow), enumerate(groups)))
+    at_once = spicerun.workers(WORKERS)
+    print(f"levels: {len(LEVELS_V)} levels in {len(groups)} runs, {at_once} at once")
+    with ThreadPoolExecutor(max_workers=at_once) as pool:
+        results = list(pool.map(lambda item: convert(environment, item[0], item[1], start), enumerate(groups)))
+
+    # Compare each slow node at the first null window with the settled loop
+    worst = 0.0
+    for group, (_, _, starts) in enumerate(results):
+        for node, value in starts.items():
+            deviation = 1000 * (value - settled[node])
+            worst = max(worst, abs(deviation))
+            print(f"levels: run {group} {node} at its first null window {value:.6f} V, {deviation:+.3f} mV from settled")
+    print(f"levels: slow nodes start within {worst:.3f} mV of the settled loop (limit {LIMIT_MV} mV)")
 
     codes = [code for group_codes, _, _ in results for code in group_codes]
     powers = [power for _, power, _ in results]
-    for group, (_, _, starts) in enumerate(results):
-        for node, value in starts.items():
-            print(f"levels: run {group} {node} at its first null window {value} V, settled {slow[node]:.5f} V")
 
     # Fit the line and report
     table = Path(environment["SIGNOFF_DIR"]) / "levels.csv"
@@ -183,8 +234,9 @@ def main():
     print(f"fit_error_lsb = {result['fit_error_lsb']:.3f}")
     print(f"gain_error_pct = {result['gain_error_pct']:.3f}")
     print(f"power_uw = {1e6 * sum(powers) / len(powers):.1f}")
-    folders = [path.parent for path in Path(environment["SIGNOFF_DIR"]).glob("*/cpu_seconds")]
-    print(f"levels: CPU {sum(spicerun.cpu_seconds(folder) for folder in folders):.0f} s in {len(folders)} ngspice runs")
+    spicerun.print_usage("levels", environment["SIGNOFF_DIR"], at_once)
+    if worst > LIMIT_MV:
+        sys.exit(f"levels: a slow node started {worst:.3f} mV from its settled value, more than {LIMIT_MV} mV")
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ TRAN_STEP = "5n"
 
 # Breakpoints after each latch edge, where the StrongARM regenerates
 CAP_SPACING_S = 50e-12
-CAP_FROM_S = 1.5e-9
+CAP_FROM_S = 2.5e-9
 CAP_TO_S = 6.5e-9
 
 

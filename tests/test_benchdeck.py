@@ -21,16 +21,16 @@ class BenchDeckTest(unittest.TestCase):
         self.assertAlmostEqual(edges[1] - edges[0], 166.667e-9, delta=1e-15)
 
     def test_step_cap_points(self):
-        print("benchdeck: the step cap puts a breakpoint every 50 ps from 1.5 to 6.5 ns after each edge")
+        print("benchdeck: the step cap puts a breakpoint every 50 ps from 2.5 to 6.5 ns after each edge")
         lines = benchdeck.step_cap_lines([2e-6, 1e-6])
         self.assertTrue(lines[0].startswith("vstep_cap step_cap 0 pwl(0 0 "))
         self.assertEqual(lines[-1], "rstep_cap step_cap 0 1k")
         words = " ".join(lines[:-1]).replace("vstep_cap step_cap 0 pwl(", "").replace("+ ", "").rstrip(")").split()
         times = [float(word) for word in words[0::2]]
-        self.assertEqual(len(times), 1 + 2 * 101)
+        self.assertEqual(len(times), 1 + 2 * 81)
         self.assertEqual(times, sorted(times))
-        self.assertAlmostEqual(times[1], 1e-6 + 1.5e-9, delta=1e-15)
-        self.assertAlmostEqual(times[101], 1e-6 + 6.5e-9, delta=1e-15)
+        self.assertAlmostEqual(times[1], 1e-6 + 2.5e-9, delta=1e-15)
+        self.assertAlmostEqual(times[81], 1e-6 + 6.5e-9, delta=1e-15)
         self.assertAlmostEqual(times[2] - times[1], 50e-12, delta=1e-16)
         self.assertTrue(all(re.fullmatch(r"[01]", word) for word in words[1::2]))
 
