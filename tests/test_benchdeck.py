@@ -34,6 +34,14 @@ class BenchDeckTest(unittest.TestCase):
         self.assertAlmostEqual(times[2] - times[1], 50e-12, delta=1e-16)
         self.assertTrue(all(re.fullmatch(r"[01]", word) for word in words[1::2]))
 
+    def test_fixture_clock_matches(self):
+        print("benchdeck: the fixture's clock parameters are the ones the benches time by")
+        text = (ROOT / "bench" / "cmp_fixture.spice").read_text()
+        match = re.search(r"^\.param tclk=([0-9.]+)n tclk_start=([0-9.]+)n$", text, re.MULTILINE)
+        self.assertIsNotNone(match)
+        self.assertAlmostEqual(float(match.group(1)) * 1e-9, benchdeck.TCLK, delta=1e-18)
+        self.assertAlmostEqual(float(match.group(2)) * 1e-9, benchdeck.TCLK_START, delta=1e-18)
+
     def test_step_cap_needs_edges(self):
         print("benchdeck: a step cap with no edge is refused")
         with self.assertRaises(ValueError):
