@@ -94,4 +94,6 @@ changed is the start: with every node of the comparator given by `.ic`, the oper
 the eight levels go to two runs of four instead of four runs of two. `levels` through `signoff sim` at tt
 (2026-12-25, commit 6c6c5a2) gave codes 48, 930, 343, 643, 203, 683, 446 and 753, a fit error of
 1.064 LSB, a gain error of +3.245% and 303.4 uW, in 2569 s of CPU (settling run and two converter runs of 1650 MB
-each). The CI run of 2026-12-25 gave 1.064 LSB, +3.2% and 304 uW at tt in 3644 s.
+each). The CI run of 2026-12-25 gave 1.064 LSB, +3.2% and 304 uW at tt in 3644 s. At ss_1v62_m20c the
+bench took 3164 s (CI: 4012 s) and at ff_1v98_85c 2309 s (CI: 3462 s); the codes are in the note 'Whole converter
+started away from the settled loop'.

@@ -41,3 +41,16 @@ deviation and exits non-zero above 2 mV.
 signoff on the header that `signoff sim` writes) started every slow node within 0.128 mV of its settled value in
 both runs. The codes were 45, 933, 342, 644, 201, 684, 445 and 755, within 1.194 LSB of their line (gain error
 +3.955%, power 462.8 uW). The first two codes were the same in a run with `tran 1n` instead of `tran 5n`.
+
+Through `signoff sim` at commit 6c6c5a2 on 2026-12-25 the bench started every slow node within 0.008 mV of its
+settled value at tt and within 0.020 mV at ss_1v62_m20c.
+
+| Corner | Largest start deviation | Codes | Fit error | Gain error | Power |
+|---|---|---|---|---|---|
+| tt | 0.008 mV | 48, 930, 343, 643, 203, 683, 446, 753 | 1.064 LSB | +3.245% | 303.4 uW |
+| ss_1v62_m20c | 0.020 mV | 52, 927, 344, 642, 206, 681, 446, 752 | 0.708 LSB | +2.430% | 213.7 uW |
+| ff_1v98_85c (outside signoff, above) | 0.128 mV | 45, 933, 342, 644, 201, 684, 445, 755 | 1.194 LSB | +3.955% | 462.8 uW |
+
+The CI run of 2026-12-25, with the first cut's start, gave 1.064, 0.849 and 0.724 LSB at tt, ss and ff. The fit
+at ff moved from 0.724 to 1.194 LSB with the start; the code at -0.3846 V is now 1.19 LSB above the line there.
+
