@@ -89,11 +89,20 @@ the step cap sets the cost.
 | default tolerance, `tran 5n` | 270 s | 28, 509 |
 | default tolerance, `tran 5n`, step cap after every clock edge | 410 s | 0, 0 |
 
-The bench keeps reltol = 1e-4 with `tran 5n`, and the looser tolerances were not tried on all eight levels. What
-changed is the start: with every node of the comparator given by `.ic`, the operating point took 12 s at ff, so
-the eight levels go to two runs of four instead of four runs of two. `levels` through `signoff sim` at tt
-(2026-12-25, commit 6c6c5a2) gave codes 48, 930, 343, 643, 203, 683, 446 and 753, a fit error of
-1.064 LSB, a gain error of +3.245% and 303.4 uW, in 2569 s of CPU (settling run and two converter runs of 1650 MB
-each). The CI run of 2026-12-25 gave 1.064 LSB, +3.2% and 304 uW at tt in 3644 s. At ss_1v62_m20c the
-bench took 3164 s (CI: 4012 s) and at ff_1v98_85c 2309 s (CI: 3462 s); the codes are in the note 'Whole converter
-started away from the settled loop'.
+The converter keeps a tight tolerance with `tran 5n`. What changed first is the start: with every node of the
+comparator given by `.ic`, the operating point took 12 s at ff, so the eight levels go to two runs of four instead
+of four runs of two. `levels` at reltol = 1e-4 through `signoff sim` (2026-12-25, commit 6c6c5a2) gave at tt codes
+48, 930, 343, 643, 203, 683, 446 and 753, a fit error of 1.064 LSB, a gain error of +3.245% and 303.4 uW, in
+2569 s of CPU (settling run and two converter runs of 1650 MB each). The CI run of 2026-12-25 gave 1.064 LSB,
++3.2% and 304 uW at tt in 3644 s. At ss_1v62_m20c the bench took 3164 s (CI: 4012 s) and at ff_1v98_85c 2309 s
+(CI: 3462 s); the codes are in the note 'Whole converter started away from the settled loop'.
+
+The converter then went to reltol = 3e-4, after all eight levels gave the same codes as at 1e-4 at tt and at ff
+(2026-12-25, working tree on commit 654deb2 with only the tolerance changed, outside signoff on the header that
+`signoff sim` writes, one converter run at a time).
+
+| `levels`, all eight codes | tt | ff_1v98_85c |
+|---|---|---|
+| reltol = 1e-4: CPU | 2569 s | 2309 s |
+| reltol = 3e-4: CPU | 2149 s | 2127 s |
+| reltol = 3e-4: codes, fit error | same, 1.064 LSB | same, 1.194 LSB |
