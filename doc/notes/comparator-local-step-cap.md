@@ -71,7 +71,7 @@ writes).
 
 ## The whole converter
 
-The whole-converter runs keep reltol = 1e-4. At ff with the first two levels (-1.05 and +0.95 V, 2026-12-25,
+The whole-converter runs need a tight tolerance. At ff with the first two levels (-1.05 and +0.95 V, 2026-12-25,
 working tree on commit a1e51e5 with the settled start of the note 'Whole converter started away from the settled
 loop'), reltol = 1e-4 gave codes 45 and 933, the default tolerance 28 and 509, and the default tolerance with the
 local step cap after every clock edge (200 ps from 0.5 to 3 ns after each rising edge, 100 ps from 1.5 to 8 ns
