@@ -50,11 +50,18 @@ edges). Every run decided 1 0 1 0 1 1 0 1 0 1, the expected signs, and so 0 wron
 | old deck, reltol = 1e-4, `tran 1n` | 102 s | 116 s | 94 s |
 | new deck | 42 s | 44 s | 38 s |
 
-`supply` with the cap on its 20 decisions and `tran 5n` gave 0 wrong of 320 at tt in 793 s of CPU (cap from 1.5 ns,
-working tree on commit cd1bc91) and 0 wrong of 320 at ss_1v62_m20c in 809 s (cap from 2.5 ns, working tree on
-commit d30b91a), 16 runs one at a time, outside signoff on the header that `signoff sim` writes. The CI run of
-2026-12-25 gave 0 wrong of 320 at each corner in 1073 s (tt) and 1105 s (ss) with the default tolerance and
-`tran 1n`. Every decision of these runs has the sign of its input, so the decisions are the same.
+`supply` with the cap on its 20 decisions and `tran 5n` gave 0 wrong of 320 at every corner, 16 runs one at a
+time. The CI run of 2026-12-25 gave 0 wrong of 320 at each corner with the default tolerance and `tran 1n`. Every
+decision of these runs has the sign of its input, so the decisions are the same.
+
+| `supply` CPU | tt | ss_1v62_m20c | ff_1v98_85c |
+|---|---|---|---|
+| CI run of 2026-12-25 (commit d77dcb0) | 1073 s | 1105 s | 1020 s |
+| cap from 1.5 ns, outside signoff (working tree on commit cd1bc91) | 793 s | | |
+| cap from 2.5 ns, outside signoff (working tree on commit d30b91a) | | 809 s | |
+| the bench through `signoff sim` (tt at commit 172c922, ff at commit 8ada3b2) | 938 s | | 794 s |
+
+The `signoff sim` run at tt shared the machine with nine other simulations.
 
 Device bypass (`.option bypass=1`) was tried on `offset` sample 1 at tt: 142 s against 156 s for the same bench
 without it, with the settled chop 1 threshold at 0.1406 mV instead of 0.1094 mV, one bisection step away. It is
@@ -94,7 +101,7 @@ comparator given by `.ic`, the operating point took 12 s at ff, so the eight lev
 of four runs of two. `levels` at reltol = 1e-4 through `signoff sim` (2026-12-25, commit 6c6c5a2) gave at tt codes
 48, 930, 343, 643, 203, 683, 446 and 753, a fit error of 1.064 LSB, a gain error of +3.245% and 303.4 uW, in
 2569 s of CPU (settling run and two converter runs of 1650 MB each). The CI run of 2026-12-25 gave 1.064 LSB,
-+3.2% and 304 uW at tt in 3644 s. At ss_1v62_m20c the bench took 3164 s (CI: 4012 s) and at ff_1v98_85c 2309 s
++3.2% and 304 uW at tt in 3644 s. At ss_1v62_m20c (commit 172c922) the bench took 3164 s (CI: 4012 s) and at ff_1v98_85c 2309 s
 (CI: 3462 s); the codes are in the note 'Whole converter started away from the settled loop'.
 
 The converter then went to reltol = 3e-4, after all eight levels gave the same codes as at 1e-4 at tt and at ff

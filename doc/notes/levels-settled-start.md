@@ -42,7 +42,7 @@ signoff on the header that `signoff sim` writes) started every slow node within 
 both runs. The codes were 45, 933, 342, 644, 201, 684, 445 and 755, within 1.194 LSB of their line (gain error
 +3.955%, power 462.8 uW). The first two codes were the same in a run with `tran 1n` instead of `tran 5n`.
 
-Through `signoff sim` at commit 6c6c5a2 on 2026-12-25 the bench started every slow node within 0.008 mV of its
+Through `signoff sim` on 2026-12-25 (tt at commit 6c6c5a2, ss at commit 172c922, with the same bench) it started every slow node within 0.008 mV of its
 settled value at tt and within 0.020 mV at ss_1v62_m20c.
 
 | Corner | Largest start deviation | Codes | Fit error | Gain error | Power |
