@@ -40,6 +40,11 @@ simulations shared the machine, so CPU figures of runs made at different times a
 | default tolerance, `tran 5n`, cap 2 to 5 ns | 136 s | 4.0469 / -3.7969 mV | 0.1094 / 0.1094 mV |
 | the bench, through `signoff sim` at commit 172c922 | 178 s | 4.0469 / -3.7969 mV | 0.1094 / 0.1094 mV |
 
+The bench through `signoff sim` at tt with its ten samples (commit 172c922) gave at most 0.6719 mV after settling
+(sample 10) and at most 7.9844 mV raw (sample 6), in 1895 s of CPU (178 to 206 s a sample, with about nine other
+simulations on the machine). The CI run of 2026-12-25 gave 0.672 mV (sample 10) and 7.98 mV (sample 6) at tt in
+4188 s.
+
 `recovery` was run through `signoff sim` at the three corners, three runs at once, with the old deck at the default
 tolerance, the old deck at reltol = 1e-4 and the new deck (default tolerance, `tran 5n`, cap on the ten counted
 edges). Every run decided 1 0 1 0 1 1 0 1 0 1, the expected signs, and so 0 wrong of 10.
