@@ -126,7 +126,7 @@ def converter_deck(environment, levels, start, dcia_reset_s=0.0):
         lines += [f"+ v({node})={value:.9e}" for node, value in start.items()]
     lines += [
         # The kit's flip-flops skip phase states at ff with the default reltol (note 'Whole converter at ff');
-        # 3e-4 gave the codes of 1e-4 (note 'Comparator benches at the default tolerance with a local step cap').
+        # 3e-4 gave the codes of 1e-4 at every corner (note 'Comparator benches at the default tolerance with a local step cap').
         ".option klu reltol=3e-4",
         ".control",
         "save d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 i(vsupply) i(vref_src) "

@@ -109,12 +109,12 @@ of four runs of two. `levels` at reltol = 1e-4 through `signoff sim` (2026-12-25
 +3.2% and 304 uW at tt in 3644 s. At ss_1v62_m20c (commit 172c922) the bench took 3164 s (CI: 4012 s) and at ff_1v98_85c 2309 s
 (CI: 3462 s); the codes are in the note 'Whole converter started away from the settled loop'.
 
-The converter then went to reltol = 3e-4, after all eight levels gave the same codes as at 1e-4 at tt and at ff
+The converter then went to reltol = 3e-4, after all eight levels gave the same codes as at 1e-4 at every corner
 (2026-12-25, working tree on commit 654deb2 with only the tolerance changed, outside signoff on the header that
-`signoff sim` writes, one converter run at a time).
+`signoff sim` writes; one converter run at a time at tt and ff, two at ss).
 
-| `levels`, all eight codes | tt | ff_1v98_85c |
-|---|---|---|
-| reltol = 1e-4: CPU | 2569 s | 2309 s |
-| reltol = 3e-4: CPU | 2149 s | 2127 s |
-| reltol = 3e-4: codes, fit error | same, 1.064 LSB | same, 1.194 LSB |
+| `levels`, all eight codes | tt | ss_1v62_m20c | ff_1v98_85c |
+|---|---|---|---|
+| reltol = 1e-4: CPU | 2569 s | 3164 s | 2309 s |
+| reltol = 3e-4: CPU | 2149 s | 2278 s | 2127 s |
+| reltol = 3e-4: codes, fit error | same, 1.064 LSB | same, 0.708 LSB | same, 1.194 LSB |
