@@ -19,7 +19,7 @@ for one phase would need a run of its own started from the first run's state.
 
 ## Comparison runs
 
-Every run below is at tt, one ngspice thread, on this machine. The `offset` runs used the header and cell netlist
+Every run below used one ngspice thread on this machine. The `offset` runs are at tt and used the header and cell netlist
 that `signoff sim` wrote for each sample (working tree on commit a1e51e5, 2026-12-25). The present bench is the
 run of commit a3b29ce (`signoff sim ... offset --corner tt --samples 2 -j 2`, same circuit). The figures are the
 bisection's thresholds, so equal figures mean equal decisions; one bisection step is 0.03125 mV. Other
@@ -46,14 +46,15 @@ simulations on the machine). The CI run of 2026-12-25 gave 0.672 mV (sample 10) 
 4188 s.
 
 `recovery` was run through `signoff sim` at the three corners, three runs at once, with the old deck at the default
-tolerance, the old deck at reltol = 1e-4 and the new deck (default tolerance, `tran 5n`, cap on the ten counted
-edges). Every run decided 1 0 1 0 1 1 0 1 0 1, the expected signs, and so 0 wrong of 10.
+tolerance, the old deck at reltol = 1e-4 and the new deck (default tolerance, `tran 5n`, cap from 1.5 ns on the
+ten counted edges, working tree on commit d30b91a). Every run decided 1 0 1 0 1 1 0 1 0 1, the expected signs, and so 0 wrong of 10.
 
 | `recovery` CPU (analysis) | tt | ss | ff |
 |---|---|---|---|
 | old deck, default tolerance, `tran 1n` | 56 s | 55 s | 49 s |
 | old deck, reltol = 1e-4, `tran 1n` | 102 s | 116 s | 94 s |
 | new deck | 42 s | 44 s | 38 s |
+| the bench (cap from 2.5 ns) at commit 172c922, beside nine other simulations | 62 s | | |
 
 `supply` with the cap on its 20 decisions and `tran 5n` gave 0 wrong of 320 at every corner, 16 runs one at a
 time. The CI run of 2026-12-25 gave 0 wrong of 320 at each corner with the default tolerance and `tran 1n`. Every
