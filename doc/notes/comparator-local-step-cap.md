@@ -120,6 +120,6 @@ The converter then went to reltol = 3e-4, after all eight levels gave the same c
 | reltol = 3e-4: CPU | 2149 s | 2278 s | 2127 s |
 | reltol = 3e-4: codes, fit error | same, 1.064 LSB | same, 0.708 LSB | same, 1.194 LSB |
 
-`levels` as committed, through `signoff sim` at tt (2026-12-25, commit fd0430d), gave the same eight codes, 1.064 LSB, +3.245% and 303.5 uW, every slow node within 0.006 mV of its settled
-value, in 2273 s of CPU with both converter runs at once.
-
+`levels` as committed, through `signoff sim` at tt (2026-12-25, commit fd0430d), gave the same eight codes,
+1.064 LSB, +3.245% and 303.5 uW, every slow node within 0.006 mV of its settled value, in 2273 s of CPU with both
+converter runs at once.
