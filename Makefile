@@ -113,7 +113,7 @@ strongarm-margin: build/xschem/strongarm.spice bench/strongarm_margin.sp
 	$(call corner_run,bench/strongarm_margin.sp,$(CELL_SPICE) build/xschem/strongarm.spice)
 	@grep -E '^decision ' $(RUN_DIR)/strongarm_margin.log
 
-# DCIA output range into the aux pair at one corner (CORNER=ss|ff)
+# DCIA output range and correction reach at one corner (CORNER=tt|ss|ff)
 .PHONY: dcia-range
 dcia-range: $(NETLISTS)
 	$(call corner_run,bench/dcia_range.sp,$(NETLISTS))

@@ -22,12 +22,12 @@ Vchop chop 0 0
 Vchopb chopb 0 {vdd}
 
 * Window closed and reset open. A resistor equal to Rint from each output back to its
-* summing node makes the DCIA an inverting amplifier of unity DC gain for the sweep.
+* summing node (450 kohm) makes the DCIA an inverting amplifier of unity DC gain for the sweep.
 Vwin win 0 {vdd}
 Vwinb winb 0 0
 Vrst rstb 0 {vdd}
-Rfp auxp xdcia.sp 174k
-Rfn auxn xdcia.sn 174k
+Rfp auxp xdcia.sp 450k
+Rfn auxn xdcia.sn 450k
 Vcm cm 0 0.95
 Vdiff dp cm 0
 Edn dn cm dp cm -1
@@ -59,6 +59,15 @@ let gm1 = @m.xcmp.xgm1.xm9.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gm1_us = gm1[40]*1e6
 let correction_pos_mv = aux_pos_ua/gm1_us*1000
 let correction_neg_mv = aux_neg_ua/gm1_us*1000
+
+* reach from the aux current at the ends of the output range
+let reach_pos_mv = aux_diff_ua[length(aux_diff_ua) - 1]/gm1_us*1000
+let reach_neg_mv = aux_diff_ua[0]/gm1_us*1000
+let reach_mv = abs(reach_pos_mv)
+if abs(reach_neg_mv) lt reach_mv
+  let reach_mv = abs(reach_neg_mv)
+end
 print aux_cm_v tail_headroom_mv out_max_v out_min_v gm1_us correction_pos_mv correction_neg_mv
+print reach_pos_mv reach_neg_mv reach_mv
 .endc
 .end

@@ -11,7 +11,7 @@ import spicerun  # noqa: E402
 
 SETTLE_CONVERSIONS = 32
 STEPS = 10
-SEARCH_V = 16e-3
+SEARCH_V = 32e-3
 READ_DELAY = 30e-9
 
 

@@ -172,7 +172,7 @@ C {lab_pin.sym} 540 -270 0 1 {name=l39 lab=wp}
 C {lab_pin.sym} 540 -300 0 1 {name=l40 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 460 -150 0 0 {name=R1
 W=0.35
-L=174
+L=450
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -180,7 +180,7 @@ mult=1
 C {lab_pin.sym} 460 -180 0 1 {name=l41 lab=wp}
 C {lab_pin.sym} 460 -120 0 1 {name=l42 lab=sp}
 C {lab_pin.sym} 440 -150 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=C5 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=C5 model=cap_mim_m3_1 W=4.05 L=4.05 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -180 0 1 {name=l44 lab=sp}
 C {lab_pin.sym} 600 -120 0 1 {name=l45 lab=wp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=M3
@@ -215,7 +215,7 @@ C {lab_pin.sym} 840 -270 0 1 {name=l52 lab=wn}
 C {lab_pin.sym} 840 -300 0 1 {name=l53 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 760 -150 0 0 {name=R2
 W=0.35
-L=174
+L=450
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -223,13 +223,13 @@ mult=1
 C {lab_pin.sym} 760 -180 0 1 {name=l54 lab=wn}
 C {lab_pin.sym} 760 -120 0 1 {name=l55 lab=sn}
 C {lab_pin.sym} 740 -150 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C6 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C6 model=cap_mim_m3_1 W=4.05 L=4.05 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -180 0 1 {name=l57 lab=sn}
 C {lab_pin.sym} 900 -120 0 1 {name=l58 lab=wn}
 T {Low-threshold gates avoid the dead band of a standard
-transmission gate near 0.9 V at ss. Rint (174 kohm) sets
-a loop factor of about 0.33 per window. C5 and C6 (88 fF)
-put a lead zero near 10 MHz, which the offset loop needs
+transmission gate near 0.9 V at ss. Rint (450 kohm) sets
+a loop factor of about 0.36 per window with the aux pair
+at 12% of Gm1. C5 and C6 (34 fF) put a lead zero near 10 MHz, which the offset loop needs
 for its margin. The charge they hold at the end of the
 window is integrated after it and is part of that factor.} 400 -60 0 0 0.25 0.25 {}
 T {amplifier choppers} 1100 -460 0 0 0.25 0.25 {}

@@ -308,14 +308,16 @@ C {lab_pin.sym} 540 370 0 1 {name=l69 lab=vbpc}
 C {lab_pin.sym} 500 340 0 0 {name=l70 lab=vbpc}
 C {lab_pin.sym} 540 310 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 540 340 0 1 {name=l72 lab=vdd}
-T {Top sources 7.5 uA, ahead of the
-top chopper. PMOS cascodes after it.} 760 -420 0 0 0.25 0.25 {}
+T {Top sources 7.9 uA, ahead of the
+top chopper. L=2 and 36 um2 each hold
+their share of the chopped offset near
+1 mV. PMOS cascodes after it.} 760 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 -320 0 0 {name=M19
-L=1
-W=6
+L=2
+W=18
 nf=2
 mult=1
-ad=0.87 as=1.74 pd=6.58 ps=13.16
+ad=2.61 as=5.22 pd=18.58 ps=37.16
 nrd=0.0483 nrs=0.0483
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -326,11 +328,11 @@ C {lab_pin.sym} 760 -320 0 0 {name=l74 lab=ibg1}
 C {lab_pin.sym} 800 -350 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 800 -320 0 1 {name=l76 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 780 -210 0 0 {name=M20
-L=1
-W=6
+L=2
+W=18
 nf=2
 mult=1
-ad=0.87 as=1.74 pd=6.58 ps=13.16
+ad=2.61 as=5.22 pd=18.58 ps=37.16
 nrd=0.0483 nrs=0.0483
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -370,15 +372,17 @@ C {lab_pin.sym} 800 40 0 1 {name=l85 lab=outp}
 C {lab_pin.sym} 760 10 0 0 {name=l86 lab=vbpc}
 C {lab_pin.sym} 800 -20 0 1 {name=l87 lab=tbn}
 C {lab_pin.sym} 800 10 0 1 {name=l88 lab=vdd}
-T {Bottom sinks 15.6 uA, 6.25x the CMFB
-diode at balance. NMOS cascodes
+T {Bottom sinks 15 uA at W/L=2: low gm
+and 10 um2 each hold their share of the
+chopped offset near 1.4 mV. Larger gates
+slow the CMFB loop. NMOS cascodes
 after the bottom chopper.} 1020 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -320 0 0 {name=M23
-L=1
-W=7.5
+L=2.25
+W=4.5
 nf=2
 mult=1
-ad=1.0875 as=2.175 pd=8.08 ps=16.16
+ad=0.6525 as=1.305 pd=5.08 ps=10.16
 nrd=0.0387 nrs=0.0387
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -389,11 +393,11 @@ C {lab_pin.sym} 1020 -320 0 0 {name=l90 lab=cmfb}
 C {lab_pin.sym} 1060 -290 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1060 -320 0 1 {name=l92 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -210 0 0 {name=M24
-L=1
-W=7.5
+L=2.25
+W=4.5
 nf=2
 mult=1
-ad=1.0875 as=2.175 pd=8.08 ps=16.16
+ad=0.6525 as=1.305 pd=5.08 ps=10.16
 nrd=0.0387 nrs=0.0387
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -433,15 +437,16 @@ C {lab_pin.sym} 1060 -20 0 1 {name=l101 lab=outp}
 C {lab_pin.sym} 1020 10 0 0 {name=l102 lab=vbnc}
 C {lab_pin.sym} 1060 40 0 1 {name=l103 lab=fbn}
 C {lab_pin.sym} 1060 10 0 1 {name=l104 lab=vss}
-T {Aux pair: lvt, long L keeps gm near 5%
-of Gm1 and linear over +-0.2 V. Tail 2 uA
+T {Aux pair: lvt, long L, 2 uA a side:
+gm near 12% of Gm1, so the DCIA output
+range corrects about 30 mV. Tail 4.4 uA
 at low density to stay saturated at ss.} 1280 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -320 0 0 {name=M27
 L=8
-W=1
+W=2
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -453,10 +458,10 @@ C {lab_pin.sym} 1320 -290 0 1 {name=l107 lab=auxs}
 C {lab_pin.sym} 1320 -320 0 1 {name=l108 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -210 0 0 {name=M28
 L=8
-W=1
+W=2
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -468,10 +473,10 @@ C {lab_pin.sym} 1320 -180 0 1 {name=l111 lab=auxs}
 C {lab_pin.sym} 1320 -210 0 1 {name=l112 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M29
 L=1
-W=6.4
-nf=2
+W=12.8
+nf=4
 mult=1
-ad=0.928 as=1.856 pd=6.98 ps=13.96
+ad=1.856 as=2.784 pd=13.96 ps=20.94
 nrd=0.0453 nrs=0.0453
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -482,8 +487,10 @@ C {lab_pin.sym} 1280 -100 0 0 {name=l114 lab=vbn}
 C {lab_pin.sym} 1320 -70 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1320 -100 0 1 {name=l116 lab=vss}
 T {CMFB: two lvt pairs against cmref,
-tails near 2.5 uA, NMOS diode
-sets the sinks.} 1540 -420 0 0 0.25 0.25 {}
+tails near 2.5 uA. NMOS diodes at the
+sinks' length, narrowed until the
+output common mode sits within 20 mV
+of cmref at every corner.} 1540 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -320 0 0 {name=M30
 L=0.5
 W=2
@@ -575,11 +582,11 @@ C {lab_pin.sym} 1540 230 0 0 {name=l138 lab=ibg1}
 C {lab_pin.sym} 1580 200 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 1580 230 0 1 {name=l140 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 340 0 0 {name=M36
-L=1
-W=1.2
+L=2.25
+W=0.78
 nf=1
 mult=1
-ad=0.348 as=0.348 pd=2.98 ps=2.98
+ad=0.2262 as=0.2262 pd=2.14 ps=2.14
 nrd=0.2417 nrs=0.2417
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -590,11 +597,11 @@ C {lab_pin.sym} 1540 340 0 0 {name=l142 lab=cma}
 C {lab_pin.sym} 1580 370 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1580 340 0 1 {name=l144 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 450 0 0 {name=M37
-L=1
-W=1.2
+L=2.25
+W=0.78
 nf=1
 mult=1
-ad=0.348 as=0.348 pd=2.98 ps=2.98
+ad=0.2262 as=0.2262 pd=2.14 ps=2.14
 nrd=0.2417 nrs=0.2417
 sa=0 sb=0 sd=0
 model=nfet_01v8

@@ -17,8 +17,8 @@ C {iopin.sym} -220 -170 0 1 {name=p8 lab=ibg2}
 C {iopin.sym} -220 -140 0 1 {name=p9 lab=vdd}
 C {iopin.sym} -220 -110 0 1 {name=p10 lab=vss}
 T {Bias: 5 uA diode at ibg2. The cmref
-diode is a 1/4.5 replica of the pair,
-so Gm1 holds the pair at 22.5 uA.} -20 -420 0 0 0.25 0.25 {}
+diode is a 1/5 replica of the pair,
+so Gm1 holds the pair near 23 uA.} -20 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=M1
 L=1
 W=4
@@ -50,11 +50,11 @@ C {lab_pin.sym} -20 -210 0 0 {name=l6 lab=ibg2}
 C {lab_pin.sym} 20 -240 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 -210 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M3
-L=0.5
-W=2
+L=1
+W=3.6
 nf=1
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=1.044 as=1.044 pd=7.78 ps=7.78
 nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -64,14 +64,18 @@ C {lab_pin.sym} 20 -130 0 1 {name=l9 lab=cmref}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=cmref}
 C {lab_pin.sym} 20 -70 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -100 0 1 {name=l12 lab=vss}
-T {Pair 22.5 uA for gm2 well above
-GBW x (C1 + CL).} 240 -420 0 0 0.25 0.25 {}
+T {Pair 23 uA for gm2 well above
+GBW x (C1 + CL). Pair and loads at
+L=1: their offset over Gm1's gain at
+the latch edge is the largest part of
+the unchopped offset. Longer loads
+slow the CMFB loop.} 240 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -320 0 0 {name=M4
-L=0.5
-W=9
-nf=2
+L=1
+W=18
+nf=4
 mult=1
-ad=1.305 as=2.61 pd=9.58 ps=19.16
+ad=2.61 as=3.915 pd=19.16 ps=28.74
 nrd=0.0322 nrs=0.0322
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -82,11 +86,11 @@ C {lab_pin.sym} 240 -320 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 280 -290 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 280 -320 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -210 0 0 {name=M5
-L=0.5
-W=9
-nf=2
+L=1
+W=18
+nf=4
 mult=1
-ad=1.305 as=2.61 pd=9.58 ps=19.16
+ad=2.61 as=3.915 pd=19.16 ps=28.74
 nrd=0.0322 nrs=0.0322
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -97,11 +101,11 @@ C {lab_pin.sym} 240 -210 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 280 -180 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 280 -210 0 1 {name=l20 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -100 0 0 {name=M6
-L=0.5
+L=1
 W=11.25
 nf=3
 mult=1
-ad=2.175 as=2.175 pd=16.16 ps=16.16
+ad=1.087 as=2.175 pd=8.08 ps=16.16
 nrd=0.0258 nrs=0.0258
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -112,11 +116,11 @@ C {lab_pin.sym} 240 -100 0 0 {name=l22 lab=pb}
 C {lab_pin.sym} 280 -130 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 280 -100 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 260 10 0 0 {name=M7
-L=0.5
+L=1
 W=11.25
 nf=3
 mult=1
-ad=2.175 as=2.175 pd=16.16 ps=16.16
+ad=1.087 as=2.175 pd=8.08 ps=16.16
 nrd=0.0258 nrs=0.0258
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -259,7 +263,7 @@ C {lab_pin.sym} 760 340 0 0 {name=l60 lab=cmref}
 C {lab_pin.sym} 800 370 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 800 340 0 1 {name=l62 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 780 450 0 0 {name=M11
-L=0.5
+L=1
 W=1
 nf=1
 mult=1
@@ -274,7 +278,7 @@ C {lab_pin.sym} 760 450 0 0 {name=l64 lab=pa}
 C {lab_pin.sym} 800 420 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 800 450 0 1 {name=l66 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 780 560 0 0 {name=M12
-L=0.5
+L=1
 W=1
 nf=1
 mult=1
