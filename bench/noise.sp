@@ -7,21 +7,7 @@ lsup vdd1 vdd 2n
 vref vref0 0 {vref}
 rref vref0 vref1 10
 lref vref1 vref 2n
-cref vref 0 50p
-
-* vcm and aux common mode from bench dividers of vref
-rcm1 vref vcm 20k
-rcm2 vcm 0 20k
-ccm vcm 0 10p
-raux1 vref auxcm 25k
-raux2 auxcm 0 95k
-caux auxcm 0 1p
-rauxp auxcm auxp 100k
-rauxn auxcm auxn 100k
-
-* bias currents
-ibg1 ibg1 0 5u
-ibg2 ibg2 0 5u
+xvcm vref vcm 0 vcm_gen
 
 * top plates at 0.6 V through 100 ohm
 vip ip0 0 dc 0.6 ac 1
@@ -31,25 +17,67 @@ rin in0 inn 100
 ctp inp 0 7p
 ctn inn 0 7p
 
-* amplifying phase held static: chop 0, zero 0, reset open, latch precharged
-vzero zero 0 0
-vzerob zerob 0 {vdd}
-vprst prst 0 0
-vprstb prstb 0 {vdd}
-vchop chop 0 0
-vchopb chopb 0 {vdd}
+* Controls through 1 kohm. The DC values hold the amplifying phase for .noise (reset open,
+* window open, inputs connected); the PWL runs one null window for the loop factor.
+.param tnull=150n twin=83.33n
+vzero zero0 0 dc 0 pwl(0 {vdd} 1u {vdd})
+vzerob zerob0 0 dc {vdd} pwl(0 0 1u 0)
+vprst prst0 0 dc 0 pwl(0 {vdd} {tnull} {vdd} {tnull+0.2n} 0 {tnull+twin} 0 {tnull+twin+0.2n} {vdd})
+vprstb prstb0 0 dc {vdd} pwl(0 0 {tnull} 0 {tnull+0.2n} {vdd} {tnull+twin} {vdd} {tnull+twin+0.2n} 0)
+vwin win0 0 dc 0 pwl(0 0 {tnull} 0 {tnull+0.2n} {vdd} {tnull+twin} {vdd} {tnull+twin+0.2n} 0)
+vwinb winb0 0 dc {vdd} pwl(0 {vdd} {tnull} {vdd} {tnull+0.2n} 0 {tnull+twin} 0 {tnull+twin+0.2n} {vdd})
+vchop chop0 0 0
+vchopb chopb0 0 {vdd}
+rzero zero0 zero 1k
+rzerob zerob0 zerob 1k
+rprst prst0 prst 1k
+rprstb prstb0 prstb 1k
+rwin win0 win 1k
+rwinb winb0 winb 1k
+rchop chop0 chop 1k
+rchopb chopb0 chopb 1k
 vlat latclk 0 0
+vrst rstb 0 {vdd}
 
+* comparator, offset loop and bias
+xbias ibg1 ibg2 ibd vdd 0 bias
 .include spice/comparator.spice
 xcmp inp inn vcm zero zerob chop chopb prst prstb latclk auxp auxn prep pren dec valid ibg1 ibg2 vdd 0
 + comparator
+xdcia prep pren auxp auxn win winb chop chopb rstb ibd vdd 0 dcia
+cwp prep 0 4f
+cwn pren 0 4f
+cwa auxp 0 6f
+cwb auxn 0 6f
 
-* The latch integrates the preamplifier output for about 75 ns, a noise bandwidth of
-* 1/(2 x 75 ns) = 6.67 MHz. Below the 250 kHz chopping rate the noise reads as offset,
-* which the chopper and the offset loop remove. Devices are silent in transient, so this
-* is an estimate from .noise.
+* Tie the summing nodes to prep through 1 Tohm so that the held DCIA has a DC solution.
+* The aux gates then sit at the DCIA's held output, as between null windows.
+rholdp xdcia.sp prep 1e12
+rholdn xdcia.sn pren 1e12
+
+* Start the held output 10 mV apart for the loop factor run.
+.ic v(auxp)=0.955 v(auxn)=0.945
+
 .control
-noise v(prep,pren) vip dec 40 250k 6.67meg
+* Measure the loop factor a over one null window: the share of the held aux difference that
+* the window removes.
+option reltol=1e-4
+tran 0.2n 400n
+let held = v(auxp) - v(auxn)
+meas tran held_before find held at=140n
+meas tran held_after find held at=390n
+let loop_factor = 1 - held_after/held_before
+print loop_factor
+
+* The choppers flip once a conversion, so Gm1's 1/f noise at f lands at fs/2 - f, inside the
+* band. The offset loop removes it only below its corner a fs / (2 pi), which is the lower
+* limit. The latch integrates the preamplifier output for about 75 ns, so the upper limit is
+* 1/(2 x 75 ns) = 6.67 MHz. Devices are silent in transient, so this is an estimate from
+* .noise.
+let noise_low_hz = loop_factor*500e3/(2*pi)
+print noise_low_hz
+set noise_low = "$&noise_low_hz"
+noise v(prep,pren) vip dec 40 $noise_low 6.67meg
 setplot noise2
 let comparator_uv = inoise_total*1e6
 echo "comparator_uv = $&comparator_uv"
