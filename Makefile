@@ -107,11 +107,43 @@ spice/cdac.spice: spice/cdac.py
 build/cdac/cdac.spice: spice/cdac.py
 	$(PYTHON) spice/cdac.py $@
 
-# StrongARM margin into a bit register at one corner (CORNER=tt|ss|ff)
+# StrongARM dec-to-valid margin at the bit register's D pin, over process, supply, temperature and
+# mismatch seeds (seed 0 is nominal). Narrow a run with, for example,
+# make strongarm-margin MARGIN_RUNS=ss:1.62:-20 MARGIN_SEEDS="0 1"
+MARGIN_RUNS ?= tt:1.8:27 ss:1.62:-20 ss:1.62:85 ss:1.98:-20 ss:1.98:85 ff:1.62:-20 ff:1.62:85 ff:1.98:-20 ff:1.98:85
+MARGIN_SEEDS ?= 0 1 2 3
+MARGIN_DIR := build/bench/margin
+
 .PHONY: strongarm-margin
 strongarm-margin: build/xschem/strongarm.spice bench/strongarm_margin.sp
-	$(call corner_run,bench/strongarm_margin.sp,$(CELL_SPICE) build/xschem/strongarm.spice)
-	@grep -E '^decision ' $(RUN_DIR)/strongarm_margin.log
+	@mkdir -p $(MARGIN_DIR)
+	@printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(MARGIN_DIR)/.spiceinit
+	@worst=100; failed=0; \
+	for run in $(MARGIN_RUNS); do \
+	  process=$${run%%:*}; rest=$${run#*:}; supply=$${rest%%:*}; temp=$${rest#*:}; \
+	  for seed in $(MARGIN_SEEDS); do \
+	    name=$$process\_$$supply\_$$temp\_$$seed; \
+	    if [ $$seed = 0 ]; then lib=$$process; else lib=$${process}_mm; fi; \
+	    { head -n 1 bench/strongarm_margin.sp; \
+	      echo ".lib $(RUN_MODELS)/sky130.lib.spice $$lib"; \
+	      echo ".option seed=$$seed"; \
+	      echo ".temp $$temp"; \
+	      echo ".param vdd=$$supply"; \
+	      echo ".include $(CELL_SPICE)"; \
+	      echo ".include $(CURDIR)/build/xschem/strongarm.spice"; \
+	      tail -n +2 bench/strongarm_margin.sp; } > $(MARGIN_DIR)/$$name.sp; \
+	    if ! (cd $(MARGIN_DIR) && ngspice -b $$name.sp > $$name.log 2>&1); then \
+	      echo "$$name: ngspice failed"; tail -5 $(MARGIN_DIR)/$$name.log; failed=1; continue; fi; \
+	    margin=$$(sed -n 's/^margin_ns = //p' $(MARGIN_DIR)/$$name.log); \
+	    wrong=$$(sed -n 's/^wrong_captures = //p' $(MARGIN_DIR)/$$name.log); \
+	    if [ -z "$$margin" ] || [ -z "$$wrong" ]; then echo "$$name: no margin printed"; failed=1; continue; fi; \
+	    echo "$$process $$supply V $$temp C seed $$seed: margin_ns = $$margin wrong_captures = $$wrong"; \
+	    if [ "$$wrong" != 0 ]; then failed=1; fi; \
+	    worst=$$(python3 -c "print(min($$worst, $$margin))"); \
+	  done; \
+	done; \
+	echo "worst margin_ns = $$worst"; \
+	exit $$failed
 
 # DCIA output range and correction reach at one corner (CORNER=tt|ss|ff)
 .PHONY: dcia-range

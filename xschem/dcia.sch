@@ -172,7 +172,7 @@ C {lab_pin.sym} 540 -270 0 1 {name=l39 lab=wp}
 C {lab_pin.sym} 540 -300 0 1 {name=l40 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 460 -150 0 0 {name=R1
 W=0.35
-L=450
+L=300
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -180,7 +180,7 @@ mult=1
 C {lab_pin.sym} 460 -180 0 1 {name=l41 lab=wp}
 C {lab_pin.sym} 460 -120 0 1 {name=l42 lab=sp}
 C {lab_pin.sym} 440 -150 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=C5 model=cap_mim_m3_1 W=4.05 L=4.05 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=C5 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -180 0 1 {name=l44 lab=sp}
 C {lab_pin.sym} 600 -120 0 1 {name=l45 lab=wp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=M3
@@ -215,7 +215,7 @@ C {lab_pin.sym} 840 -270 0 1 {name=l52 lab=wn}
 C {lab_pin.sym} 840 -300 0 1 {name=l53 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 760 -150 0 0 {name=R2
 W=0.35
-L=450
+L=300
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -223,13 +223,13 @@ mult=1
 C {lab_pin.sym} 760 -180 0 1 {name=l54 lab=wn}
 C {lab_pin.sym} 760 -120 0 1 {name=l55 lab=sn}
 C {lab_pin.sym} 740 -150 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C6 model=cap_mim_m3_1 W=4.05 L=4.05 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C6 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -180 0 1 {name=l57 lab=sn}
 C {lab_pin.sym} 900 -120 0 1 {name=l58 lab=wn}
 T {Low-threshold gates avoid the dead band of a standard
-transmission gate near 0.9 V at ss. Rint (450 kohm) sets
-a loop factor of about 0.36 per window with the aux pair
-at 12% of Gm1. C5 and C6 (34 fF) put a lead zero near 10 MHz, which the offset loop needs
+transmission gate near 0.9 V at ss. Rint (300 kohm) sets
+a loop factor of about 0.38 per window with the aux pair
+at 9% of Gm1. C5 and C6 (51 fF) put a lead zero near 10 MHz, which the offset loop needs
 for its margin. The charge they hold at the end of the
 window is integrated after it and is part of that factor.} 400 -60 0 0 0.25 0.25 {}
 T {amplifier choppers} 1100 -460 0 0 0.25 0.25 {}
@@ -539,11 +539,11 @@ T {Rz puts the loop zero below its crossover.
 The top plate faces the summing node.} 1700 -60 0 0 0.25 0.25 {}
 T {telescopic amplifier} 0 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M7
-L=0.5
-W=4
-nf=1
+L=1
+W=8
+nf=2
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=1.16 as=2.32 pd=8.58 ps=17.16
 nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -584,11 +584,11 @@ C {lab_pin.sym} -20 400 0 0 {name=l150 lab=vcp}
 C {lab_pin.sym} 20 430 0 1 {name=l151 lab=op}
 C {lab_pin.sym} 20 400 0 1 {name=l152 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 280 0 0 {name=M10
-L=1
-W=8
+L=2
+W=16
 nf=2
 mult=1
-ad=1.16 as=2.32 pd=8.58 ps=17.16
+ad=2.32 as=4.64 pd=16.58 ps=33.16
 nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -598,15 +598,15 @@ C {lab_pin.sym} 20 250 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} -20 280 0 0 {name=l154 lab=cmy}
 C {lab_pin.sym} 20 310 0 1 {name=l155 lab=ep}
 C {lab_pin.sym} 20 280 0 1 {name=l156 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 520 0 0 {name=C3 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 520 0 0 {name=C3 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 140 490 0 1 {name=l157 lab=auxp}
 C {lab_pin.sym} 140 550 0 1 {name=l158 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 640 0 0 {name=M11
-L=0.5
-W=4
-nf=1
+L=1
+W=8
+nf=2
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=1.16 as=2.32 pd=8.58 ps=17.16
 nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -647,11 +647,11 @@ C {lab_pin.sym} 280 400 0 0 {name=l168 lab=vcp}
 C {lab_pin.sym} 320 430 0 1 {name=l169 lab=on}
 C {lab_pin.sym} 320 400 0 1 {name=l170 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 280 0 0 {name=M14
-L=1
-W=8
+L=2
+W=16
 nf=2
 mult=1
-ad=1.16 as=2.32 pd=8.58 ps=17.16
+ad=2.32 as=4.64 pd=16.58 ps=33.16
 nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -661,7 +661,7 @@ C {lab_pin.sym} 320 250 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 280 280 0 0 {name=l172 lab=cmy}
 C {lab_pin.sym} 320 310 0 1 {name=l173 lab=en}
 C {lab_pin.sym} 320 280 0 1 {name=l174 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 520 0 0 {name=C4 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 520 0 0 {name=C4 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 440 490 0 1 {name=l175 lab=auxn}
 C {lab_pin.sym} 440 550 0 1 {name=l176 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 150 760 0 0 {name=M15
@@ -680,10 +680,14 @@ C {lab_pin.sym} 130 760 0 0 {name=l178 lab=nb}
 C {lab_pin.sym} 170 790 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 170 760 0 1 {name=l180 lab=vss}
 T {About 3.5 uA a side in weak inversion gives 80 uS.
-The 0.5 pF on each output sets the dominant pole, so the
+The pair (8 um2) and loads (32 um2) are sized for offset:
+the held output alternates by the amplifier's offset, and
+through the aux pair and the top chopper that becomes
+unchopped offset at the input, which the loop cannot null.
+The 0.9 pF on each output sets the dominant pole, so the
 amplifier keeps its margin while its feedback is Rz and
 Cint into a floating summing node. A wider input pair
-adds gate capacitance behind Rz and costs that margin.
+adds gate capacitance behind Rint and costs that margin.
 C3 and C4 sit on auxp and auxn, beyond the output
 chopper: a chop toggle then swaps only op and on, and
 the held output stays put before the null window.} 0 840 0 0 0.25 0.25 {}

@@ -437,16 +437,18 @@ C {lab_pin.sym} 1060 -20 0 1 {name=l101 lab=outp}
 C {lab_pin.sym} 1020 10 0 0 {name=l102 lab=vbnc}
 C {lab_pin.sym} 1060 40 0 1 {name=l103 lab=fbn}
 C {lab_pin.sym} 1060 10 0 1 {name=l104 lab=vss}
-T {Aux pair: lvt, long L, 2 uA a side:
-gm near 12% of Gm1, so the DCIA output
-range corrects about 30 mV. Tail 4.4 uA
-at low density to stay saturated at ss.} 1280 -420 0 0 0.25 0.25 {}
+T {Aux pair: lvt, long L, 1.65 uA a side:
+gm near 9% of Gm1, so the DCIA output
+range corrects about 20 mV. More gm
+also scales the DCIA's own offset into
+the unchopped offset. Tail 3.3 uA at low
+density to stay saturated at ss.} 1280 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -320 0 0 {name=M27
 L=8
-W=2
+W=1.5
 nf=1
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=0.435 as=0.435 pd=3.58 ps=3.58
 nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -458,10 +460,10 @@ C {lab_pin.sym} 1320 -290 0 1 {name=l107 lab=auxs}
 C {lab_pin.sym} 1320 -320 0 1 {name=l108 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -210 0 0 {name=M28
 L=8
-W=2
+W=1.5
 nf=1
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=0.435 as=0.435 pd=3.58 ps=3.58
 nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -473,10 +475,10 @@ C {lab_pin.sym} 1320 -180 0 1 {name=l111 lab=auxs}
 C {lab_pin.sym} 1320 -210 0 1 {name=l112 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M29
 L=1
-W=12.8
-nf=4
+W=9.6
+nf=2
 mult=1
-ad=1.856 as=2.784 pd=13.96 ps=20.94
+ad=1.392 as=2.784 pd=10.18 ps=20.36
 nrd=0.0453 nrs=0.0453
 sa=0 sb=0 sd=0
 model=nfet_01v8

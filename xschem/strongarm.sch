@@ -561,7 +561,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1320 970 0 1 {name=l141 lab=valid}
-C {lab_pin.sym} 1280 1000 0 0 {name=l142 lab=d4}
+C {lab_pin.sym} 1280 1000 0 0 {name=l142 lab=d6}
 C {lab_pin.sym} 1320 1030 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1320 1000 0 1 {name=l144 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1110 0 0 {name=M21p
@@ -576,6 +576,70 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1320 1140 0 1 {name=l145 lab=valid}
-C {lab_pin.sym} 1280 1110 0 0 {name=l146 lab=d4}
+C {lab_pin.sym} 1280 1110 0 0 {name=l146 lab=d6}
 C {lab_pin.sym} 1320 1080 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 1320 1110 0 1 {name=l148 lab=vdd}
+T {Two more long-L inverters hold valid
+past dec settled at the register's D pin
+through the mux with the synthesised
+fan-out of dec and valid.} 1540 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -320 0 0 {name=M22n
+L=0.6
+W=0.42
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 -350 0 1 {name=l200 lab=d5}
+C {lab_pin.sym} 1540 -320 0 0 {name=l201 lab=d4}
+C {lab_pin.sym} 1580 -290 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 1580 -320 0 1 {name=l203 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -210 0 0 {name=M22p
+L=0.6
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 -180 0 1 {name=l204 lab=d5}
+C {lab_pin.sym} 1540 -210 0 0 {name=l205 lab=d4}
+C {lab_pin.sym} 1580 -240 0 1 {name=l206 lab=vdd}
+C {lab_pin.sym} 1580 -210 0 1 {name=l207 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -100 0 0 {name=M23n
+L=0.6
+W=0.42
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 -130 0 1 {name=l210 lab=d6}
+C {lab_pin.sym} 1540 -100 0 0 {name=l211 lab=d5}
+C {lab_pin.sym} 1580 -70 0 1 {name=l212 lab=vss}
+C {lab_pin.sym} 1580 -100 0 1 {name=l213 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 10 0 0 {name=M23p
+L=0.6
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 40 0 1 {name=l214 lab=d6}
+C {lab_pin.sym} 1540 10 0 0 {name=l215 lab=d5}
+C {lab_pin.sym} 1580 -20 0 1 {name=l216 lab=vdd}
+C {lab_pin.sym} 1580 10 0 1 {name=l217 lab=vdd}
