@@ -22,12 +22,12 @@ Vchop chop 0 0
 Vchopb chopb 0 {vdd}
 
 * Window closed and reset open. A resistor equal to Rint from each output back to its
-* summing node (300 kohm) makes the DCIA an inverting amplifier of unity DC gain for the sweep.
+* summing node (340 kohm) makes the DCIA an inverting amplifier of unity DC gain for the sweep.
 Vwin win 0 {vdd}
 Vwinb winb 0 0
 Vrst rstb 0 {vdd}
-Rfp auxp xdcia.sp 300k
-Rfn auxn xdcia.sn 300k
+Rfp auxp xdcia.sp 340k
+Rfn auxn xdcia.sn 340k
 Vcm cm 0 0.95
 Vdiff dp cm 0
 Edn dn cm dp cm -1

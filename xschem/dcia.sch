@@ -172,7 +172,7 @@ C {lab_pin.sym} 540 -270 0 1 {name=l39 lab=wp}
 C {lab_pin.sym} 540 -300 0 1 {name=l40 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 460 -150 0 0 {name=R1
 W=0.35
-L=300
+L=340
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -180,7 +180,7 @@ mult=1
 C {lab_pin.sym} 460 -180 0 1 {name=l41 lab=wp}
 C {lab_pin.sym} 460 -120 0 1 {name=l42 lab=sp}
 C {lab_pin.sym} 440 -150 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=C5 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=C5 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -180 0 1 {name=l44 lab=sp}
 C {lab_pin.sym} 600 -120 0 1 {name=l45 lab=wp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=M3
@@ -215,7 +215,7 @@ C {lab_pin.sym} 840 -270 0 1 {name=l52 lab=wn}
 C {lab_pin.sym} 840 -300 0 1 {name=l53 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 760 -150 0 0 {name=R2
 W=0.35
-L=300
+L=340
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -223,13 +223,13 @@ mult=1
 C {lab_pin.sym} 760 -180 0 1 {name=l54 lab=wn}
 C {lab_pin.sym} 760 -120 0 1 {name=l55 lab=sn}
 C {lab_pin.sym} 740 -150 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C6 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C6 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -180 0 1 {name=l57 lab=sn}
 C {lab_pin.sym} 900 -120 0 1 {name=l58 lab=wn}
 T {Low-threshold gates avoid the dead band of a standard
-transmission gate near 0.9 V at ss. Rint (300 kohm) sets
-a loop factor of about 0.38 per window with the aux pair
-at 9% of Gm1. C5 and C6 (51 fF) put a lead zero near 10 MHz, which the offset loop needs
+transmission gate near 0.9 V at ss. Rint (340 kohm) sets
+a loop factor of about 0.36 per window with the aux pair
+at 9% of Gm1. C5 and C6 (45 fF) put a lead zero near 10 MHz, which the offset loop needs
 for its margin. The charge they hold at the end of the
 window is integrated after it and is part of that factor.} 400 -60 0 0 0.25 0.25 {}
 T {amplifier choppers} 1100 -460 0 0 0.25 0.25 {}
@@ -539,11 +539,11 @@ T {Rz puts the loop zero below its crossover.
 The top plate faces the summing node.} 1700 -60 0 0 0.25 0.25 {}
 T {telescopic amplifier} 0 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M7
-L=1
-W=8
+L=0.85
+W=6.8
 nf=2
 mult=1
-ad=1.16 as=2.32 pd=8.58 ps=17.16
+ad=0.986 as=1.972 pd=7.38 ps=14.76
 nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -602,11 +602,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 140 520 0 0 {name=C3 model=cap_mim_m3_1 W=21 L
 C {lab_pin.sym} 140 490 0 1 {name=l157 lab=auxp}
 C {lab_pin.sym} 140 550 0 1 {name=l158 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 640 0 0 {name=M11
-L=1
-W=8
+L=0.85
+W=6.8
 nf=2
 mult=1
-ad=1.16 as=2.32 pd=8.58 ps=17.16
+ad=0.986 as=1.972 pd=7.38 ps=14.76
 nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -680,7 +680,7 @@ C {lab_pin.sym} 130 760 0 0 {name=l178 lab=nb}
 C {lab_pin.sym} 170 790 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 170 760 0 1 {name=l180 lab=vss}
 T {About 3.5 uA a side in weak inversion gives 80 uS.
-The pair (8 um2) and loads (32 um2) are sized for offset:
+The pair (5.8 um2) and loads (32 um2) are sized for offset:
 the held output alternates by the amplifier's offset, and
 through the aux pair and the top chopper that becomes
 unchopped offset at the input, which the loop cannot null.

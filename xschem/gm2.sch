@@ -65,11 +65,10 @@ C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=cmref}
 C {lab_pin.sym} 20 -70 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -100 0 1 {name=l12 lab=vss}
 T {Pair 23 uA for gm2 well above
-GBW x (C1 + CL). Pair and loads at
-L=1: their offset over Gm1's gain at
-the latch edge is the largest part of
-the unchopped offset. Longer loads
-slow the CMFB loop.} 240 -420 0 0 0.25 0.25 {}
+GBW x (C1 + CL). L=1 and 18 um2 for
+less offset, which reaches the input
+over Gm1's gain at the latch edge.
+Longer loads slow both CMFB loops.} 240 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -320 0 0 {name=M4
 L=1
 W=18
@@ -101,7 +100,7 @@ C {lab_pin.sym} 240 -210 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 280 -180 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 280 -210 0 1 {name=l20 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -100 0 0 {name=M6
-L=1
+L=0.5
 W=11.25
 nf=3
 mult=1
@@ -116,7 +115,7 @@ C {lab_pin.sym} 240 -100 0 0 {name=l22 lab=pb}
 C {lab_pin.sym} 280 -130 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 280 -100 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 260 10 0 0 {name=M7
-L=1
+L=0.5
 W=11.25
 nf=3
 mult=1
@@ -172,8 +171,9 @@ C {lab_pin.sym} 520 -20 0 1 {name=l37 lab=zn}
 C {lab_pin.sym} 520 40 0 1 {name=l38 lab=outp}
 T {CMFB: 250 k sense, 400 k divider
 for vdd/2, lvt pair keeps its tail
-in saturation at 1.62 V. M10 gives
-the tail 8 uA, so the loads can reach
+in saturation at 1.62 V. M10 mirrors
+the cmref replica at its length and
+gives the tail 8 uA, so the loads can reach
 90 uA, 4x the pair's 22.5 uA: a Gm1
 common mode 40 mV high at ff leaves
 the CMFB in range.} 760 -420 0 0 0.25 0.25 {}
@@ -248,11 +248,11 @@ C {lab_pin.sym} 760 230 0 0 {name=l56 lab=half}
 C {lab_pin.sym} 800 260 0 1 {name=l57 lab=cs}
 C {lab_pin.sym} 800 230 0 1 {name=l58 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 780 340 0 0 {name=M10
-L=0.5
-W=3.2
+L=1
+W=5.76
 nf=1
 mult=1
-ad=0.928 as=0.928 pd=6.98 ps=6.98
+ad=1.67 as=1.67 pd=12.1 ps=12.1
 nrd=0.0906 nrs=0.0906
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -263,7 +263,7 @@ C {lab_pin.sym} 760 340 0 0 {name=l60 lab=cmref}
 C {lab_pin.sym} 800 370 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 800 340 0 1 {name=l62 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 780 450 0 0 {name=M11
-L=1
+L=0.5
 W=1
 nf=1
 mult=1
@@ -278,7 +278,7 @@ C {lab_pin.sym} 760 450 0 0 {name=l64 lab=pa}
 C {lab_pin.sym} 800 420 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 800 450 0 1 {name=l66 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 780 560 0 0 {name=M12
-L=1
+L=0.5
 W=1
 nf=1
 mult=1
