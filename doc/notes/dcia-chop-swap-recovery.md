@@ -7,3 +7,5 @@ The cause was seen in the same deck run again outside the repository with the DC
 Fix: the DCIA's 0.5 pF capacitors C3 and C4 now sit on `auxp` and `auxn`, beyond the output chopper, so a toggle of `chop` swaps only the amplifier's own output nodes and the held value stays on the capacitors; through the chopper's switches they still set the amplifier's dominant pole (DR7). At commit b8cf15b, which also widens the Gm2 CMFB range (note 'Gm2 common mode collapsed at ff'), `signoff sim` on 2026-12-25 gave: `offset` at most 0.672 mV at tt (sample 10) and 0.578 mV at ff (sample 10) over ten samples, sample 6 now settled with its half-difference within 0.03 mV; `dcia_loop` 68.6, 67.4 and 66.2 deg and `stability` 50.6, 52.5 and 52.0 deg worst loop at tt, ss and ff.
 
 The CI run of 2026-12-25 (commit d77dcb0) confirmed it: `offset` at most 0.672, 0.828 and 0.578 mV at tt, ss and ff.
+
+C3 and C4 are now 0.9 pF each, for the amplifier's margin with its larger input pair (note 'DCIA offset in the unchopped offset').

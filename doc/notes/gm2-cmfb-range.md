@@ -7,3 +7,5 @@ Cause: Gm1's output common mode, which sets the current of Gm2's NMOS pair, sat 
 Fix: Gm2's CMFB tail M10 is twice as wide (3.2 um, 8 uA), so the loads can carry up to 90 uA, four times the pair's 22.5 uA. `signoff sim` of `offset` at ff_1v98_85c on 2026-12-25 at commit b8cf15b (with the DCIA change of the note 'DCIA output swapped by its chopper just before the null window') gave at most 0.578 mV after settling over the ten samples, and `stability` at the three corners gave 64.8, 63.8 and 68.8 deg for the Gm2 CMFB loop (tt, ss, ff) in the same session.
 
 The CI run of 2026-12-25 (commit d77dcb0) gave at most 0.578 mV at ff and 0.828 mV at ss (`offset`), and 52.0 deg as the least loop margin at ff (`stability`).
+
+M10 is now 5.76/1 um, a mirror of the 3.6/1 um cmref replica at its own length, and still gives the tail 8 uA (note 'Gm2 CMFB tail starved at ss').
