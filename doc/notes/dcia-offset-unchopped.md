@@ -31,6 +31,28 @@ and predicted the six half-sums within 0.05 mV. The DCIA's weight is close to th
 ss (0.115 from `make dcia-range`), so on the first cut, with half that aux gm, the same DCIA gave about
 0.28 mV, most of the 0.33 mV seen there in the second draw at ss.
 
+## Sample 10 of the first cut
+
+Sample 10 settled at 0.672, 0.828 and 0.578 mV at tt, ss and ff in the CI run of 2026-12-25 (commit d77dcb0),
+all of it half-sum. Its parts were taken from decks rebuilt from the first-cut netlists with seed 10; their raw
+search gave a half-sum of -0.797, -0.891 and -0.750 mV. The DCIA part uses the aux gain of `make dcia-range` on
+the first cut (10.85, 10.90 and 10.36 mV at 0.2 V) and the fitted ratio of 1.07 between weight and aux gain. The
+latch part uses the preamplifier gain at the latch edge (39.1, 33.2 and 48.6 at 83 ns, nominal scratch runs).
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| DCIA output offset in chopper state 0 | 3.10 mV | 3.19 mV | 3.03 mV |
+| DCIA part | -0.18 mV | -0.19 mV | -0.17 mV |
+| latch offset | -3.40 mV | -3.18 mV | -3.68 mV |
+| latch part | -0.09 mV | -0.10 mV | -0.08 mV |
+| remainder of the raw half-sum | -0.53 mV | -0.61 mV | -0.51 mV |
+
+Gm2's own offset of this sample was not separated, because the DC sweep of its inputs did not converge on the
+first-cut netlists within 150 s. Gm2's part is its offset divided by Gm1's gain at the latch edge, 23.3, 11.4 and 30.5
+at 83 ns in nominal runs with a source in series with a Gm2 gate, so it would change by a factor of 2.7 between
+ss and ff, while the remainder is nearly the same at the three corners. Most of the remainder therefore behaves as a fixed input offset, such as the charge injection of the
+input chopper and the zero switches or the NMOS cascodes after the fold chopper, and it is not yet explained.
+
 ## Fix
 
 The DCIA amplifier is sized for offset and the aux pair is brought back from twice to 1.5 times its first gm.
@@ -54,4 +76,15 @@ to 2.71 mV.
 
 ## After the fix
 
-FINAL_UNCHOPPED
+`signoff sim` of `offset` on commit e566f2f (2026-12-25), ten samples:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| worst settled offset | TT_WORST | 0.531 mV (sample 10) | not run |
+| standard deviation of the settled states | TT_SIGMA | 0.280 mV | not run |
+| largest half-difference | TT_HD | 0.031 mV | not run |
+
+At ss the spread is 0.280 mV against 0.25 mV, so the margin asked for is not reached yet: the 1.0 mV limit is 3.6
+standard deviations there. The DCIA part is still the largest, about 1.07 x 0.083 x 2.71 mV = 0.24 mV at ss, and
+the next step is a DCIA amplifier with less offset at the same margin, for example a larger input pair with a
+compensation that does not depend on its gate capacitance behind Rint.

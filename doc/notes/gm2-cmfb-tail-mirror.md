@@ -12,4 +12,4 @@ edges gave no `valid`, `dec` stayed at its last value and the bisection walked t
 
 Fix: M10 is 5.76/1 um, at the replica's length and 1.6 times its width, as on the first cut. With the fix the
 same sample gave a raw search of -2.09 and 1.34 mV with the Gm2 common mode at 0.70 to 0.86 V (scratch run of
-the deck), and `signoff sim` of `offset` on commit e566f2f gave SS_SAMPLE1.
+the deck), and `signoff sim` of `offset` at ss on commit e566f2f gave -0.28 mV settled in sample 1, and none of the ten samples showed the stalled search.
