@@ -80,9 +80,9 @@ to 2.71 mV.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| worst settled offset | TT_WORST | 0.531 mV (sample 10) | not run |
-| standard deviation of the settled states | TT_SIGMA | 0.280 mV | not run |
-| largest half-difference | TT_HD | 0.031 mV | not run |
+| worst settled offset | 0.469 mV (sample 10) | 0.531 mV (sample 10) | not run |
+| standard deviation of the settled states | 0.223 mV | 0.280 mV | not run |
+| largest half-difference | 0.063 mV | 0.031 mV | not run |
 
 At ss the spread is 0.280 mV against 0.25 mV, so the margin asked for is not reached yet: the 1.0 mV limit is 3.6
 standard deviations there. The DCIA part is still the largest, about 1.07 x 0.083 x 2.71 mV = 0.24 mV at ss, and

@@ -61,11 +61,11 @@ The figures below are from commit e566f2f.
 |---|---|---|---|
 | reach (`make dcia-range`) | 21.6 mV | 19.6 mV | 23.7 mV |
 | output range (`make dcia-range`) | 0.290 V | 0.266 V | 0.321 V |
-| standard deviation of `raw_difference_mv`, ten samples (`offset`) | SIGMA_TT | 3.82 mV | not run |
-| reach in standard deviations | RATIO_TT | 5.1 | not run |
+| standard deviation of `raw_difference_mv`, ten samples (`offset`) | 3.77 mV | 3.82 mV | not run |
+| reach in standard deviations | 5.7 | 5.1 | not run |
 | loop factor a (`noise`) | 0.356 | 0.285 | 0.456 |
 
-The `offset` runs are `signoff sim` on 2026-12-25 with ten samples. The largest raw offset at ss was 6.47 mV.
+The `offset` runs are `signoff sim` on 2026-12-25 with ten samples. The largest raw offset was 6.22 mV at tt and 6.47 mV at ss.
 The search range of `offset` is now +-32 mV, more than the reach at every corner. `offset` at ff with this
 commit was not run for lack of time; the raw search of sample 1 at ff, run alone from the same deck, gave -1.59
 and 1.28 mV with the Gm2 common mode between 0.76 and 1.05 V.
