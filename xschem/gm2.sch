@@ -17,8 +17,8 @@ C {iopin.sym} -220 -170 0 1 {name=p8 lab=ibg2}
 C {iopin.sym} -220 -140 0 1 {name=p9 lab=vdd}
 C {iopin.sym} -220 -110 0 1 {name=p10 lab=vss}
 T {Bias: 5 uA diode at ibg2. The cmref
-diode is a 1/4.5 replica of the pair,
-so Gm1 holds the pair at 22.5 uA.} -20 -420 0 0 0.25 0.25 {}
+diode is a 1/5 replica of the pair,
+so Gm1 holds the pair near 23 uA.} -20 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=M1
 L=1
 W=4
@@ -50,11 +50,11 @@ C {lab_pin.sym} -20 -210 0 0 {name=l6 lab=ibg2}
 C {lab_pin.sym} 20 -240 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 -210 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M3
-L=0.5
-W=2
+L=1
+W=3.6
 nf=1
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=1.044 as=1.044 pd=7.78 ps=7.78
 nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -64,14 +64,17 @@ C {lab_pin.sym} 20 -130 0 1 {name=l9 lab=cmref}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=cmref}
 C {lab_pin.sym} 20 -70 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -100 0 1 {name=l12 lab=vss}
-T {Pair 22.5 uA for gm2 well above
-GBW x (C1 + CL).} 240 -420 0 0 0.25 0.25 {}
+T {Pair 23 uA for gm2 well above
+GBW x (C1 + CL). L=1 and 18 um2 for
+less offset, which reaches the input
+over Gm1's gain at the latch edge.
+Longer loads slow both CMFB loops.} 240 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -320 0 0 {name=M4
-L=0.5
-W=9
-nf=2
+L=1
+W=18
+nf=4
 mult=1
-ad=1.305 as=2.61 pd=9.58 ps=19.16
+ad=2.61 as=3.915 pd=19.16 ps=28.74
 nrd=0.0322 nrs=0.0322
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -82,11 +85,11 @@ C {lab_pin.sym} 240 -320 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 280 -290 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 280 -320 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -210 0 0 {name=M5
-L=0.5
-W=9
-nf=2
+L=1
+W=18
+nf=4
 mult=1
-ad=1.305 as=2.61 pd=9.58 ps=19.16
+ad=2.61 as=3.915 pd=19.16 ps=28.74
 nrd=0.0322 nrs=0.0322
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -101,7 +104,7 @@ L=0.5
 W=11.25
 nf=3
 mult=1
-ad=2.175 as=2.175 pd=16.16 ps=16.16
+ad=1.087 as=2.175 pd=8.08 ps=16.16
 nrd=0.0258 nrs=0.0258
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -116,7 +119,7 @@ L=0.5
 W=11.25
 nf=3
 mult=1
-ad=2.175 as=2.175 pd=16.16 ps=16.16
+ad=1.087 as=2.175 pd=8.08 ps=16.16
 nrd=0.0258 nrs=0.0258
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -168,8 +171,9 @@ C {lab_pin.sym} 520 -20 0 1 {name=l37 lab=zn}
 C {lab_pin.sym} 520 40 0 1 {name=l38 lab=outp}
 T {CMFB: 250 k sense, 400 k divider
 for vdd/2, lvt pair keeps its tail
-in saturation at 1.62 V. M10 gives
-the tail 8 uA, so the loads can reach
+in saturation at 1.62 V. M10 mirrors
+the cmref replica at its length and
+gives the tail 8 uA, so the loads can reach
 90 uA, 4x the pair's 22.5 uA: a Gm1
 common mode 40 mV high at ff leaves
 the CMFB in range.} 760 -420 0 0 0.25 0.25 {}
@@ -244,11 +248,11 @@ C {lab_pin.sym} 760 230 0 0 {name=l56 lab=half}
 C {lab_pin.sym} 800 260 0 1 {name=l57 lab=cs}
 C {lab_pin.sym} 800 230 0 1 {name=l58 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 780 340 0 0 {name=M10
-L=0.5
-W=3.2
+L=1
+W=5.76
 nf=1
 mult=1
-ad=0.928 as=0.928 pd=6.98 ps=6.98
+ad=1.67 as=1.67 pd=12.1 ps=12.1
 nrd=0.0906 nrs=0.0906
 sa=0 sb=0 sd=0
 model=nfet_01v8
