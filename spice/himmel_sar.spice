@@ -3,6 +3,9 @@
 .subckt himmel_sar inp inn vref clk rst_n dcia_rst_n data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + data_valid chop_state vdd vss
 
+* supply decoupling
+xdecap vdd vss decap
+
 * clock buffer
 xclkbuf clk vss vss vdd vdd clk_core sky130_fd_sc_hd__clkbuf_4
 
