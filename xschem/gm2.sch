@@ -130,10 +130,11 @@ C {lab_pin.sym} 240 10 0 0 {name=l26 lab=pb}
 C {lab_pin.sym} 280 -20 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 280 10 0 1 {name=l28 lab=vdd}
 T {Miller: Cc sets GBW with gm1,
-Rz about 1/gm2 moves the zero.} 500 -420 0 0 0.25 0.25 {}
+Rz about 1/gm2 moves the zero. Rz is drawn
+at the kit's 1.41 um width, 4.3 kohm.} 500 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 520 -320 0 0 {name=R1
-W=1
-L=12
+W=1.41
+L=17.35
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -151,8 +152,8 @@ spiceprefix=X
 C {lab_pin.sym} 520 -240 0 1 {name=l32 lab=zp}
 C {lab_pin.sym} 520 -180 0 1 {name=l33 lab=outn}
 C {sky130_fd_pr/res_high_po.sym} 520 -100 0 0 {name=R2
-W=1
-L=12
+W=1.41
+L=17.35
 model=res_high_po
 spiceprefix=X
 mult=1
