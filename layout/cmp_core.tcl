@@ -18,17 +18,18 @@ set sizes {
         M17n {W 0.42 L 0.6} M17p {W 1 L 0.6} M18n {W 0.42 L 0.6} M18p {W 1 L 0.6}
         M19n {W 0.42 L 0.6} M19p {W 1 L 0.6} M20n {W 0.42 L 0.6} M20p {W 1 L 0.6}
         M21n {W 0.84 L 0.15} M21p {W 2 L 0.15}
+        M22n {W 0.42 L 0.6} M22p {W 1 L 0.6} M23n {W 0.42 L 0.6} M23p {W 1 L 0.6}
     }
     gm1 {
         M1 {W 1 L 0.15} M3 {W 1 L 0.15} M5 {W 1 L 0.15} M7 {W 1 L 0.15}
         M2 {W 2 L 0.15} M4 {W 2 L 0.15} M6 {W 2 L 0.15} M8 {W 2 L 0.15}
         M9 {W 24 L 0.5 nf 4} M10 {W 24 L 0.5 nf 4} M11 {W 14.4 L 1 nf 4}
         M12 {W 4 L 1} M13 {W 2 L 1} M14 {W 8 L 1 nf 2} M15 {W 1 L 1} M16 {W 0.5 L 8}
-        M17 {W 4 L 1 nf 2} M18 {W 0.5 L 1} M19 {W 6 L 1 nf 4} M20 {W 6 L 1 nf 4}
-        M21 {W 6 L 0.5 nf 2} M22 {W 6 L 0.5 nf 2} M23 {W 7.5 L 1 nf 4} M24 {W 7.5 L 1 nf 4}
-        M25 {W 4 L 0.5 nf 2} M26 {W 4 L 0.5 nf 2} M27 {W 1 L 8 nf 2} M28 {W 1 L 8 nf 2} M29 {W 6.4 L 1 nf 2}
+        M17 {W 4 L 1 nf 2} M18 {W 0.5 L 1} M19 {W 18 L 2 nf 2} M20 {W 18 L 2 nf 2}
+        M21 {W 6 L 0.5 nf 2} M22 {W 6 L 0.5 nf 2} M23 {W 4.5 L 2.25 nf 2} M24 {W 4.5 L 2.25 nf 2}
+        M25 {W 4 L 0.5 nf 2} M26 {W 4 L 0.5 nf 2} M27 {W 1.5 L 8 nf 2} M28 {W 1.5 L 8 nf 2} M29 {W 9.6 L 1 nf 2}
         M30 {W 2 L 0.5} M31 {W 2 L 0.5} M32 {W 2 L 0.5} M33 {W 2 L 0.5}
-        M34 {W 1.6 L 1} M35 {W 1.6 L 1} M36 {W 1.2 L 1} M37 {W 1.2 L 1}
+        M34 {W 1.6 L 1} M35 {W 1.6 L 1} M36 {W 0.78 L 2.25} M37 {W 0.78 L 2.25}
         M38 {W 1 L 0.15} M39 {W 2 L 0.35}
     }
     dcia {
@@ -39,23 +40,23 @@ set sizes {
         M117 {W 1 L 0.15} M119 {W 1 L 0.15} M121 {W 1 L 0.15} M123 {W 1 L 0.15}
         M118 {W 2 L 0.35} M120 {W 2 L 0.35} M122 {W 2 L 0.35} M124 {W 2 L 0.35}
         M1 {W 1 L 0.15} M2 {W 2 L 0.35} M3 {W 1 L 0.15} M4 {W 2 L 0.35} M5 {W 1 L 0.35} M6 {W 1 L 0.35}
-        M7 {W 4 L 0.5 nf 4} M8 {W 4 L 0.5} M9 {W 4 L 0.5} M10 {W 8 L 1 nf 2}
-        M11 {W 4 L 0.5 nf 4} M12 {W 4 L 0.5} M13 {W 4 L 0.5} M14 {W 8 L 1 nf 2}
+        M7 {W 6.8 L 0.85 nf 2} M8 {W 4 L 0.5} M9 {W 4 L 0.5} M10 {W 16 L 2 nf 2}
+        M11 {W 6.8 L 0.85 nf 2} M12 {W 4 L 0.5} M13 {W 4 L 0.5} M14 {W 16 L 2 nf 2}
         M15 {W 4 L 2 nf 2} M16 {W 1 L 1} M17 {W 1 L 1} M18 {W 0.75 L 2} M19 {W 1 L 1} M20 {W 1 L 1}
         M21 {W 0.75 L 2} M22 {W 2.8 L 1} M23 {W 2.8 L 1} M24 {W 10 L 1 nf 2} M25 {W 1.5 L 1}
         M26 {W 0.5 L 2} M27 {W 2 L 1} M28 {W 0.42 L 4} M29 {W 0.42 L 4} M30 {W 0.5 L 2}
         M31 {W 2 L 1} M32 {W 0.42 L 5}
-        R1 {W 0.35 L 174 segments 4} R2 {W 0.35 L 174 segments 4}
+        R1 {W 0.35 L 340 segments 8} R2 {W 0.35 L 340 segments 8}
         R3 {W 0.35 L 150 segments 4} R4 {W 0.35 L 150 segments 4}
-        C1 {W 22.2 L 22.2} C2 {W 22.2 L 22.2} C3 {W 15.6 L 15.6} C4 {W 15.6 L 15.6}
-        C5 {W 6.5 L 6.5} C6 {W 6.5 L 6.5}
+        C1 {W 22.2 L 22.2} C2 {W 22.2 L 22.2} C3 {W 21 L 21} C4 {W 21 L 21}
+        C5 {W 4.65 L 4.65} C6 {W 4.65 L 4.65}
     }
     gm2 {
-        M1 {W 4 L 1} M2 {W 4 L 1} M3 {W 2 L 0.5}
-        M4 {W 9 L 0.5 nf 2} M5 {W 9 L 0.5 nf 2} M6 {W 11.25 L 0.5 nf 3} M7 {W 11.25 L 0.5 nf 3}
-        M8 {W 2 L 0.5} M9 {W 2 L 0.5} M10 {W 3.2 L 0.5} M11 {W 1 L 0.5} M12 {W 1 L 0.5}
+        M1 {W 4 L 1} M2 {W 4 L 1} M3 {W 3.6 L 1}
+        M4 {W 18 L 1 nf 4} M5 {W 18 L 1 nf 4} M6 {W 11.25 L 0.5 nf 3} M7 {W 11.25 L 0.5 nf 3}
+        M8 {W 2 L 0.5} M9 {W 2 L 0.5} M10 {W 5.76 L 1} M11 {W 1 L 0.5} M12 {W 1 L 0.5}
         M13 {W 1 L 0.15} M14 {W 2 L 0.35}
-        R1 {W 1 L 12 segments 1} R2 {W 1 L 12 segments 1}
+        R1 {W 1.41 L 17.35 segments 1} R2 {W 1.41 L 17.35 segments 1}
         R3 {W 0.35 L 270 segments 6} R4 {W 0.35 L 270 segments 6}
         R5 {W 0.35 L 430 segments 10} R6 {W 0.35 L 430 segments 10}
         C1 {W 11 L 11} C2 {W 11 L 11}
@@ -154,10 +155,10 @@ proc draw_strongarm {} {
     set c(4) [nfet $L M4 topc 0]
     set c(6) [pfet $L M6 viagb 100 topc 0]
     set c(8) [pfet $L M8 viagb 100 botc 0]
-    foreach d {M12n M13n M14na M14nb M15na M15nb M16na M16nb M17n M18n M19n M20n M21n} {
+    foreach d {M12n M13n M14na M14nb M15na M15nb M16na M16nb M17n M18n M19n M20n M21n M22n M23n} {
         set c($d) [nfet $L $d viagb 100 botc 0]
     }
-    foreach d {M12p M13p M14pa M14pb M15pa M15pb M16pa M16pb M17p M18p M19p M20p M21p} {
+    foreach d {M12p M13p M14pa M14pb M15pa M15pb M16pa M16pb M17p M18p M19p M20p M21p M22p M23p} {
         set c($d) [pfet $L $d viagt 100 topc 0]
     }
 
@@ -210,6 +211,9 @@ proc draw_strongarm {} {
     link clk c3 0 [lindex [gp m10 0 top] 1]
 
     # SR latch and the gate that starts the valid delay
+    set chain {M17 M18 M19 M20 M22 M23 M21}
+    set delays {}
+    for {set k 1} {$k < [llength $chain]} {incr k} {lappend delays d$k}
     set names {M12 M15a M15b M16a M16b M14b M14a M13}
     set nd {M12n M15na M15nb M16na M16nb M14nb M14na M13n}
     set pd {M12p M15pa M15pb M16pa M16pb M14pb M14pa M13p}
@@ -231,7 +235,7 @@ proc draw_strongarm {} {
     row $pitems top $ptop 240
     well $p3
     rail vdd [ring pM12 top] [ring pM12 left] [ring pM13 right] p3rail
-    set y [channel c5 [expr {$ptop + 100}] {{set rst} {M15_m M16_m M14_m} {decb dec} done {d1 d2 d3 d4 valid}}]
+    set y [channel c5 [expr {$ptop + 100}] [list {set rst} {M15_m M16_m M14_m} {decb dec} done [concat $delays valid]]]
 
     sd nM12 {vss:n3rail set} c3
     sd nM15a {vss:n3rail decb} c3
@@ -265,8 +269,7 @@ proc draw_strongarm {} {
     }
     jump done 0 c3 c5
 
-    # valid delay: five inverters
-    set chain {M17 M18 M19 M20 M21}
+    # valid delay: the chain of inverters, M21 last
     set items {}
     set pitems {}
     foreach d $chain {
@@ -277,29 +280,26 @@ proc draw_strongarm {} {
     set p4 [lmap i $pitems {lindex $i 0}]
     row $items bot [expr {$y + 100}] 240
     rail vss [ring nM17 bot] [ring nM17 left] [ring nM21 right] n4rail
-    set y [channel c6 [expr {[rowtop $n4] + 100}] {{done d1 d2 d3 d4}}]
+    set y [channel c6 [expr {[rowtop $n4] + 100}] [list [concat done $delays]]]
     set ptop [expr {$y + 300 + [rowheight $pitems]}]
     row $pitems top $ptop 240
     well $p4
     rail vdd [ring pM17 top] [ring pM17 left] [ring pM21 right] p4rail
-    set y [channel c7 [expr {$ptop + 100}] {{d1 d2 d3 d4 valid}}]
+    set y [channel c7 [expr {$ptop + 100}] [list [concat $delays valid]]]
     set in done
-    set k 1
-    foreach d $chain {
-        set out [expr {$d eq "M21" ? "valid" : "d$k"}]
+    foreach d $chain out [concat $delays valid] {
         sd n$d [list vss:n4rail $out] c5
         sd p$d [list vdd:p4rail $out] c7
         set a [gp n$d 0 top]
         set b [gp p$d 0 bot]
         strap $in [lindex $a 0] [lindex $a 1] [lindex $b 1] {c6} h h
         set in $out
-        incr k
     }
     jump done [expr {[ring nM17 left] - 120}] c5 c6
-    foreach a {M17 M18 M19 M20} b {M18 M19 M20 M21} k {1 2 3 4} {
-        strap d$k [gapx n$a n$b] $::track(c5,d$k) $::track(c7,d$k) {c6} h h
-        span c5 d$k [gapx n$a n$b]
-        span c7 d$k [gapx n$a n$b]
+    foreach a [lrange $chain 0 end-1] b [lrange $chain 1 end] net $delays {
+        strap $net [gapx n$a n$b] $::track(c5,$net) $::track(c7,$net) {c6} h h
+        span c5 $net [gapx n$a n$b]
+        span c7 $net [gapx n$a n$b]
     }
     set ytop [expr {$y + 100}]
 
@@ -342,11 +342,17 @@ proc draw_gm2 {} {
     row $items top $ytop 240
     rail vss [ring m4 top] [ring m4 left] [ring m5 right] n1rail
     set y [channel c1 [expr {$ytop + 100}] {outn outp}]
-    sd m4 {outn vss:n1rail outn} c1
-    sd m5 {outp vss:n1rail outp} c1
+    set nf [size $L M4 nf]
+    set fingers {}
+    for {set k 0} {$k < $nf} {incr k} {lappend fingers $k}
+    foreach i {m4 m5} out {outn outp} in {inp inn} {
+        set strips {}
+        for {set k 0} {$k <= $nf} {incr k} {lappend strips [expr {$k % 2 ? "vss:n1rail" : $out}]}
+        sd $i $strips c1
+        set x [sx $i [expr {$nf / 2}]]
+        link $in c0 $x [gbar $i $fingers bot $x]
+    }
     sd m13 {outn outp} c1
-    link inp c0 [sx m4 1] [gbar m4 {0 1} bot [sx m4 1]]
-    link inn c0 [sx m5 1] [gbar m5 {0 1} bot [sx m5 1]]
     gates m13 prst bot c0
 
     # loads, their reset switch, and the mirrors
@@ -443,7 +449,7 @@ proc draw_gm1 {} {
     set c(aux) [mkcell sky130_fd_pr__nfet_01v8_lvt w [expr {[size $L M27 W] / 2.0}] l [size $L M27 L] nf 4 guard 1]
     set c(16) [nfet $L M16 botc 0]
     foreach d {M29 M17 M14 M36 M37} {set c($d) [nfet $L $d botc 0 viagb 100]}
-    set c(2324) [paircell $L M23 M24 sky130_fd_pr__nfet_01v8 botc 0 viagb 100]
+    set p2324 [pairrow $L M23 M24 sky130_fd_pr__nfet_01v8 m2324 botc 0 viagb 100]
     foreach {a b} {M25 M26 M21 M22} {
         foreach k {W L nf} {if {[size $L $a $k] != [size $L $b $k]} {error "$a and $b differ"}}
         if {[size $L $a nf] != 2} {error "$a: the cascodes are drawn as two fingers each"}
@@ -453,7 +459,7 @@ proc draw_gm1 {} {
     set c(38) [dcell $L M38 sky130_fd_pr__nfet_01v8_lvt topc 0]
     set c(39) [dcell $L M39 sky130_fd_pr__pfet_01v8_lvt botc 0 viagt 100]
     foreach d {M12 M13 M15 M18 M34 M35} {set c($d) [pfet $L $d topc 0 viagt 100]}
-    set c(1920) [paircell $L M19 M20 sky130_fd_pr__pfet_01v8 topc 0 viagt 100]
+    set p1920 [pairrow $L M19 M20 sky130_fd_pr__pfet_01v8 m1920 topc 0 viagt 100]
     set c(11) [pfet $L M11 botc 0 viagb 100]
     set c(910) [paircell $L M9 M10 sky130_fd_pr__pfet_01v8_lvt botc 0 viagb 100]
     foreach {a b} {M30 M31 M32 M33} {
@@ -486,13 +492,11 @@ proc draw_gm1 {} {
     jump auxs [expr {[ring na right] + 200}] c0 c2
 
     # bias mirror, sinks and CMFB loads
-    set items [list [list m29 $c(M29) 0] [list m17 $c(M17) 0] [list m14 $c(M14) 0] \
-        [list m2324 $c(2324) 0] [list m37 $c(M37) 0] [list m36 $c(M36) 0]]
+    set items [concat [list [list m29 $c(M29) 0] [list m17 $c(M17) 0] [list m14 $c(M14) 0]] \
+        $p2324 [list [list m37 $c(M37) 0] [list m36 $c(M36) 0]]]
     row $items bot [expr {$y + 200}] 240
-    set n1 {m29 m17 m14 m2324 m37 m36}
+    set n1 [lmap i $items {lindex $i 0}]
     rail vss [ring m29 bot] [ring m29 left] [ring m36 right] n1rail
-    lassign [pairnets $L M23 vss fap fan cmfb cmfb] strips gnets
-    sd m2324 [lmap n $strips {expr {$n eq "vss" ? "vss:n1rail" : $n}}] c2
     sd m29 {auxs vss:n1rail auxs} c2
     sd m17 {vbpc vss:n1rail vbpc} c2
     sd m14 {vbn vss:n1rail vbn} c2
@@ -500,11 +504,7 @@ proc draw_gm1 {} {
     sd m36 {vss:n1rail cma} c2
     set y [channel c3 [expr {[rowtop $n1] + 100}] {vbn cmfb cma vbnc prst}]
     foreach i {m29 m17 m14} {link vbn c3 [sx $i 1] [gbar $i {0 1} top [sx $i 1]]}
-    set nf [llength $gnets]
-    set x [sx m2324 [expr {$nf / 2}]]
-    link cmfb c3 $x [gbar m2324 [lrange [lsearch -all $gnets cmfb] 0 end] top $x]
-    dtie m2324 0 top
-    dtie m2324 [expr {$nf - 1}] top
+    pairwire $L M23 m2324 vss:n1rail fap fan cmfb cmfb top c2 c3
     gates m37 cmfb top c3
     gates m36 cma top c3
 
@@ -538,21 +538,15 @@ proc draw_gm1 {} {
     gates m39 prstb top c5
 
     # top sources, mirror and CMFB tails
-    set items [list [list m34 $c(M34) 0] [list m18 $c(M18) 0] [list m15 $c(M15) 0] [list m13 $c(M13) 0] \
-        [list m12 $c(M12) 0] [list m1920 $c(1920) 0] [list m35 $c(M35) 0]]
-    set p2 {m34 m18 m15 m13 m12 m1920 m35}
+    set items [concat [list [list m34 $c(M34) 0] [list m18 $c(M18) 0] [list m15 $c(M15) 0] [list m13 $c(M13) 0] \
+        [list m12 $c(M12) 0]] $p1920 [list [list m35 $c(M35) 0]]]
+    set p2 [lmap i $items {lindex $i 0}]
     set ytop [expr {$y + 200 + [rowheight $items]}]
     row $items top $ytop 240
     well [concat $p1 $p2]
     rail vdd [ring m34 top] [ring m34 left] [ring m35 right] p2rail
     set y [channel c6 [expr {$ytop + 100}] {ibg1 vbn vbnc vbpc tap tan cs1 cs2 src fap fan cma cmfb vdd}]
-    lassign [pairnets $L M19 vdd tap tan ibg1 ibg1] strips gnets
-    set nf [llength $gnets]
-    sd m1920 [lmap n $strips {expr {$n eq "vdd" ? "vdd:p2rail" : $n}}] c6
-    set x [sx m1920 [expr {$nf / 2}]]
-    link ibg1 c5 $x [gbar m1920 [lsearch -all $gnets ibg1] bot $x]
-    dtie m1920 0 bot
-    dtie m1920 [expr {$nf - 1}] bot
+    pairwire $L M19 m1920 vdd:p2rail tap tan ibg1 ibg1 bot c6 c5
     foreach i {m15 m13 m12 m34 m35} {gates $i ibg1 bot c5}
     gates m18 vbpc bot c5
     sd m18 {vdd:p2rail vbpc} c6
@@ -628,7 +622,7 @@ proc draw_dcia {} {
         foreach k {W L} {if {[size $L $d $k] != [size $L $e $k]} {error "$d and $e differ"}}
         set c($d) [mkcell sky130_fd_pr__nfet_01v8 w [size $L $d W] l [size $L $d L] nf 2 guard 1 botc 0]
     }
-    set c(711) [paircell $L M7 M11 sky130_fd_pr__nfet_01v8 botc 0]
+    set p711 [pairrow $L M7 M11 sky130_fd_pr__nfet_01v8 m711 botc 0]
     foreach d {M8 M12} {set c($d) [nfet $L $d botc 0]}
     foreach d {M9 M13} {set c($d) [pfet $L $d topc 0 viagt 100]}
     foreach d {M24 M25 M27 M10 M22 M23 M14 M31 M29} {set c($d) [pfet $L $d botc 0 viagb 100]}
@@ -655,7 +649,7 @@ proc draw_dcia {} {
         [list m21 $c(M21) h] [list m28 $c(M28) 0] [list m32 $c(M32) 0]]
     set ytop [expr {$y + 200 + [rowheight $items]}]
     row $items top $ytop 240
-    set y [channel c1 [expr {$ytop + 100}] {vss nb vcp vcn cmref tail {ta tb} cmx cmy cp cn}]
+    set y [channel c1 [expr {$ytop + 100}] {vss nb vcp vcn cmref {ta tb} tail cmx cmy cp cn}]
     sd m26 {nb vss} c1
     sd m30 {vcp vss} c1
     sd m18 {ta vss} c1
@@ -669,18 +663,14 @@ proc draw_dcia {} {
     gates m32 cmref bot c0
 
     # input pair in the middle of the two CMFB pairs
-    set items [list [list m1617 $c(M16) 0] [list m711 $c(711) 0] [list m1920 $c(M19) h]]
+    set items [concat [list [list m1617 $c(M16) 0]] $p711 [list [list m1920 $c(M19) h]]]
     row $items bot [expr {$y + 200}] 240
     sd m1617 {cmx ta cmy} c1
     sd m1920 {cmy tb cmx} c1
-    lassign [pairnets $L M7 tail cp cn gp gn] strips gnets
-    sd m711 $strips c1
-    set y [channel c2 [expr {[rowtop {m1617 m711 m1920}] + 100}] {cmref gp gn op on cp cn}]
+    set y [channel c2 [expr {[rowtop [lmap i $items {lindex $i 0}]] + 100}] {cmref gp gn op on cp cn}]
     gates m1617 {op cmref} top c2
     gates m1920 {cmref on} top c2
-    gates m711 [lreplace [lreplace $gnets 0 0 -] end end -] top c2
-    dtie m711 0 top
-    dtie m711 [expr {[llength $gnets] - 1}] top
+    pairwire $L M7 m711 tail cp cn gp gn top c1 c2
     jump cp [expr {[ring m1617 left] - 160}] c1 c2
     jump cn [expr {[ring m1920 right] + 160}] c1 c2
 
@@ -782,20 +772,17 @@ proc draw_dcia {} {
         set xj [expr {$xj - 160}]
     }
 
-    set xj [expr {min([ring m1 left], [ring m5 left]) - 400}]
-    foreach {l r} {dp dn sp sn auxp auxn} {set xj [expr {$xj - 160}]}
-
     # resistor pairs
-    lassign [resnodes R1 4] t1 b1
-    lassign [resnodes R2 4] t2 b2
-    lassign [resnodes R3 4] t3 b3
-    lassign [resnodes R4 4] t4 b4
+    foreach k {1 2 3 4} {lassign [resnodes R$k [size $L R$k segments]] t$k b$k}
     set y [channel c9 [expr {$y + 200}] [list sp sn wp wn auxp auxn zp zn [concat $b1 $b3] [concat $b2 $b4]]]
     set items [list [list r12 $c(R12) 0] [list r34 $c(R34) 0]]
     row $items bot [expr {$y + 200}] 400
     set y [channel c10 [expr {[rowtop {r12 r34}] + 100}] [list [concat $t1 $t3] [concat $t2 $t4] sp sn wp wn zp zn]]
     resroute r12 R1R2 {R1 sp wp} {R2 sn wn} c9 c10
     resroute r34 R3R4 {R3 auxp zp} {R4 auxn zn} c9 c10
+
+    # switch nodes up to the resistors' channel, outside the resistors' own jumps
+    set xj [expr {min($xj, [ring r12 left] - 880, -[ring r34 right] - 880)}]
     foreach {l r} {sp sn wp wn} {
         jump $l $xj c7 c9
         jump $r [expr {-$xj}] c7 c9

@@ -500,7 +500,9 @@ proc rescell {leaf a b args} {
     set w [size $leaf $a W]
     set seg [expr {[size $leaf $a L] / double($n)}]
     if {abs($seg * 200 - round($seg * 200)) > 1e-6} {error "$a: segment length $seg is off the grid"}
-    set model [expr {$w == 0.35 ? "sky130_fd_pr__res_high_po_0p35" : "sky130_fd_pr__res_high_po_0p69"}]
+    set types {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+    if {![dict exists $types $w]} {error "$a: no kit resistor of width $w"}
+    set model sky130_fd_pr__res_high_po_[dict get $types $w]
     set order D
     if {$n == 1} {
         append order AB
@@ -608,6 +610,41 @@ proc pairnets {leaf a s da db ga gb} {
     lappend gates $s
     list $strips $gates
 }
+# A matched pair from the size table, as one row of cells: fingers in fours as one paircell,
+# otherwise single-finger cells in ABBA groups. Returns the row items, named inst or inst0, inst1...
+proc pairrow {leaf a b model inst args} {
+    set nf [size $leaf $a nf]
+    if {$nf % 4 == 0} {return [list [list $inst [paircell $leaf $a $b $model {*}$args] 0]]}
+    foreach k {W L nf} {if {[size $leaf $a $k] != [size $leaf $b $k]} {error "$a and $b differ"}}
+    if {$nf % 2} {error "$a: the pair needs an even number of fingers"}
+    set w [expr {[size $leaf $a W] / double($nf)}]
+    set cell [mkcell $model w $w l [size $leaf $a L] nf 1 guard 1 {*}$args]
+    set items {}
+    for {set i 0} {$i < 2 * $nf} {incr i} {
+        lappend items [list $inst$i $cell [expr {$i < $nf ? 0 : "h"}]]
+    }
+    return $items
+}
+# Strips of such a pair to channel ch and its gates on one side to channel gch; a net may
+# name its own channel as net:channel
+proc pairwire {leaf a inst s da db ga gb side ch gch} {
+    set nf [size $leaf $a nf]
+    if {$nf % 4 == 0} {
+        lassign [pairnets $leaf $a $s $da $db $ga $gb] strips gnets
+        sd $inst $strips $ch
+        gates $inst [lreplace [lreplace $gnets 0 0 -] end end -] $side $gch
+        dtie $inst 0 $side
+        dtie $inst [expr {[llength $gnets] - 1}] $side
+        return
+    }
+    for {set i 0} {$i < 2 * $nf} {incr i} {
+        set first [expr {[string index ABBA [expr {$i % 4}]] eq "A"}]
+        set d [expr {$first ? $da : $db}]
+        sd $inst$i [expr {$i < $nf ? [list $d $s] : [list $s $d]}] $ch
+        gates $inst$i [list [expr {$first ? $ga : $gb}]] $side $gch
+    }
+}
+
 # Tie an end dummy finger's gate pad to its outer strip
 proc dtie {inst k side} {
     lassign [lindex $::geo($inst,$side) $k] x y
