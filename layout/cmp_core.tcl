@@ -310,12 +310,12 @@ proc draw_strongarm {} {
         set xl [expr {max($xl, -$x1, $x2)}]
     }
     set x [expr {$xl + 300}]
-    foreach {l r} {inp inn xp xn on op clk dec vss valid vdd vss - vdd} {
+    foreach {l r} {inp inn xp xn on op vss vss clk dec vdd valid - vdd} {
         if {$l ne "-"} {riser $l -$x}
         if {$r ne "-"} {riser $r $x}
         set x [expr {$x + 160}]
     }
-    leaf_end 0 $ytop {inp inn clk dec valid vdd vss}
+    leaf_end 0 $ytop {inp inn clk dec valid vdd vss} {}
 }
 
 # Gm2: input pair and loads mirrored about x = 0, reset switches on the axis, CMFB below the
@@ -428,12 +428,12 @@ proc draw_gm2 {} {
         set xl [expr {max($xl, -$x1, $x2)}]
     }
     set x [expr {$xl + 300}]
-    foreach {l r} {inp inn outn outp cmref - prst - prstb - ibg2 - vss vss vdd vdd} {
+    foreach {l r} {inp inn outn outp cmref - prst - prstb - vss vss ibg2 - vdd vdd} {
         if {$l ne "-"} {riser $l -$x}
         if {$r ne "-"} {riser $r $x}
         set x [expr {$x + 160}]
     }
-    leaf_end 0 $ytop {inp inn prst prstb outp outn cmref ibg2 vdd vss}
+    leaf_end 0 $ytop {inp inn prst prstb outp outn cmref ibg2 vdd vss} {}
 }
 
 # Gm1: folded cascode with the aux pair's 2x2 centroid at the bottom, sinks and cascodes,
@@ -595,13 +595,14 @@ proc draw_gm1 {} {
     }
     foreach r $::geo(zero,risers) {set xl [expr {max($xl, abs([lindex $r 1]))}]}
     set x [expr {$xl + 300}]
-    foreach l {inp auxp fap tap fbp tbp outn vcm zero prst ibg1 vbn cma vbpc vss vdd} \
-        r {inn auxn fan tan fbn tbn outp cmref zerob prstb vbnc cmfb "" vss vdd ""} {
+    foreach l {inp auxp fap tap fbp tbp outn vcm zero prst vbn cma vbpc vss ibg1 vdd} \
+        r {inn auxn fan tan fbn tbn outp cmref zerob prstb vbnc cmfb "" vss "" vdd} {
         if {$l ne ""} {riser $l -$x}
         if {$r ne ""} {riser $r $x}
         set x [expr {$x + 160}]
     }
-    leaf_end 0 $ytop {inp inn vcm zero zerob prst prstb auxp auxn cmref outp outn fap fan fbp fbn tap tan tbp tbn ibg1 vdd vss}
+    leaf_end 0 $ytop {inp inn vcm zero zerob prst prstb auxp auxn cmref outp outn fap fan fbp fbn tap tan tbp tbn ibg1 vdd vss} \
+        {inp inn fap fan fbp fbn tap tan tbp tbn}
 }
 
 # DCIA: telescopic OTA with its CMFB at the bottom, output caps below it, choppers, window
@@ -707,7 +708,7 @@ proc draw_dcia {} {
     sd m14 {vdd:p2rail en vdd:p2rail} c4
     sd m31 {cmref vdd:p2rail} c4
     sd m29 {vcp vdd:p2rail} c4
-    set y [channel c5 [expr {[rowtop $p2] + 100}] {ibd cmy cmx vcp win gp gn {op on} chop chopb vdd vss prep pren}]
+    set y [channel c5 [expr {[rowtop $p2] + 100}] {ibd cmy cmx vcp win chop chopb vdd gp gn {op on} vss prep pren}]
     link ibd c5 [sx m24 1] [gbar m24 {0 1} top [sx m24 1]]
     foreach i {m25 m27 m31} {gates $i ibd top c5}
     link cmy c5 [sx m10 1] [gbar m10 {0 1} top [sx m10 1]]
@@ -824,13 +825,13 @@ proc draw_dcia {} {
     }
     foreach i {ch1 ch3} {foreach r $::geo($i,risers) {set xl [expr {max($xl, abs([lindex $r 1]))}]}}
     set x [expr {$xl + 300}]
-    foreach l {prep auxp chop op gp cmref vcn nb cmx win rstb ibd vss vdd} \
-        r {pren auxn chopb on gn vcp cmy winb "" "" "" "" vss vdd} {
+    foreach l {prep vss auxp cmref op gp vcn nb cmx ibd chop win rstb vss vdd} \
+        r {pren vss auxn vcp on gn cmy "" "" "" chopb winb "" vss vdd} {
         if {$l ne ""} {riser $l -$x}
         if {$r ne ""} {riser $r $x}
         set x [expr {$x + 160}]
     }
-    leaf_end 0 $ytop {prep pren auxp auxn win winb chop chopb rstb ibd vdd vss}
+    leaf_end 0 $ytop {prep pren auxp auxn win winb chop chopb rstb ibd vdd vss} {}
 }
 
 # Core: Gm1, Gm2, the latch and the DCIA on one channel below them, the three choppers over
@@ -860,7 +861,7 @@ proc draw_core {} {
     foreach n {prep pren auxp auxn win winb chop chopb rstb ibd vdd vss} {drop dcia $n tb}
 
     # choppers over Gm1: input in the middle, folding nodes left, top sources right
-    set y [channel tt [expr {$::geo(gm1,ytop) + 200}] {gip gin fap fan fbp fbn tap tan tbp tbn chop chopb vdd vss inp inn}]
+    set y [channel tt [expr {$::geo(gm1,ytop) + 200}] {gip gin fap fan fbp fbn tap tan tbp tbn vdd chop chopb vss inp inn}]
     foreach {n as} {inp gip inn gin fap fap fan fan fbp fbp fbn fbn tap tap tan tan tbp tbp tbn tbn} {rise gm1 $n tt $as}
     lassign [extent chopper] a b
     set w [expr {$b - $a}]

@@ -445,11 +445,27 @@ proc check_tracks {} {
     if {[llength $bad]} {error "$::leaf: tracks overlap: [join $bad {, }]"}
 }
 
-proc leaf_end {ybot ytop ports} {
+# Risers span the leaf unless tops is given. Then a port's riser starts at the bottom edge, where
+# the parent drops to it, a riser named in tops ends at the top edge, and the rest stop at their
+# outermost tracks, so that long risers of different nets do not run side by side for nothing.
+proc leaf_end {ybot ytop ports {tops *}} {
     padfill
+    foreach key [array names ::tx] {
+        lassign [split $key ,] ch net
+        if {![info exists ::local($key)]} {lappend ys($net) $::track($key)}
+    }
+    set reach {}
     foreach r $::riserlist {
         lassign $r net x
-        lappend ::m2 [list $net $x $ybot $ytop 32 {}]
+        set lo $ybot
+        set hi $ytop
+        if {$tops ne "*"} {
+            if {![info exists ys($net)]} {error "$::leaf: riser $net meets no track"}
+            if {[lsearch -exact $tops $net] < 0} {set hi [expr {[tcl::mathfunc::max {*}$ys($net)] + 36}]}
+            if {[lsearch -exact $ports $net] < 0} {set lo [expr {[tcl::mathfunc::min {*}$ys($net)] - 36}]}
+        }
+        lappend reach [list $net $x $lo $hi]
+        lappend ::m2 [list $net $x $lo $hi 32 {}]
     }
     foreach key [array names ::tx] {
         lassign [split $key ,] ch net
@@ -473,17 +489,18 @@ proc leaf_end {ybot ytop ports} {
         set hw [halfwidth $net]
         rect m1 [expr {$xa-36}] [expr {$y-$hw}] [expr {$xb+36}] [expr {$y+$hw}]
     }
-    foreach r $::riserlist {
-        lassign $r net x
-        rect m2 [expr {$x-32}] $ybot [expr {$x+32}] $ytop
+    foreach r $reach {
+        lassign $r net x lo hi
+        rect m2 [expr {$x-32}] $lo [expr {$x+32}] $hi
+        if {![info exists first($net)]} {set first($net) $r}
     }
     set ::cellrisers($::leaf) $::riserlist
     set ::cellheight($::leaf) [list $ybot $ytop]
     # label each port on its first riser
     set n 1
-    set ymid [expr {($ybot + $ytop) / 2}]
     foreach net $ports {
-        set x [lindex $::risers($net) 0]
+        lassign $first($net) net x lo hi
+        set ymid [expr {($lo + $hi) / 2}]
         box values [expr {$x-32}] [expr {$ymid-32}] [expr {$x+32}] [expr {$ymid+32}]
         label $net FreeSans 0.2um 0 0 0 c met2
         port make $n
