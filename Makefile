@@ -72,17 +72,22 @@ RUN_VDD_ff := 1.98
 RUN_TEMP_tt := 27
 RUN_TEMP_ss := -20
 RUN_TEMP_ff := 85
-RUN_DIR := build/bench/$(CORNER)
+RUN_DIR := build/bench/$(CORNER)$(if $(VDD),_$(VDD)V)$(if $(TEMP),_$(TEMP)C)$(if $(RESCAP),_rc_$(RESCAP))
+
+# A crossing keeps the corner's process and moves supply, temperature or passives (VDD=, TEMP=, RESCAP=)
+RUN_SUPPLY = $(or $(VDD),$(RUN_VDD_$(CORNER)))
+RUN_HEAT = $(or $(TEMP),$(RUN_TEMP_$(CORNER)))
+RUN_PASSIVES = $(or $(RESCAP),$(RUN_RESCAP_$(CORNER)))
 
 # Wrap a committed deck with the corner's models and the leaf netlists, then run it
 define corner_run
 	@mkdir -p $(RUN_DIR)
 	{ head -n 1 $(1); \
 	  echo '.lib $(RUN_MODELS)/sky130.lib.spice $(RUN_LIB_$(CORNER))'; \
-	  $(if $(RUN_RESCAP_$(CORNER)),echo '.include $(RUN_MODELS)/continuous/parameters_res_$(RUN_RESCAP_$(CORNER)).spice'; \
-	  echo '.include $(RUN_MODELS)/continuous/parameters_cap_$(RUN_RESCAP_$(CORNER)).spice';) \
-	  echo '.temp $(RUN_TEMP_$(CORNER))'; \
-	  echo '.param vdd=$(RUN_VDD_$(CORNER)) vref=1.2'; \
+	  $(if $(RUN_PASSIVES),echo '.include $(RUN_MODELS)/continuous/parameters_res_$(RUN_PASSIVES).spice'; \
+	  echo '.include $(RUN_MODELS)/continuous/parameters_cap_$(RUN_PASSIVES).spice';) \
+	  echo '.temp $(RUN_HEAT)'; \
+	  echo '.param vdd=$(RUN_SUPPLY) vref=1.2'; \
 	  for leaf in $(abspath $(2)); do echo ".include $$leaf"; done; \
 	  tail -n +2 $(1) | sed 's|^\.include spice/|.include $(CURDIR)/spice/|'; } > $(RUN_DIR)/$(notdir $(1))
 	printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(RUN_DIR)/.spiceinit
@@ -188,3 +193,49 @@ doc/cmp_core.png: build/layout/cmp_core.gds layout/png.py
 
 doc/bias.png doc/vcm_gen.png: doc/%.png: build/layout/bias.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py build/layout/$*.gds $@ 600
+
+# Crossings the locked corners leave out, outside CI: each process at the other supply and temperature,
+# and the passives against the transistors. Results go to build/crossings/ and the summary to its log.
+CROSSINGS ?= ss:1.98:-20 ss:1.62:85 ss:1.98:85 ff:1.62:-20 ff:1.62:85 ff:1.98:-20
+PASSIVE_CROSSINGS ?= ss_rc_low ff_rc_high
+CROSSING_BENCHES := recovery supply noise dcia_loop stability startup offset
+CROSSING_JOBS ?= $(shell nproc)
+
+.PHONY: crossings duty
+crossings: build
+	@mkdir -p build/crossings
+	@failed=0; \
+	for run in $(CROSSINGS); do \
+	  process=$${run%%:*}; rest=$${run#*:}; supply=$${rest%%:*}; temp=$${rest#*:}; \
+	  case $$process in ss) corner=ss_1v62_m20c ;; ff) corner=ff_1v98_85c ;; esac; \
+	  name=$$process\_$$supply\_$$temp; \
+	  echo "crossings: $$name"; \
+	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner --at vdd=$$supply --at temp=$$temp \
+	    --samples 2 -j $(CROSSING_JOBS) --out build/crossings/$$name > build/crossings/$$name.log 2>&1 || failed=1; \
+	  grep -E '^row ' build/crossings/$$name.log; \
+	  for bench in sampler-ron cdac-settle; do \
+	    $(MAKE) --no-print-directory $$bench CORNER=$$process VDD=$$supply TEMP=$$temp || failed=1; done; \
+	done; \
+	for corner in $(PASSIVE_CROSSINGS); do \
+	  echo "crossings: $$corner"; \
+	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 2 -j $(CROSSING_JOBS) \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || failed=1; \
+	  grep -E '^row ' build/crossings/$$corner.log; \
+	done; \
+	$(MAKE) --no-print-directory strongarm-margin || failed=1; \
+	for run in ss:low ff:high; do process=$${run%%:*}; $(MAKE) --no-print-directory sampler-ron cdac-settle \
+	  CORNER=$$process RESCAP=$${run#*:} || failed=1; done; \
+	exit $$failed
+
+# The offset loop at the ends of the clock's duty range, outside CI: 55% at ss and 45% at ff
+duty: build
+	@mkdir -p build/duty
+	@failed=0; \
+	for run in ss_1v62_m20c:0.55 ff_1v98_85c:0.45; do \
+	  corner=$${run%%:*}; duty=$${run#*:}; \
+	  echo "duty: offset at $$corner, duty $$duty"; \
+	  signoff sim $(CONFIG) offset --corner $$corner --at duty=$$duty -j $(CROSSING_JOBS) \
+	    --out build/duty/$$corner > build/duty/$$corner.log 2>&1 || failed=1; \
+	  grep -E '^row |mismatch' build/duty/$$corner.log; \
+	done; \
+	exit $$failed

@@ -4,6 +4,7 @@
 * Clock rising edges fall at tclk_start + n*tclk; reset ends before the second one, which is r0 of
 * conversion 1, so f(k) of conversion m lies at tclk_start + tclk*(12*m - 11 + k + 0.5).
 .param tclk=166.667n tclk_start=20n
+.param duty=0.5
 
 * reference and common mode
 vref_src vref_ext 0 {vref}
@@ -22,7 +23,7 @@ xcore inp inn vcm zero zerob chop chopb prst prstb latclk win winb dcia_rst_n de
 xbias ibg1 ibg2 ibd vdd 0 bias
 
 * clock from 50 ohm, 1 ns edges
-vclk clk_src 0 pulse(0 {vdd} {tclk_start} 1n 1n {tclk/2-1n} {tclk})
+vclk clk_src 0 pulse(0 {vdd} {tclk_start} 1n 1n {tclk*duty-1n} {tclk})
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
 

@@ -25,33 +25,37 @@ Vchop chop 0 0
 Vchopb chopb 0 {vdd}
 
 * blocks
-.include spice/comparator.spice
 Xbias ibg1 ibg2 ibd vdd 0 bias
-Xcmp inp inn vcm zero zerob chop chopb prst prstb latclk auxip auxin prep pren dec valid ibg1 ibg2 vdd 0 comparator
-Xdcia prep pren auxp auxn win winb chop chopb rstb ibd vdd 0 dcia
-Cwp prep 0 4f
-Cwn pren 0 4f
-Cwa auxip 0 6f
-Cwb auxin 0 6f
+Xcore inp inn vcm zero zerob chop chopb prst prstb latclk win winb rstb dec valid ibg1 ibg2 ibd vdd 0 cmp_core
 
-* break at the aux gates, DC kept through the inductors
-Lbp auxp auxip 1e6
-Lbn auxn auxin 1e6
-Cbp inj auxip 1
-Cbn injn auxin 1
-Vinjp inj 0 dc 0 ac 0.5
-Vinjn injn 0 dc 0 ac 0.5 180
+* The loop runs inside the core, so it is not cut. Two differential current injections, one at the
+* DCIA's input (prep, pren) and one at its output (auxp, auxn), each give the gain of one half of the
+* loop, and the loop gain is their product.
+Ipp 0 xcore.prep dc 0 ac 0
+Ipn 0 xcore.pren dc 0 ac 0 180
+Iap 0 xcore.auxp dc 0 ac 0
+Ian 0 xcore.auxn dc 0 ac 0 180
 
 .control
 * The crossover is searched from 100 Hz, where the integrators give well over 100 dB.
 let pm_deg = 0
+alter @ipp[acmag] = 1
+alter @ipn[acmag] = 1
 ac dec 20 100 1e9
-let tloop = -(v(auxp) - v(auxn))/(v(auxip) - v(auxin))
+let forward = (v(xcore.auxp) - v(xcore.auxn))/(v(xcore.prep) - v(xcore.pren))
+set fplot = $curplot
+alter @ipp[acmag] = 0
+alter @ipn[acmag] = 0
+alter @iap[acmag] = 1
+alter @ian[acmag] = 1
+ac dec 20 100 1e9
+let tloop = -{$fplot}.forward*(v(xcore.prep) - v(xcore.pren))/(v(xcore.auxp) - v(xcore.auxn))
 let tdb = db(tloop)
 let tph = 180/pi*cph(tloop)
 meas ac crossover_hz when tdb=0
 meas ac crossover_phase find tph at=crossover_hz
 let pm_deg = 180 + crossover_phase
 print pm_deg
+rusage
 .endc
 .end

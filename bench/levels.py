@@ -23,8 +23,8 @@ LIMIT_MV = 2.0
 # An even count leaves the chopper low in the last settling conversion, as the logic is after its reset.
 SETTLE_CONVERSIONS = 34
 
-# Integrator nodes of the offset loop, inside cmp_core
-SLOW_NODES = ["xdcia.sp", "xdcia.sn", "xdcia.zp", "xdcia.zn", "auxp", "auxn"]
+# Integrator nodes of the offset loop, inside cmp_core, by schematic path
+SLOW_PATHS = ["xdcia.sp", "xdcia.sn", "xdcia.zp", "xdcia.zn", "auxp", "auxn"]
 CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Fixture nets that the converter holds under the same names, one level down
@@ -48,7 +48,7 @@ def settle_deck(environment):
     vref = float(environment["SIGNOFF_VREF"])
     end = reference_time(SETTLE_CONVERSIONS + 1) + 5e-9
     lines = [f"* comparator settling at {environment['SIGNOFF_CORNER']}"]
-    lines += benchdeck.include_lines(environment, ["spice/comparator.spice", "spice/cmp_core.spice"])
+    lines += benchdeck.include_lines(environment, benchdeck.core_levels(environment))
     lines += benchdeck.supply_lines(vdd)
     lines += [
         benchdeck.fixture("cmp_fixture.spice"),
@@ -69,7 +69,12 @@ def settle_deck(environment):
     return "\n".join(lines)
 
 
-def converter_state(names, rows):
+def slow_nodes(environment):
+    """The integrator nodes as the cell netlist names them."""
+    return [benchdeck.core_node(environment, path) for path in SLOW_PATHS]
+
+
+def converter_state(names, rows, slow):
     """Every comparator, bias and VCM node at the quiet instant, named as in the converter."""
     state = spicerun.state_at(names, rows, quiet_time())
     start = {}
@@ -78,7 +83,7 @@ def converter_state(names, rows):
             continue
         if name.startswith(SHARED_BLOCKS) or name in SHARED_NETS:
             start[f"xadc.{name}"] = value
-    missing = [node for node in SLOW_NODES if f"xadc.xcore.{node}" not in start]
+    missing = [node for node in slow if f"xadc.xcore.{node}" not in start]
     if missing:
         raise RuntimeError(f"the settling run wrote no {', '.join(missing)}")
     return start
@@ -102,9 +107,8 @@ def converter_deck(environment, levels, start, dcia_reset_s=0.0):
     negative = " ".join(f"{time:.6e} {vref / 2 - level / 2:.6f}" for time, level in points)
 
     lines = [f"* eight-level conversion at {environment['SIGNOFF_CORNER']}"]
-    lines += benchdeck.include_lines(environment, [
-        "spice/cdac.spice", "spice/comparator.spice", "spice/cmp_core.spice", "spice/himmel_sar.spice",
-        "build/rtl/sar_ctrl.spice"])
+    lines += benchdeck.include_lines(environment, ["spice/cdac.spice"] + benchdeck.core_levels(environment)
+                                     + ["spice/himmel_sar.spice", "build/rtl/sar_ctrl.spice"])
     lines.append(f".include {CELL_LIBRARY}")
     lines += benchdeck.supply_lines(vdd)
     lines += [
@@ -125,18 +129,18 @@ def converter_deck(environment, levels, start, dcia_reset_s=0.0):
         lines.append(".ic")
         lines += [f"+ v({node})={value:.9e}" for node, value in start.items()]
     lines += [
-        # The kit's flip-flops skip phase states at ff with the default reltol (note 'Whole converter at ff');
-        # 3e-4 gave the codes of 1e-4 at every corner (note 'Comparator benches at the default tolerance with a local step cap').
-        ".option klu reltol=3e-4",
+        # The kit's flip-flops skip phase states at ff above reltol = 1e-4 (notes 'Whole converter at ff' and
+        # 'Phase states skipped at ff with reltol = 3e-4').
+        ".option klu reltol=1e-4",
         ".control",
         "save d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 i(vsupply) i(vref_src) "
-        + " ".join(f"v(xadc.xcore.{node})" for node in SLOW_NODES if start),
+        + " ".join(f"v(xadc.xcore.{node})" for node in slow_nodes(environment) if start),
         f"tran {benchdeck.TRAN_STEP} {end:.6e}",
         f"meas tran supply_a avg i(vsupply) from={begin:.6e} to={stop:.6e}",
         f"meas tran reference_a avg i(vref_src) from={begin:.6e} to={stop:.6e}",
     ]
     if start:
-        for node in SLOW_NODES:
+        for node in slow_nodes(environment):
             lines += [f"meas tran start_{node.replace('.', '_')} find v(xadc.xcore.{node}) at={reference_time(1):.6e}"]
     for index in range(count):
         read_at = benchdeck.edge_time(index + 2, 0) + READ_DELAY
@@ -166,7 +170,7 @@ def convert(environment, group, levels, start, dcia_reset_s=0.0):
     power = -found["supply_a"] * vdd - found["reference_a"] * float(environment["SIGNOFF_VREF"])
     starts = {}
     if start:
-        for node in SLOW_NODES:
+        for node in slow_nodes(environment):
             name = f"start_{node.replace('.', '_')}"
             if name not in found:
                 raise RuntimeError(f"run {group} printed no {name}")
@@ -195,11 +199,12 @@ def main():
     folder = Path(environment["SIGNOFF_DIR"]) / "settle"
     spicerun.run(settle_deck(environment), folder, timeout_s=3 * 3600)
     names, rows = spicerun.read_ascii_raw((folder / "state.raw").read_text())
-    start = converter_state(names, rows)
+    slow = slow_nodes(environment)
+    start = converter_state(names, rows, slow)
     reference = spicerun.state_at(names, rows, reference_time(SETTLE_CONVERSIONS + 1))
-    settled = {node: reference[f"xcore.{node}"] for node in SLOW_NODES}
+    settled = {node: reference[f"xcore.{node}"] for node in slow}
     print(f"levels: {len(start)} nodes start from {quiet_time() * 1e6:.4f} us of the settling run")
-    for node in SLOW_NODES:
+    for node in slow:
         print(f"levels: settled {node} = {settled[node]:.6f} V before the null window")
 
     # Convert the levels, a few to a run

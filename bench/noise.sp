@@ -41,32 +41,35 @@ vrst rstb 0 {vdd}
 
 * comparator, offset loop and bias
 xbias ibg1 ibg2 ibd vdd 0 bias
-.include spice/comparator.spice
-xcmp inp inn vcm zero zerob chop chopb prst prstb latclk auxp auxn prep pren dec valid ibg1 ibg2 vdd 0
-+ comparator
-xdcia prep pren auxp auxn win winb chop chopb rstb ibd vdd 0 dcia
-cwp prep 0 4f
-cwn pren 0 4f
-cwa auxp 0 6f
-cwb auxn 0 6f
+xcore inp inn vcm zero zerob chop chopb prst prstb latclk win winb rstb dec valid ibg1 ibg2 ibd vdd 0 cmp_core
 
 * Tie the summing nodes to prep through 1 Tohm so that the held DCIA has a DC solution.
 * The aux gates then sit at the DCIA's held output, as between null windows.
-rholdp xdcia.sp prep 1e12
-rholdn xdcia.sn pren 1e12
+rholdp xcore.xdcia_sp xcore.prep 1e12
+rholdn xcore.xdcia_sn xcore.pren 1e12
 
-* Start the held output 10 mV apart for the loop factor run.
-.ic v(auxp)=0.955 v(auxn)=0.945
+* Start the held output 10 mV apart, once each way, for the loop factor runs
+.param held0=10m
+.ic v(xcore.auxp)={0.95+held0/2} v(xcore.auxn)={0.95-held0/2}
 
 .control
 * Measure the loop factor a over one null window: the share of the held aux difference that
-* the window removes.
+* the window removes. The drawn core's own offset moves the settled point away from zero, so
+* the window is run from either side of it and the two runs' difference is taken.
 option reltol=1e-4
 tran 0.2n 400n
-let held = v(auxp) - v(auxn)
-meas tran held_before find held at=140n
-meas tran held_after find held at=390n
-let loop_factor = 1 - held_after/held_before
+let held = v(xcore.auxp) - v(xcore.auxn)
+meas tran high_before find held at=140n
+meas tran high_after find held at=390n
+set high_before = "$&high_before"
+set high_after = "$&high_after"
+alterparam held0=-10m
+reset
+tran 0.2n 400n
+let held = v(xcore.auxp) - v(xcore.auxn)
+meas tran low_before find held at=140n
+meas tran low_after find held at=390n
+let loop_factor = 1 - ($high_after - low_after)/($high_before - low_before)
 print loop_factor
 
 * The choppers flip once a conversion, so Gm1's 1/f noise at f lands at fs/2 - f, inside the
@@ -77,10 +80,10 @@ print loop_factor
 let noise_low_hz = loop_factor*500e3/(2*pi)
 print noise_low_hz
 set noise_low = "$&noise_low_hz"
-noise v(prep,pren) vip dec 40 $noise_low 6.67meg
-setplot noise2
+noise v(xcore.prep,xcore.pren) vip dec 40 $noise_low 6.67meg
 let comparator_uv = inoise_total*1e6
 echo "comparator_uv = $&comparator_uv"
+rusage
 .endc
 
 .end

@@ -46,7 +46,7 @@ def deck(environment):
     settled = benchdeck.edge_time(3 + SETTLE_CONVERSIONS, 1)
     end = benchdeck.edge_time(4 + SETTLE_CONVERSIONS, 11, falling=True) + 2 * READ_DELAY
     lines = [f"* offset search at {environment['SIGNOFF_CORNER']}"]
-    lines += benchdeck.include_lines(environment, ["spice/comparator.spice", "spice/cmp_core.spice"])
+    lines += benchdeck.include_lines(environment, benchdeck.core_levels(environment))
     lines += benchdeck.supply_lines(vdd)
     lines += [
         benchdeck.fixture("cmp_fixture.spice"),
@@ -62,7 +62,7 @@ def deck(environment):
     lines += [
         ".option klu",
         ".control",
-        "save dec",
+        "save dec v(xcore.auxp) v(xcore.auxn)",
         f"let vcm_in = {vref / 2}",
         f"let vdd_half = {vdd / 2}",
         f"stop when time = {benchdeck.edge_time(1, 1):.6e}",
@@ -80,7 +80,14 @@ def deck(environment):
         "resume",
     ]
     lines += bisection(3 + SETTLE_CONVERSIONS, "settled_chop1_mv") + bisection(4 + SETTLE_CONVERSIONS, "settled_chop0_mv")
-    lines += ["resume", "rusage", ".endc", ".end", ""]
+    lines += ["resume"]
+
+    # Read the DCIA's own offset at its output while its integrators are shorted, after the last raw decision
+    lines.append("let dcia_held = v(xcore.auxp) - v(xcore.auxn)")
+    for conversion, label in ((1, "chop1"), (2, "chop0")):
+        held_at = benchdeck.edge_time(conversion, 11, falling=True) + READ_DELAY
+        lines.append(f"meas tran dcia_reset_{label} find dcia_held at={held_at:.6e}")
+    lines += ["rusage", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -106,6 +113,10 @@ def main():
     print(f"raw_difference_mv = {(raw[0] - raw[1]) / 2:.4f}")
     print(f"settled_sum_mv = {(settled[0] + settled[1]) / 2:.4f}")
     print(f"settled_difference_mv = {(settled[0] - settled[1]) / 2:.4f}")
+    # The chopped DCIA amplifier shows its own offset with the state's sign while its integrators are shorted
+    if "dcia_reset_chop1" not in found or "dcia_reset_chop0" not in found:
+        sys.exit("offset: the DCIA output in reset was not measured")
+    print(f"dcia_offset_mv = {500 * (found['dcia_reset_chop1'] - found['dcia_reset_chop0']):.4f}")
     print(f"raw_mv = {max(abs(value) for value in raw):.4f}")
     print(f"offset_mv = {max(abs(value) for value in settled):.4f}")
     spicerun.print_usage("offset", environment["SIGNOFF_DIR"])

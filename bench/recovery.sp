@@ -6,9 +6,6 @@ Comparator recovery from a full-scale input
 * decided at f(k-1), and 1 mV of the other sign from 100 ns before the latch edge f(k), for k = 3, 5, 7, 9
 * and 11.
 
-.include spice/comparator.spice
-.include spice/cmp_core.spice
-
 * supply through 0.5 ohm and 2 nH
 vsupply vdd_ext 0 {vdd}
 rsupply vdd_ext vdd_l 0.5

@@ -25,34 +25,28 @@ Vchop chop 0 0
 Vchopb chopb 0 {vdd}
 
 * blocks
-.include spice/comparator.spice
 Xbias ibg1 ibg2 ibd vdd 0 bias
-Xcmp inp inn vcm zero zerob chop chopb prst prstb latclk auxp auxn prep pren dec valid ibg1 ibg2 vdd 0 comparator
-Xdcia prep pren auxp auxn win winb chop chopb rstb ibd vdd 0 dcia
-Cwp prep 0 4f
-Cwn pren 0 4f
-Cwa auxp 0 6f
-Cwb auxn 0 6f
+Xcore inp inn vcm zero zerob chop chopb prst prstb latclk win winb rstb dec valid ibg1 ibg2 ibd vdd 0 cmp_core
 
 * Tie the summing nodes to prep through 1 Tohm so that the hold case has a DC solution.
-Rholdp xdcia.sp prep 1e12
-Rholdn xdcia.sn pren 1e12
+Rholdp xcore.xdcia_sp xcore.prep 1e12
+Rholdn xcore.xdcia_sn xcore.pren 1e12
 
 * Each loop is broken by two current injections, one at each end of the forward path.
 * The loop gain is the product of the two measured gains, so no node is cut.
-Isp 0 xdcia.sp dc 0 ac 0
-Isn 0 xdcia.sn dc 0 ac 0 180
-Iop 0 xdcia.op dc 0 ac 0
-Ion 0 xdcia.on dc 0 ac 0 180
-Icop 0 xdcia.op dc 0 ac 0
-Icon 0 xdcia.on dc 0 ac 0
-Icmy 0 xdcia.cmy dc 0 ac 0
-Ig1p 0 xcmp.g1p dc 0 ac 0
-Ig1n 0 xcmp.g1n dc 0 ac 0
-Ig1c 0 xcmp.xgm1.cmfb dc 0 ac 0
-Ig2p 0 prep dc 0 ac 0
-Ig2n 0 pren dc 0 ac 0
-Ig2c 0 xcmp.xgm2.pb dc 0 ac 0
+Isp 0 xcore.xdcia_sp dc 0 ac 0
+Isn 0 xcore.xdcia_sn dc 0 ac 0 180
+Iop 0 xcore.xdcia_op dc 0 ac 0
+Ion 0 xcore.xdcia_on dc 0 ac 0 180
+Icop 0 xcore.xdcia_op dc 0 ac 0
+Icon 0 xcore.xdcia_on dc 0 ac 0
+Icmy 0 xcore.xdcia_cmy dc 0 ac 0
+Ig1p 0 xcore.xcmp_g1p dc 0 ac 0
+Ig1n 0 xcore.xcmp_g1n dc 0 ac 0
+Ig1c 0 xcore.xcmp_xgm1_cmfb dc 0 ac 0
+Ig2p 0 xcore.prep dc 0 ac 0
+Ig2n 0 xcore.pren dc 0 ac 0
+Ig2c 0 xcore.xcmp_xgm2_pb dc 0 ac 0
 
 .control
 * A loop whose crossover is not found reports a margin of 0.
@@ -63,7 +57,7 @@ set fmax = 2e9
 alter @isp[acmag] = 1
 alter @isn[acmag] = 1
 ac dec 20 $fmin $fmax
-let forward = -(v(xdcia.op) - v(xdcia.on))/(v(xdcia.gp) - v(xdcia.gn))
+let forward = -(v(xcore.xdcia_op) - v(xcore.xdcia_on))/(v(xcore.xdcia_gp) - v(xcore.xdcia_gn))
 set fplot = $curplot
 alter @isp[acmag] = 0
 alter @isn[acmag] = 0
@@ -72,7 +66,7 @@ alter @ion[acmag] = 1
 ac dec 20 $fmin $fmax
 alter @iop[acmag] = 0
 alter @ion[acmag] = 0
-let tloop = {$fplot}.forward*(v(xdcia.gp) - v(xdcia.gn))/(v(xdcia.op) - v(xdcia.on))
+let tloop = {$fplot}.forward*(v(xcore.xdcia_gp) - v(xcore.xdcia_gn))/(v(xcore.xdcia_op) - v(xcore.xdcia_on))
 let tdb = db(tloop)
 let tph = 180/pi*cph(tloop)
 let pm = 0
@@ -87,7 +81,7 @@ alter @vwinb[dc] = 0
 alter @isp[acmag] = 1
 alter @isn[acmag] = 1
 ac dec 20 $fmin $fmax
-let forward = -(v(xdcia.op) - v(xdcia.on))/(v(xdcia.gp) - v(xdcia.gn))
+let forward = -(v(xcore.xdcia_op) - v(xcore.xdcia_on))/(v(xcore.xdcia_gp) - v(xcore.xdcia_gn))
 set fplot = $curplot
 alter @isp[acmag] = 0
 alter @isn[acmag] = 0
@@ -96,7 +90,7 @@ alter @ion[acmag] = 1
 ac dec 20 $fmin $fmax
 alter @iop[acmag] = 0
 alter @ion[acmag] = 0
-let tloop = {$fplot}.forward*(v(xdcia.gp) - v(xdcia.gn))/(v(xdcia.op) - v(xdcia.on))
+let tloop = {$fplot}.forward*(v(xcore.xdcia_gp) - v(xcore.xdcia_gn))/(v(xcore.xdcia_op) - v(xcore.xdcia_on))
 let tdb = db(tloop)
 let tph = 180/pi*cph(tloop)
 let pm = 0
@@ -109,14 +103,14 @@ set window_pm = "$&pm"
 alter @icop[acmag] = 1
 alter @icon[acmag] = 1
 ac dec 20 $fmin $fmax
-let back = v(xdcia.cmy)/(v(xdcia.op) + v(xdcia.on))*2
+let back = v(xcore.xdcia_cmy)/(v(xcore.xdcia_op) + v(xcore.xdcia_on))*2
 set bplot = $curplot
 alter @icop[acmag] = 0
 alter @icon[acmag] = 0
 alter @icmy[acmag] = 1
 ac dec 20 $fmin $fmax
 alter @icmy[acmag] = 0
-let tloop = -{$bplot}.back*(v(xdcia.op) + v(xdcia.on))/2/v(xdcia.cmy)
+let tloop = -{$bplot}.back*(v(xcore.xdcia_op) + v(xcore.xdcia_on))/2/v(xcore.xdcia_cmy)
 let tdb = db(tloop)
 let tph = 180/pi*cph(tloop)
 let pm = 0
@@ -129,14 +123,14 @@ set dcia_cm_pm = "$&pm"
 alter @ig1p[acmag] = 1
 alter @ig1n[acmag] = 1
 ac dec 20 $fmin $fmax
-let back = v(xcmp.xgm1.cmfb)/(v(xcmp.g1p) + v(xcmp.g1n))*2
+let back = v(xcore.xcmp_xgm1_cmfb)/(v(xcore.xcmp_g1p) + v(xcore.xcmp_g1n))*2
 set bplot = $curplot
 alter @ig1p[acmag] = 0
 alter @ig1n[acmag] = 0
 alter @ig1c[acmag] = 1
 ac dec 20 $fmin $fmax
 alter @ig1c[acmag] = 0
-let tloop = -{$bplot}.back*(v(xcmp.g1p) + v(xcmp.g1n))/2/v(xcmp.xgm1.cmfb)
+let tloop = -{$bplot}.back*(v(xcore.xcmp_g1p) + v(xcore.xcmp_g1n))/2/v(xcore.xcmp_xgm1_cmfb)
 let tdb = db(tloop)
 let tph = 180/pi*cph(tloop)
 let pm = 0
@@ -149,14 +143,14 @@ set gm1_cm_pm = "$&pm"
 alter @ig2p[acmag] = 1
 alter @ig2n[acmag] = 1
 ac dec 20 $fmin $fmax
-let back = v(xcmp.xgm2.pb)/(v(prep) + v(pren))*2
+let back = v(xcore.xcmp_xgm2_pb)/(v(xcore.prep) + v(xcore.pren))*2
 set bplot = $curplot
 alter @ig2p[acmag] = 0
 alter @ig2n[acmag] = 0
 alter @ig2c[acmag] = 1
 ac dec 20 $fmin $fmax
 alter @ig2c[acmag] = 0
-let tloop = -{$bplot}.back*(v(prep) + v(pren))/2/v(xcmp.xgm2.pb)
+let tloop = -{$bplot}.back*(v(xcore.prep) + v(xcore.pren))/2/v(xcore.xcmp_xgm2_pb)
 let tdb = db(tloop)
 let tph = 180/pi*cph(tloop)
 let pm = 0
@@ -179,5 +173,6 @@ echo "dcia_cmfb_pm = $dcia_cm_pm"
 echo "gm1_cmfb_pm = $gm1_cm_pm"
 echo "gm2_cmfb_pm = $gm2_cm_pm"
 print pm_min_deg
+rusage
 .endc
 .end

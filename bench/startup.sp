@@ -62,6 +62,19 @@ let slow[2] = last_vs3
 let settle[1] = (vecmax(fast) - 1u)*1e6
 let settle[2] = (vecmax(slow) - 100u)*1e6
 let settle_us = vecmax(settle)
+
+* A bias that stalls holds about 70 nA, which is also a settled value. Any output that ends
+* below 2 uA has not started, so its settling time is the whole run.
+let ends = vector(6)
+let ends[0] = -i(vf1)[length(time) - 1]
+let ends[1] = -i(vf2)[length(time) - 1]
+let ends[2] = -i(vf3)[length(time) - 1]
+let ends[3] = -i(vs1)[length(time) - 1]
+let ends[4] = -i(vs2)[length(time) - 1]
+let ends[5] = -i(vs3)[length(time) - 1]
+if vecmin(ends) lt 2u
+  let settle_us = 160
+end
 print settle_us
 
 * final currents, slow ramp
@@ -69,5 +82,6 @@ let ibg1_ua = -i(vs1)[length(time) - 1]*1e6
 let ibg2_ua = -i(vs2)[length(time) - 1]*1e6
 let ibd_ua = -i(vs3)[length(time) - 1]*1e6
 print ibg1_ua ibg2_ua ibd_ua
+rusage
 .endc
 .end

@@ -2,12 +2,17 @@
 """Deck pieces shared by the command benches"""
 
 import os
+import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TCLK = 166.667e-9
 TCLK_START = 20e-9
 CYCLES = 12
+
+# Clock duty cycle; signoff sets SIGNOFF_DUTY when a run asks for another (--at duty=0.55)
+DUTY = float(os.environ.get("SIGNOFF_DUTY", "0.5"))
+CORE_LEVELS = ("spice/comparator.spice", "spice/cmp_core.spice")
 
 # Step cap of the comparator runs; at 10 ns the Icarus shim stops on a time reversal
 TRAN_STEP = "5n"
@@ -30,9 +35,10 @@ def signoff_environment():
     return {name: os.environ[name] for name in names}
 
 
-def edge_time(conversion, cycle, falling=False):
+def edge_time(conversion, cycle, falling=False, duty=None):
     """Time of r(cycle) or f(cycle) of a conversion, counted from 1 after reset."""
-    return TCLK_START + TCLK * (CYCLES * conversion - CYCLES + 1 + cycle + (0.5 if falling else 0.0))
+    high = DUTY if duty is None else duty
+    return TCLK_START + TCLK * (CYCLES * conversion - CYCLES + 1 + cycle + (high if falling else 0.0))
 
 
 def latch_edges(conversions):
@@ -62,9 +68,33 @@ def include_lines(environment, levels):
     return lines
 
 
-def fixture(name):
-    """A bench fragment with $ROOT filled in."""
-    return (ROOT / "bench" / name).read_text().replace("$ROOT", str(ROOT))
+def defined_subcircuits(environment):
+    """Names of the subcircuits that the cell netlist defines."""
+    text = Path(environment["SIGNOFF_NETLIST"]).read_text()
+    return {match.group(1).lower() for match in re.finditer(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
+
+
+def core_levels(environment):
+    """The hand-written levels of the comparator core, unless the cell netlist holds cmp_core itself."""
+    return [] if "cmp_core" in defined_subcircuits(environment) else list(CORE_LEVELS)
+
+
+def core_node(environment, path):
+    """A node inside cmp_core by its schematic path (xdcia.sp), as the cell netlist names it.
+
+    The extracted core is flat, and its nets keep the schematic's path with underscores (xdcia_sp)."""
+    defined = defined_subcircuits(environment)
+    flat = "cmp_core" in defined and "dcia" not in defined
+    return path.replace(".", "_") if flat else path
+
+
+def fixture(name, duty=None):
+    """A bench fragment with $ROOT and the clock duty filled in."""
+    text = (ROOT / "bench" / name).read_text().replace("$ROOT", str(ROOT))
+    high = DUTY if duty is None else duty
+    if not 0.3 < high < 0.7:
+        raise ValueError(f"clock duty {high} is outside 0.3 to 0.7")
+    return re.sub(r"^\.param duty=0\.5$", f".param duty={high:g}", text, flags=re.MULTILINE)
 
 
 def supply_lines(vdd):
@@ -101,7 +131,7 @@ def comparator_deck(environment, title, supply, inputs, dcia_release_s, end_s, c
     positive = " ".join(f"{time:.6e} {vref / 2 + level / 2:.6f}" for time, level in inputs)
     negative = " ".join(f"{time:.6e} {vref / 2 - level / 2:.6f}" for time, level in inputs)
     lines = [f"* {title} at {environment['SIGNOFF_CORNER']}"]
-    lines += include_lines(environment, ["spice/comparator.spice", "spice/cmp_core.spice"])
+    lines += include_lines(environment, core_levels(environment))
     lines += supply
     lines += [
         fixture("cmp_fixture.spice"),

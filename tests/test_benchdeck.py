@@ -42,6 +42,18 @@ class BenchDeckTest(unittest.TestCase):
         self.assertAlmostEqual(float(match.group(1)) * 1e-9, benchdeck.TCLK, delta=1e-18)
         self.assertAlmostEqual(float(match.group(2)) * 1e-9, benchdeck.TCLK_START, delta=1e-18)
 
+    def test_clock_duty(self):
+        print("benchdeck: 55% duty moves the latch edge 8.3 ns later and sets the fixture's duty")
+        late = benchdeck.edge_time(1, 2, falling=True, duty=0.55) - benchdeck.edge_time(1, 2, falling=True, duty=0.5)
+        self.assertAlmostEqual(late, 0.05 * 166.667e-9, delta=1e-15)
+        self.assertEqual(benchdeck.edge_time(1, 2, duty=0.55), benchdeck.edge_time(1, 2, duty=0.5))
+        text = benchdeck.fixture("cmp_fixture.spice", duty=0.45)
+        self.assertIn("\n.param duty=0.45\n", text)
+        self.assertNotIn(".param duty=0.5\n", text)
+        self.assertIn("{tclk*duty-1n}", text)
+        with self.assertRaises(ValueError):
+            benchdeck.fixture("cmp_fixture.spice", duty=0.05)
+
     def test_step_cap_needs_edges(self):
         print("benchdeck: a step cap with no edge is refused")
         with self.assertRaises(ValueError):
