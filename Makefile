@@ -24,7 +24,7 @@ convert: build
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-build: netlists cdac rtl
+build: netlists cdac rtl layout
 
 # Netlist each leaf as a subcircuit
 netlists: $(NETLISTS)

@@ -59,8 +59,10 @@ def deck(environment):
     # (note 'Wrong latch decision from a loose time step'); settling decides nothing.
     searched = (1, 2, 3 + SETTLE_CONVERSIONS, 4 + SETTLE_CONVERSIONS)
     lines += benchdeck.step_cap_lines(benchdeck.latch_edges(searched))
+    # Gear integration takes fewer points than trapezoidal here, for the same decisions
+    # (note 'Gear integration in the offset bench')
     lines += [
-        ".option klu",
+        ".option klu method=gear",
         ".control",
         "save dec v(xcore.auxp) v(xcore.auxn)",
         f"let vcm_in = {vref / 2}",
