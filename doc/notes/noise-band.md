@@ -23,3 +23,12 @@ from `.noise`, because ngspice devices are silent in transient.
 The loop factors of the first cut agree with the note 'DCIA loop margin' (0.35, 0.29 and 0.45). The new
 Gm1 sizes lower the noise, because the folding sinks and top sources have less gm (note 'DCIA reach short of
 the raw offset spread').
+
+## On the drawn core
+
+The first drawing of the core (commit bc1e6d9) had enough systematic offset that the DCIA's held output settles
+about 10.9 mV from zero at tt. The one-sided start then read the window moving the held difference away from
+zero (9.50 to 10.03 mV) and a negative loop factor, and `.noise` stopped at a start frequency below zero. The
+bench now runs the window twice, from +10 mV and from -10 mV, and takes a from the difference of the two runs,
+which does not depend on where the loop settles. On that drawing at tt it gave 9.50 to 10.03 mV and -10.48 to
+-2.19 mV, a = 0.3885 and 99.9 uV (`signoff sim` of `noise` at tt, 2026-12-25, working tree on commit a3b87fa).
