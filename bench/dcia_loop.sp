@@ -55,6 +55,7 @@ let tph = 180/pi*cph(tloop)
 meas ac crossover_hz when tdb=0
 meas ac crossover_phase find tph at=crossover_hz
 let pm_deg = 180 + crossover_phase
+let pm_deg = pm_deg - 360*floor(pm_deg/360 + 0.5)
 print pm_deg
 rusage
 .endc

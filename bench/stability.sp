@@ -50,6 +50,7 @@ Ig2c 0 xcore.xcmp_xgm2_pb dc 0 ac 0
 
 .control
 * A loop whose crossover is not found reports a margin of 0.
+* The continuous phase can start a turn away, so each margin is brought into -180 to 180 degrees.
 set fmin = 1e3
 set fmax = 2e9
 
@@ -73,6 +74,7 @@ let pm = 0
 meas ac hold_fc when tdb=0
 meas ac hold_phase find tph at=hold_fc
 let pm = 180 + hold_phase
+let pm = pm - 360*floor(pm/360 + 0.5)
 set hold_pm = "$&pm"
 
 * DCIA amplifier, window closed
@@ -97,6 +99,7 @@ let pm = 0
 meas ac window_fc when tdb=0
 meas ac window_phase find tph at=window_fc
 let pm = 180 + window_phase
+let pm = pm - 360*floor(pm/360 + 0.5)
 set window_pm = "$&pm"
 
 * DCIA common mode
@@ -117,6 +120,7 @@ let pm = 0
 meas ac dcia_cm_fc when tdb=0
 meas ac dcia_cm_phase find tph at=dcia_cm_fc
 let pm = 180 + dcia_cm_phase
+let pm = pm - 360*floor(pm/360 + 0.5)
 set dcia_cm_pm = "$&pm"
 
 * Gm1 common mode
@@ -137,6 +141,7 @@ let pm = 0
 meas ac gm1_cm_fc when tdb=0
 meas ac gm1_cm_phase find tph at=gm1_cm_fc
 let pm = 180 + gm1_cm_phase
+let pm = pm - 360*floor(pm/360 + 0.5)
 set gm1_cm_pm = "$&pm"
 
 * Gm2 common mode
@@ -157,6 +162,7 @@ let pm = 0
 meas ac gm2_cm_fc when tdb=0
 meas ac gm2_cm_phase find tph at=gm2_cm_fc
 let pm = 180 + gm2_cm_phase
+let pm = pm - 360*floor(pm/360 + 0.5)
 set gm2_cm_pm = "$&pm"
 
 * report
