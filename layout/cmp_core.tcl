@@ -75,6 +75,13 @@ cd $outdir
 # Inner fingers carry g in the NMOS row and gb in the PMOS row, outer fingers the other phase.
 proc draw_quad {name leaf nmodel pmodel n p nets g gb mid left right ports} {
     leaf_begin $name
+    set mirrored {}
+    for {set k 0} {$k < 3} {incr k} {
+        set l [lindex $nets $k]
+        set r [lindex $nets end-$k]
+        if {$l ne $r} {lappend mirrored $l $r}
+    }
+    pairs mirror $mirrored
     set nw [size $leaf [lindex $n 0] W]
     set nl [size $leaf [lindex $n 0] L]
     set pw [size $leaf [lindex $p 0] W]
@@ -88,10 +95,14 @@ proc draw_quad {name leaf nmodel pmodel n p nets g gb mid left right ports} {
     set c0 [channel bot 100 [list $gb]]
     row [list [list nl $nc 0] [list nr $nc h]] bot [expr {$c0 + 100}] 120
     set c1 [channel mid [expr {[ring nl top] + 100}] $mid]
+    set c1 [channel mid2 [expr {$c1 + $::trackpitch}] [list $g]]
     row [list [list pl $pc 0] [list pr $pc h]] bot [expr {$c1 + 200}] 120
     set aligned [expr {$nl == $pl}]
     set tracks [list $gb]
-    if {!$aligned} {foreach t $mid {if {$t ne $g} {lappend tracks $t}}}
+    if {!$aligned} {
+        foreach t $mid {if {$t ne $g} {lappend tracks $t}}
+        lappend tracks =$gb
+    }
     set c2 [channel top [expr {[ring pl top] + 100}] $tracks]
     set ytop [expr {$c2 + 100}]
     well {pl pr}
@@ -128,8 +139,8 @@ proc draw_quad {name leaf nmodel pmodel n p nets g gb mid left right ports} {
     set yb [lindex [gp pl 0 bot] 1]
     bar $yb -$xo [lindex [gp pl 0 bot] 0]
     bar $yb [lindex [gp pr 1 bot] 0] $xo
-    link $g mid -$xo $yb
-    link $g mid $xo $yb
+    link $g mid2 -$xo $yb
+    link $g mid2 $xo $yb
 
     # supplies on the ring lines
     rail vss [ring nl bot] [ring nl left] [ring nr right] nrail
@@ -150,6 +161,7 @@ proc draw_quad {name leaf nmodel pmodel n p nets g gb mid left right ports} {
 proc draw_strongarm {} {
     set L strongarm
     leaf_begin strongarm
+    pairs mirror {inp inn xp xn on op}
     set c(1) [nfet $L M1]
     set c(2) [nfet $L M2 topc 0]
     set c(4) [nfet $L M4 topc 0]
@@ -182,7 +194,7 @@ proc draw_strongarm {} {
 
     # cross-coupled NMOS
     row [list [list m4 $c(4) 0] [list m5 $c(4) h]] bot [expr {$y + 100}] 240
-    set y [channel c2 [expr {[rowtop {m4 m5}] + 100}] {on op {xp xn}}]
+    set y [channel c2 [expr {[rowtop {m4 m5}] + 100}] {=vss on op =vss {xp xn}}]
     sd m4 {on:c2 xp} c1
     sd m5 {xn op:c2} c1
     set xo [expr {[ring m4 left] - 120}]
@@ -310,9 +322,9 @@ proc draw_strongarm {} {
         set xl [expr {max($xl, -$x1, $x2)}]
     }
     set x [expr {$xl + 300}]
-    foreach {l r} {inp inn xp xn on op vss vss clk dec vdd valid - vdd} {
+    foreach l {inp xp on vss clk vdd -} r {inn xn op vss dec valid vdd} {
         if {$l ne "-"} {riser $l -$x}
-        if {$r ne "-"} {riser $r $x}
+        riser $r $x
         set x [expr {$x + 160}]
     }
     leaf_end 0 $ytop {inp inn clk dec valid vdd vss} {}
@@ -335,13 +347,15 @@ proc draw_gm2 {} {
     set c(R56) [rescell $L R5 R6]
     foreach d {C1 C2} {set c($d) [mkcell sky130_fd_pr__cap_mim_m3_1 w [size $L $d W] l [size $L $d L]]}
 
+    pairs mirror {inp inn outp outn zp zn}
+
     # input pair and its reset switch
     set y [channel c0 100 {{inp inn} prst}]
     set items [list [list m4 $c(4) 0] [list m13 $c(13) 0] [list m5 $c(4) h]]
     set ytop [expr {$y + 100 + [rowheight $items]}]
     row $items top $ytop 240
     rail vss [ring m4 top] [ring m4 left] [ring m5 right] n1rail
-    set y [channel c1 [expr {$ytop + 100}] {outn outp}]
+    set y [channel c1 [expr {$ytop + 100}] {{outn outp}}]
     set nf [size $L M4 nf]
     set fingers {}
     for {set k 0} {$k < $nf} {incr k} {lappend fingers $k}
@@ -352,7 +366,7 @@ proc draw_gm2 {} {
         set x [sx $i [expr {$nf / 2}]]
         link $in c0 $x [gbar $i $fingers bot $x]
     }
-    sd m13 {outn outp} c1
+    sdj m13 {outn outp} c1 100
     gates m13 prst bot c0
 
     # loads, their reset switch, and the mirrors
@@ -360,7 +374,7 @@ proc draw_gm2 {} {
     rail vdd [ring m6 bot] [ring m6 left] [ring m7 right] p1rail
     sd m6 {vdd:p1rail outn vdd:p1rail outn} c1
     sd m7 {outp vdd:p1rail outp vdd:p1rail} c1
-    sd m14 {outn outp} c1
+    sdj m14 {outn outp} c1 100
     set y [channel c2 [expr {[rowtop {m6 m14 m7}] + 100}] {pb prstb ibg2 {pa}}]
     link pb c2 [sx m6 2] [gbar m6 {0 1 2} top [sx m6 2]]
     link pb c2 [sx m7 1] [gbar m7 {0 1 2} top [sx m7 1]]
@@ -395,17 +409,21 @@ proc draw_gm2 {} {
     lassign [resnodes R5 [size $L R5 segments]] t5 b5
     lassign [resnodes R6 [size $L R6 segments]] t6 b6
     set y [channel c4 [expr {[rowtop {m3 m8 m9 m10}] + 100}] \
-        [list cmref {cms half} [concat $b3 $b5] [concat $b4 $b6] outp outn vdd vss {inp inn}]]
+        [list cmref {cms half} [concat $b3 $b5] [concat $b4 $b6] vdd outp outn =vdd vss {inp inn}]]
     gates m3 cmref top c4
     gates m8 cms top c4
     gates m9 half top c4
     gates m10 cmref top c4
 
     # resistors
-    set items [list [list r34 $c(R34) 0] [list r12 $c(R12) 0] [list r56 $c(R56) 0]]
-    row $items bot [expr {$y + 200}] 320
+    # Rz pair on the axis, the CMFB and half-supply dividers either side
+    row [list [list r12 $c(R12) 0]] bot [expr {$y + 200}]
+    lassign [ringbox $c(R34) 0] x1 y1 x2 y2
+    place r34 $c(R34) [expr {[ring r12 left] - 320 - $x2}] [expr {$y + 200 - $y1}] 0
+    lassign [ringbox $c(R56) 0] x1 y1 x2 y2
+    place r56 $c(R56) [expr {[ring r12 right] + 320 - $x1}] [expr {$y + 200 - $y1}] 0
     set y [channel c5 [expr {[rowtop {r34 r12 r56}] + 100}] \
-        [list [concat $t3 $t5] [concat $t4 $t6] {zp zn} outn outp]]
+        [list [concat $t3 $t5] [concat $t4 $t6] {zp zn} =vdd outn outp =vdd]]
     resroute r34 R3R4 {R3 cms outp} {R4 cms outn} c4 c5
     resroute r12 R1R2 {R1 inp zp} {R2 inn zn} c4 c5
     resroute r56 R5R6 {R5 half vdd} {R6 half vss} c4 c5
@@ -428,7 +446,7 @@ proc draw_gm2 {} {
         set xl [expr {max($xl, -$x1, $x2)}]
     }
     set x [expr {$xl + 300}]
-    foreach {l r} {inp inn outn outp cmref - prst - prstb - vss vss ibg2 - vdd vdd} {
+    foreach {l r} {inp inn outn outp vss vss cmref - prst - prstb - ibg2 - vdd vdd} {
         if {$l ne "-"} {riser $l -$x}
         if {$r ne "-"} {riser $r $x}
         set x [expr {$x + 160}]
@@ -441,10 +459,11 @@ proc draw_gm2 {} {
 proc draw_gm1 {} {
     set L gm1
     draw_quad gm1_zero gm1 sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 {M1 M3 M5 M7} {M2 M4 M6 M8} \
-        {inp gp vcm vcm gn inn} zero zerob {{inp inn} zero {gp gn} vcm} \
-        {gp inp zero zerob vcm vss vdd} {gn inn zero zerob "" vss vdd} {inp inn vcm zero zerob gp gn vdd vss}
+        {inp gp vcm vcm gn inn} zero zerob {zero {inp inn} {gp gn} vcm} \
+        {gp inp zero zerob vcm vss vdd} {gn inn zero zerob vcm vss vdd} {inp inn vcm zero zerob gp gn vdd vss}
     save gm1_zero
     leaf_begin gm1
+    pairs mirror {inp inn gp gn auxp auxn fap fan fbp fbn tap tan tbp tbn outp outn}
     foreach d {M27 M28} {if {[size $L $d nf] != 2} {error "$d: the aux centroid needs two fingers"}}
     set c(aux) [mkcell sky130_fd_pr__nfet_01v8_lvt w [expr {[size $L M27 W] / 2.0}] l [size $L M27 L] nf 4 guard 1]
     set c(16) [nfet $L M16 botc 0]
@@ -469,11 +488,10 @@ proc draw_gm1 {} {
 
     # aux pair: two rows, crossed, with the gates facing each other. Each gate pad is as long as
     # the channel, so the two rows' stubs sit a micron apart on it.
-    set y [channel c0 100 {{tap tan} auxs vbnc vss}]
-    row [list [list na $c(aux) 0] [list m16 $c(16) 0 400]] bot [expr {$y + 100}] 240
+    set y [channel c0 100 {{tap tan} auxs}]
+    row [list [list na $c(aux) 0]] bot [expr {$y + 100}] 240
     sd na {tap tap auxs tan tan} c0
-    sd m16 {vbnc vss} c0
-    set y [channel c1 [expr {[rowtop {na m16}] + 100}] {auxp auxn vbnc}]
+    set y [channel c1 [expr {[rowtop {na}] + 100}] {auxp auxn}]
     lassign [ringbox $c(aux) h] x1 y1 x2 y2
     place nb $c(aux) [lindex $::geo(na,origin) 0] [expr {$y + 200 - $y1}] h
     foreach k {1 2} na {auxp auxn} nb {auxn auxp} {
@@ -482,38 +500,39 @@ proc draw_gm1 {} {
         lassign [gp nb $k bot] x yb
         link $nb c1 [expr {$x + 200}] $yb
     }
-    gates m16 vbnc top c1
     dtie na 0 top
     dtie na 3 top
     dtie nb 0 bot
     dtie nb 3 bot
-    set y [channel c2 [expr {[ring nb top] + 100}] {tap tan auxs vbpc vbn fap fan cmfb cma}]
+    set y [channel c2 [expr {[ring nb top] + 100}] {=vss tap _ tan =vss auxs vbpc vbn vbnc cmfb cma =vss fap _ fan =vss}]
     sd nb {tan tan auxs tap tap} c2
     jump auxs [expr {[ring na right] + 200}] c0 c2
 
     # bias mirror, sinks and CMFB loads
     set items [concat [list [list m29 $c(M29) 0] [list m17 $c(M17) 0] [list m14 $c(M14) 0]] \
-        $p2324 [list [list m37 $c(M37) 0] [list m36 $c(M36) 0]]]
-    row $items bot [expr {$y + 200}] 240
+        $p2324 [list [list m37 $c(M37) 0] [list m36 $c(M36) 0] [list m16 $c(16) 0]]]
+    row $items bot [expr {$y + 200}] 240 [lmap i $p2324 {lindex $i 0}]
     set n1 [lmap i $items {lindex $i 0}]
-    rail vss [ring m29 bot] [ring m29 left] [ring m36 right] n1rail
+    rail vss [ring m29 bot] [ring m29 left] [ring m16 right] n1rail
     sd m29 {auxs vss:n1rail auxs} c2
     sd m17 {vbpc vss:n1rail vbpc} c2
     sd m14 {vbn vss:n1rail vbn} c2
     sd m37 {cmfb vss:n1rail} c2
     sd m36 {vss:n1rail cma} c2
+    sd m16 {vbnc vss:n1rail} c2
     set y [channel c3 [expr {[rowtop $n1] + 100}] {vbn cmfb cma vbnc prst}]
     foreach i {m29 m17 m14} {link vbn c3 [sx $i 1] [gbar $i {0 1} top [sx $i 1]]}
     pairwire $L M23 m2324 vss:n1rail fap fan cmfb cmfb top c2 c3
     gates m37 cmfb top c3
     gates m36 cma top c3
+    gates m16 vbnc top c3
 
     # NMOS cascodes, ABBA as single fingers, with the reset switch between the B halves
     set items [list [list m25a $c(M25) 0] [list m26a $c(M25) 0] [list m38 $c(38) 0] \
         [list m26b $c(M25) h] [list m25b $c(M25) h]]
     set ytop [expr {$y + 200 + [rowheight $items]}]
     row $items top $ytop 240
-    set y [channel c4 [expr {$ytop + 100}] {fbp fbn outn outp tbp tbn}]
+    set y [channel c4 [expr {$ytop + 100}] {=vss fbp _ fbn =vss outn _ outp =vss tbp _ tbn =vss}]
     sd m25a {fbp outn} c4
     sd m26a {fbn outp} c4
     sd m38 {outn outp} c4
@@ -538,14 +557,14 @@ proc draw_gm1 {} {
     gates m39 prstb top c5
 
     # top sources, mirror and CMFB tails
-    set items [concat [list [list m34 $c(M34) 0] [list m18 $c(M18) 0] [list m15 $c(M15) 0] [list m13 $c(M13) 0] \
-        [list m12 $c(M12) 0]] $p1920 [list [list m35 $c(M35) 0]]]
+    set items [concat [list [list m35 $c(M35) 0] [list m18 $c(M18) 0] [list m15 $c(M15) 0]] $p1920 \
+        [list [list m13 $c(M13) 0] [list m12 $c(M12) 0] [list m34 $c(M34) 0]]]
     set p2 [lmap i $items {lindex $i 0}]
     set ytop [expr {$y + 200 + [rowheight $items]}]
-    row $items top $ytop 240
+    row $items top $ytop 240 [lmap i $p1920 {lindex $i 0}]
     well [concat $p1 $p2]
-    rail vdd [ring m34 top] [ring m34 left] [ring m35 right] p2rail
-    set y [channel c6 [expr {$ytop + 100}] {ibg1 vbn vbnc vbpc tap tan cs1 cs2 src fap fan cma cmfb vdd}]
+    rail vdd [ring m35 top] [ring m35 left] [ring m34 right] p2rail
+    set y [channel c6 [expr {$ytop + 100}] {=vdd tap _ tan =vdd ibg1 vbn vbnc vbpc cs1 cs2 src cma cmfb vdd fap _ fan =vdd}]
     pairwire $L M19 m1920 vdd:p2rail tap tan ibg1 ibg1 bot c6 c5
     foreach i {m15 m13 m12 m34 m35} {gates $i ibg1 bot c5}
     gates m18 vbpc bot c5
@@ -558,20 +577,20 @@ proc draw_gm1 {} {
     jump vbpc [expr {[ring m18 left] - 160}] c5 c6
 
     # tail, input pair and CMFB pairs, each in its own well
-    set items [list [list m11 $c(11) 0] [list m3031 $c(M30) 0 440] [list m910 $c(910) 0 440] [list m3233 $c(M32) h 440]]
-    row $items bot [expr {$y + 300}] 440
-    set p3 {m11 m3031 m910 m3233}
+    set items [list [list m11 $c(11) 0] [list m3233 $c(M32) h 440] [list m910 $c(910) 0 440] [list m3031 $c(M30) 0 440]]
+    row $items bot [expr {$y + 300}] 440 m910
+    set p3 {m11 m3233 m910 m3031}
     sd m11 {src vdd src vdd src} c6
     ringtie m11 bot left vdd c6
     lassign [pairnets $L M9 src fap fan gp gn] strips gnets
     sd m910 $strips c6
     ringtie m910 bot left src c6
     sd m3031 {cma cs1 cmfb} c6
-    ringtie m3031 bot left cs1 c6
+    ringtie m3031 bot right cs1 c6
     sd m3233 {cmfb cs2 cma} c6
-    ringtie m3233 bot right cs2 c6
-    set y [channel c7 [expr {[rowtop $p3] + 100}] {ibg1 outp outn cmref gp gn}]
-    set y [channel c8 [expr {$y + 200}] {gp gn {inp inn} vcm zero zerob vdd vss}]
+    ringtie m3233 bot left cs2 c6
+    set y [channel c7 [expr {[rowtop $p3] + 100}] {ibg1 cmref {outn outp} =vdd gp _ gn =vdd}]
+    set y [channel c8 [expr {$y + 200}] {{gp gn} {inp inn} vcm zero zerob vdd vss}]
     link ibg1 c7 [sx m11 2] [gbar m11 {0 1 2 3} top [sx m11 2]]
     set nf [llength $gnets]
     gates m910 [lreplace [lreplace $gnets 0 0 -] end end -] top c7
@@ -595,11 +614,12 @@ proc draw_gm1 {} {
     }
     foreach r $::geo(zero,risers) {set xl [expr {max($xl, abs([lindex $r 1]))}]}
     set x [expr {$xl + 300}]
-    foreach l {inp auxp fap tap fbp tbp outn vcm zero prst vbn cma vbpc vss ibg1 vdd} \
-        r {inn auxn fan tan fbn tbn outp cmref zerob prstb vbnc cmfb "" vss "" vdd} {
+    # pairs inside, a risers' pitch and a half apart
+    foreach l {inp auxp fap tap fbp tbp outn vss vcm zero prst vbn cma vbpc ibg1 vdd} \
+        r {inn auxn fan tan fbn tbn outp vss cmref zerob prstb vbnc cmfb "" "" vdd} {
         if {$l ne ""} {riser $l -$x}
         if {$r ne ""} {riser $r $x}
-        set x [expr {$x + 160}]
+        set x [expr {$x + ($l eq "vss" || [partner $l] eq "" ? 160 : 240)}]
     }
     leaf_end 0 $ytop {inp inn vcm zero zerob prst prstb auxp auxn cmref outp outn fap fan fbp fbn tap tan tbp tbn ibg1 vdd vss} \
         {inp inn fap fan fbp fbn tap tan tbp tbn}
@@ -612,9 +632,10 @@ proc draw_dcia {} {
     draw_quad dcia_chop dcia sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt \
         {M101 M103 M105 M107 M109 M111 M113 M115 M117 M119 M121 M123} \
         {M102 M104 M106 M108 M110 M112 M114 M116 M118 M120 M122 M124} \
-        {bp ap bn bp an bn} ch chb {bp ch {ap an} bn} \
+        {bp ap bn bp an bn} ch chb {ch bp {ap an} bn} \
         {ap bp ch chb vss vdd} {an bn ch chb vss vdd} {ap an bp bn ch chb vdd vss}
     leaf_begin dcia
+    pairs mirror {prep pren auxp auxn op on gp gn cp cn ep en dp dn sp sn wp wn zp zn ta tb}
     set nl sky130_fd_pr__nfet_01v8_lvt
     set pl sky130_fd_pr__pfet_01v8_lvt
     foreach d {M26 M30 M18 M15 M21 M28 M32} {set c($d) [nfet $L $d topc 0]}
@@ -649,8 +670,8 @@ proc draw_dcia {} {
     set items [list [list m26 $c(M26) 0] [list m30 $c(M30) 0] [list m18 $c(M18) 0] [list m15 $c(M15) 0] \
         [list m21 $c(M21) h] [list m28 $c(M28) 0] [list m32 $c(M32) 0]]
     set ytop [expr {$y + 200 + [rowheight $items]}]
-    row $items top $ytop 240
-    set y [channel c1 [expr {$ytop + 100}] {vss nb vcp vcn cmref {ta tb} tail cmx cmy cp cn}]
+    row $items top $ytop 240 m15
+    set y [channel c1 [expr {$ytop + 100}] {vss nb vcp vcn cmref {ta tb} tail cmx cmy =vss cp cn =vss}]
     sd m26 {nb vss} c1
     sd m30 {vcp vss} c1
     sd m18 {ta vss} c1
@@ -668,7 +689,7 @@ proc draw_dcia {} {
     row $items bot [expr {$y + 200}] 240
     sd m1617 {cmx ta cmy} c1
     sd m1920 {cmy tb cmx} c1
-    set y [channel c2 [expr {[rowtop [lmap i $items {lindex $i 0}]] + 100}] {cmref gp gn op on cp cn}]
+    set y [channel c2 [expr {[rowtop [lmap i $items {lindex $i 0}]] + 100}] {=vss gp gn =vss cmref {op on} {cp cn}}]
     gates m1617 {op cmref} top c2
     gates m1920 {cmref on} top c2
     pairwire $L M7 m711 tail cp cn gp gn top c1 c2
@@ -696,7 +717,7 @@ proc draw_dcia {} {
     set items [list [list m24 $c(M24) 0] [list m25 $c(M25) 0] [list m27 $c(M27) 0] [list m10 $c(M10) 0] \
         [list m22 $c(M22) 0] [list m23 $c(M23) h] [list m14 $c(M14) h] [list m31 $c(M31) 0] [list m29 $c(M29) 0]]
     set p2 {m24 m25 m27 m10 m22 m23 m14 m31 m29}
-    row $items bot [expr {$y + 200}] 240
+    row $items bot [expr {$y + 200}] 240 {m10 m22 m23 m14}
     well [concat {m9 m13} $p2]
     rail vdd [ring m24 bot] [ring m24 left] [ring m29 right] p2rail
     sd m24 {ibd vdd:p2rail ibd} c4
@@ -708,7 +729,7 @@ proc draw_dcia {} {
     sd m14 {vdd:p2rail en vdd:p2rail} c4
     sd m31 {cmref vdd:p2rail} c4
     sd m29 {vcp vdd:p2rail} c4
-    set y [channel c5 [expr {[rowtop $p2] + 100}] {ibd cmy cmx vcp win chop chopb vdd gp gn {op on} vss prep pren}]
+    set y [channel c5 [expr {[rowtop $p2] + 100}] {ibd cmy cmx vcp win vdd =vss gp gn =vss op on =vss {prep pren} vss chop chopb}]
     link ibd c5 [sx m24 1] [gbar m24 {0 1} top [sx m24 1]]
     foreach i {m25 m27 m31} {gates $i ibd top c5}
     link cmy c5 [sx m10 1] [gbar m10 {0 1} top [sx m10 1]]
@@ -723,8 +744,8 @@ proc draw_dcia {} {
     foreach r $::cellrisers(dcia_chop) {set wch [expr {max($wch, abs([lindex $r 1]))}]}
     set pitch [expr {2 * $wch + 600}]
     set ych [expr {$y + 300}]
-    placecell ch1 dcia_chop -$pitch $ych
-    placecell ch2 dcia_chop 0 $ych
+    placecell ch2 dcia_chop -$pitch $ych
+    placecell ch1 dcia_chop 0 $ych
     placecell ch3 dcia_chop $pitch $ych
     foreach i {ch1 ch2 ch3} {
         foreach n {ch chb vdd vss} as {chop chopb vdd vss} {drop $i $n c5 $as}
@@ -735,7 +756,7 @@ proc draw_dcia {} {
     drop ch2 bn c5 gn
     drop ch3 ap c5 op
     drop ch3 an c5 on
-    set y [channel c6 [expr {$::geo(ch1,ytop) + 200}] {dp dn sp sn auxp auxn}]
+    set y [channel c6 [expr {$::geo(ch1,ytop) + 200}] {{dp dn} =vss sp sn =vss auxp auxn =vss}]
     rise ch1 bp c6 dp
     rise ch1 bn c6 dn
     rise ch2 ap c6 sp
@@ -746,7 +767,7 @@ proc draw_dcia {} {
     # window and reset switches
     set items [list [list m1 $c(M1) 0] [list m3 $c(M3) h]]
     row $items bot [expr {$y + 300}] 240
-    set y [channel c7 [expr {[rowtop {m1 m3}] + 100}] {dp dn wp wn win sp sn auxp auxn}]
+    set y [channel c7 [expr {[rowtop {m1 m3}] + 100}] {{dp dn} {wp wn} win {sp sn} {auxp auxn}}]
     sd m1 {dp wp} c7
     sd m3 {wn dn} c7
     set xo [expr {[ring m1 left] - 160}]
@@ -775,10 +796,10 @@ proc draw_dcia {} {
 
     # resistor pairs
     foreach k {1 2 3 4} {lassign [resnodes R$k [size $L R$k segments]] t$k b$k}
-    set y [channel c9 [expr {$y + 200}] [list sp sn wp wn auxp auxn zp zn [concat $b1 $b3] [concat $b2 $b4]]]
+    set y [channel c9 [expr {$y + 200}] [list =vss sp sn =vss wp wn =vss auxp auxn =vss zp zn =vss [concat $b1 $b3] [concat $b2 $b4]]]
     set items [list [list r12 $c(R12) 0] [list r34 $c(R34) 0]]
     row $items bot [expr {$y + 200}] 400
-    set y [channel c10 [expr {[rowtop {r12 r34}] + 100}] [list [concat $t1 $t3] [concat $t2 $t4] sp sn wp wn zp zn]]
+    set y [channel c10 [expr {[rowtop {r12 r34}] + 100}] [list [concat $t1 $t3] [concat $t2 $t4] =vss sp sn =vss wp wn =vss zp zn =vss]]
     resroute r12 R1R2 {R1 sp wp} {R2 sn wn} c9 c10
     resroute r34 R3R4 {R3 auxp zp} {R4 auxn zn} c9 c10
 
@@ -823,10 +844,10 @@ proc draw_dcia {} {
         lassign $::geo($i) x1 y1 x2 y2
         set xl [expr {max($xl, -$x1, $x2)}]
     }
-    foreach i {ch1 ch3} {foreach r $::geo($i,risers) {set xl [expr {max($xl, abs([lindex $r 1]))}]}}
+    foreach i {ch2 ch3} {foreach r $::geo($i,risers) {set xl [expr {max($xl, abs([lindex $r 1]))}]}}
     set x [expr {$xl + 300}]
-    foreach l {prep vss auxp cmref op gp vcn nb cmx ibd chop win rstb vss vdd} \
-        r {pren vss auxn vcp on gn cmy "" "" "" chopb winb "" vss vdd} {
+    foreach l {prep auxp op gp vss cmref vcn nb cmx ibd chop win rstb vdd} \
+        r {pren auxn on gn vss vcp cmy "" "" "" chopb winb "" vdd} {
         if {$l ne ""} {riser $l -$x}
         if {$r ne ""} {riser $r $x}
         set x [expr {$x + 160}]
@@ -841,7 +862,10 @@ proc draw_core {} {
     set ::twidth(vdd) 100
     set ::twidth(vss) 100
     set ports {inp inn vcm zero zerob chop chopb prst prstb latclk win winb rstb dec valid ibg1 ibg2 ibd vdd vss}
-    set y [channel tb 100 [concat {vss vdd} [lrange $ports 0 end-2] {g1p g1n prep pren cmref auxp auxn}]]
+    pairs equal {inp inn gip gin fap fan fbp fbn tap tan tbp tbn g1p g1n prep pren auxp auxn}
+
+    # pairs next to each other with one extent and a shield on either side, nearest the leaves
+    set y [channel tb 100 [concat {vss vdd} [lrange $ports 0 end-2] {cmref =vss g1p g1n =vss prep pren =vss auxp auxn =vss}]]
     set ybase [expr {$y + 300}]
 
     # bottom row, left to right
@@ -860,23 +884,30 @@ proc draw_core {} {
     foreach {n as} {inp prep inn pren clk latclk dec dec valid valid vdd vdd vss vss} {drop latch $n tb $as}
     foreach n {prep pren auxp auxn win winb chop chopb rstb ibd vdd vss} {drop dcia $n tb}
 
-    # choppers over Gm1: input in the middle, folding nodes left, top sources right
-    set y [channel tt [expr {$::geo(gm1,ytop) + 200}] {gip gin fap fan fbp fbn tap tan tbp tbn vdd chop chopb vss inp inn}]
-    foreach {n as} {inp gip inn gin fap fap fan fan fbp fbp fbn fbn tap tap tan tan tbp tbp tbn tbn} {rise gm1 $n tt $as}
-    lassign [extent chopper] a b
-    set w [expr {$b - $a}]
+    # choppers stacked on Gm1's axis, each over a channel of its own: folding nodes, top
+    # sources, then the input chopper
     set xm [lindex $::geo(gm1,origin) 0]
-    set ych [expr {$y + 300}]
-    foreach {inst dx ap an bp bn} [list chfold -1 fap fan fbp fbn chin 0 inp inn gip gin chtop 1 tap tan tbp tbn] {
-        placecell $inst chopper [expr {$xm + $dx * ($w + 400)}] $ych
-        foreach n {ap an bp bn} {drop $inst $n tt [set $n]}
-        foreach n {ch chb vdd vss} as {chop chopb vdd vss} {drop $inst $n tt $as}
+    set y [expr {$::geo(gm1,ytop) + 200}]
+    foreach {inst ap an bp bn} {chfold fap fan fbp fbn chtop tap tan tbp tbn chin inp inn gip gin} {
+        if {$inst eq "chin"} {
+            set tracks {vdd chop chopb vss =vss inp inn =vss {gip gin} =vss}
+        } else {
+            set tracks [list vdd chop chopb vss =vss [list $ap $an] [list $bp $bn] =vss]
+        }
+        set y [channel $inst $y $tracks]
+        foreach n [list $ap $an $bp $bn] {
+            if {$n in {gip gin}} {rise gm1 [string map {gip inp gin inn} $n] $inst $n} elseif {$n ni {inp inn}} {rise gm1 $n $inst}
+        }
+        placecell $inst chopper $xm [expr {$y + 300}]
+        foreach n {ap an bp bn} {drop $inst $n $inst [set $n]}
+        foreach n {ch chb vdd vss} as {chop chopb vdd vss} {drop $inst $n $inst $as}
+        set y [expr {$::geo($inst,ytop) + 200}]
     }
     set ytop [expr {max($::geo(chin,ytop), $::geo(dcia,ytop), $::geo(gm2,ytop)) + 100}]
 
-    # ports on risers at the left edge
+    # ports on risers at the left edge, the inputs between two ground risers
     set x [expr {[lindex [extent gm1] 0] + $xm - 300}]
-    foreach n [lreverse $ports] {
+    foreach n [concat [lreverse [lrange $ports 2 end]] {vss inn inp vss}] {
         riser $n $x
         set x [expr {$x - 160}]
     }
@@ -886,7 +917,7 @@ proc draw_core {} {
 # Leaves, then the core
 if {[catch {
     draw_quad chopper chopper sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 {M1 M3 M5 M7} {M2 M4 M6 M8} \
-        {bp ap bn bp an bn} ch chb {bp ch {ap an} bn} \
+        {bp ap bn bp an bn} ch chb {ch bp {ap an} bn} \
         {ap bp ch chb vss vdd} {an bn ch chb vss vdd} {ap an bp bn ch chb vdd vss}
     draw_strongarm
     draw_gm2

@@ -216,7 +216,8 @@ proc ring {inst side} {
 
 # Place a row of cells from left to right, gap between ring lines, centred on x = 0
 # items: {inst cell orient ?gap-before?}; align: bot, top or mid at y
-proc row {items align y {gap 160}} {
+# centre names instances whose extent together is put on the axis instead of the whole row's
+proc row {items align y {gap 160} {centre {}}} {
     set total 0
     set first 1
     foreach it $items {
@@ -228,6 +229,24 @@ proc row {items align y {gap 160}} {
         set first 0
     }
     set cursor [expr {-$total / 2}]
+    if {[llength $centre]} {
+        set c $cursor
+        set first 1
+        set lo ""
+        foreach it $items {
+            lassign $it inst cell orient g
+            if {$g eq ""} {set g $gap}
+            lassign [ringbox $cell $orient] x1 y1 x2 y2
+            if {!$first} {set c [expr {$c + $g}]}
+            if {[lsearch -exact $centre $inst] >= 0} {
+                if {$lo eq ""} {set lo $c}
+                set hi [expr {$c + $x2 - $x1}]
+            }
+            set c [expr {$c + $x2 - $x1}]
+            set first 0
+        }
+        set cursor [expr {$cursor - ($lo + $hi) / 2}]
+    }
     set first 1
     foreach it $items {
         lassign $it inst cell orient g
@@ -250,24 +269,65 @@ proc row {items align y {gap 160}} {
 proc leaf_begin {name} {
     set ::leaf $name
     load $name
-    foreach v {track tx risers local tvias padused twidth} {array unset ::$v}
+    foreach v {track tx risers local tvias padused twidth shield rails} {array unset ::$v}
     array unset ::geo
     array set ::risers {}
     set ::m2 {}
     set ::riserlist {}
     set ::trackpitch 104
+    set ::pairs {}
+    set ::balance ""
+}
+
+# Differential pairs of the leaf, as p n p n ...; mode mirror balances each pair's tracks as mirror
+# images about x = 0 and centres every other track, mode equal gives a pair's two tracks one extent
+proc pairs {mode list} {
+    set ::balance $mode
+    set ::pairs $list
+}
+proc partner {net} {
+    set i [lsearch -exact $::pairs $net]
+    if {$i < 0} {return ""}
+    lindex $::pairs [expr {$i ^ 1}]
 }
 
 # Tracks of a channel from y0 upwards; each track holds one or more nets
 proc halfwidth {net} {expr {[info exists ::twidth($net)] ? $::twidth($net) : 26}}
+# A track =net is a shield of that net, as long as the tracks on either side of it together, and
+# a track _ is left empty
 proc channel {ch y0 tracks} {
     set y $y0
     set prev ""
+    set keys {}
+    set k 0
     foreach t $tracks {
+        set t [lmap net $t {string trimleft $net =}]
         set h [tcl::mathfunc::max {*}[lmap net $t {halfwidth $net}]]
         if {$prev ne ""} {set y [expr {$y + $prev + $::trackpitch - 52 + $h}]} else {set y [expr {$y + $h - 26}]}
-        foreach net $t {set ::track($ch,$net) $y}
+        if {$t eq "_"} {
+            lappend keys {}
+            set prev $h
+            incr k
+            continue
+        }
+        set row {}
+        foreach net $t {
+            if {[string index [lindex $tracks $k] 0] eq "="} {
+                set key $ch.s$k,$net
+                set ::shield($key) $k
+            } else {
+                set key $ch,$net
+            }
+            set ::track($key) $y
+            lappend row $key
+        }
+        lappend keys $row
         set prev $h
+        incr k
+    }
+    foreach key [array names ::shield $ch.s*] {
+        set k $::shield($key)
+        set ::shield($key) [concat [lindex $keys [expr {$k - 1}]] [lindex $keys [expr {$k + 1}]]]
     }
     return $y
 }
@@ -308,6 +368,31 @@ proc link {net ch x y {dir h}} {
     span $ch $net $x
     lappend ::m2 [list $net $x $y $ty 16 [concat $y $v]]
 }
+# The same with the via on the track moved out to x = xt along met2, so that two nets drawn close to
+# the axis can share one track, one on either side
+proc jlink {net ch x y xt {dir v}} {
+    set ty $::track($ch,$net)
+    via1 $x $y $dir
+    rect m2 [expr {$x-16}] $y [expr {$x+16}] $ty
+    rect m2 [expr {min($x,$xt)-16}] [expr {$ty-36}] [expr {max($x,$xt)+16}] [expr {$ty+36}]
+    set v [tvia $ch $net $xt]
+    span $ch $net $xt
+    lappend ::m2 [list $net $x $y $ty 16 [list $y]]
+    lappend ::m2 [list $net $xt $ty $ty 16 $v]
+}
+# Strips of a device to a shared track, moving those within reach of the axis out to it
+proc sdj {inst nets ch reach} {
+    set k 0
+    foreach net $nets {
+        set x [sx $inst $k]
+        if {abs($x) < $reach} {
+            jlink $net $ch $x [sy $inst $k] [expr {$x < 0 ? -$reach : $reach}]
+        } else {
+            link $net $ch $x [sy $inst $k] v
+        }
+        incr k
+    }
+}
 # met2 between two pads, tapping the net's tracks on the way
 proc strap {net x y1 y2 {chs {}} {dir1 v} {dir2 v}} {
     via1 $x $y1 $dir1
@@ -331,6 +416,7 @@ proc rail {net y x1 x2 {ch ""} {local 0}} {
     span $ch $net $x1
     span $ch $net $x2
     if {$local} {set ::local($ch,$net) 1}
+    set ::rails($ch,$net) 1
     return $ch
 }
 
@@ -445,11 +531,81 @@ proc check_tracks {} {
     if {[llength $bad]} {error "$::leaf: tracks overlap: [join $bad {, }]"}
 }
 
+# Extents of the tracks of each pair: mirror images about x = 0 where the two share a height,
+# else one extent for both, centred in mirror mode. In mirror mode a track next to a pair also
+# takes its own mirror image.
+proc balance {} {
+    if {$::balance eq ""} return
+    foreach key [array names ::tx] {
+        lassign [split $key ,] ch net
+        set other [partner $net]
+        if {$other eq "" || ![info exists ::tx($ch,$other)] || [info exists ::done($key)]} continue
+        set ::done($key) 1
+        set ::done($ch,$other) 1
+        lassign $::tx($key) a b
+        lassign $::tx($ch,$other) c d
+        if {$::balance eq "mirror" && $::track($key) == $::track($ch,$other)} {
+            set a [expr {min($a, -$d)}]
+            set b [expr {max($b, -$c)}]
+            set ::tx($key) [list $a $b]
+            set ::tx($ch,$other) [list [expr {-$b}] [expr {-$a}]]
+        } elseif {$::balance eq "mirror"} {
+            set m [tcl::mathfunc::max {*}[lmap v [list $a $b $c $d] {expr {abs($v)}}]]
+            set ::tx($key) [list [expr {-$m}] $m]
+            set ::tx($ch,$other) [list [expr {-$m}] $m]
+        } elseif {$::track($key) != $::track($ch,$other)} {
+            set ::tx($key) [list [expr {min($a,$c)}] [expr {max($b,$d)}]]
+            set ::tx($ch,$other) $::tx($key)
+        }
+    }
+    array unset ::done
+    if {$::balance ne "mirror"} return
+    set near {}
+    foreach key [array names ::tx] {
+        lassign [split $key ,] ch net
+        if {[partner $net] ne ""} {lappend near $::track($key)}
+    }
+    foreach key [array names ::tx] {
+        lassign [split $key ,] ch net
+        if {[partner $net] ne "" || [info exists ::rails($key)] || [info exists ::shield($key)]} continue
+        set y $::track($key)
+        set next 0
+        foreach yp $near {if {abs($yp - $y) <= $::trackpitch + 100} {set next 1}}
+        foreach other [array names ::tx] {
+            if {$other ne $key && $::track($other) == $y} {set next 0}
+        }
+        if {!$next} continue
+        lassign $::tx($key) a b
+        set ::tx($key) [list [expr {min($a, -$b)}] [expr {max($b, -$a)}]]
+    }
+}
+
 # Risers span the leaf unless tops is given. Then a port's riser starts at the bottom edge, where
 # the parent drops to it, a riser named in tops ends at the top edge, and the rest stop at their
 # outermost tracks, so that long risers of different nets do not run side by side for nothing.
 proc leaf_end {ybot ytop ports {tops *}} {
     padfill
+    foreach key [array names ::tx] {
+        lassign [split $key ,] ch net
+        if {[info exists ::risers($net)] && ![info exists ::local($key)]} {
+            foreach rx $::risers($net) {span $ch $net $rx}
+        }
+    }
+    balance
+    foreach key [array names ::shield] {
+        lassign [split $key ,] ch net
+        set guarded {}
+        foreach n $::shield($key) {
+            if {[partner [lindex [split $n ,] 1]] ne ""} {lappend guarded $n}
+        }
+        if {![llength $guarded]} {set guarded $::shield($key)}
+        foreach n $guarded {
+            if {[info exists ::tx($n)]} {foreach x $::tx($n) {span $ch $net $x}}
+        }
+        if {[info exists ::risers($net)] && [info exists ::tx($key)]} {
+            foreach rx $::risers($net) {span $ch $net $rx}
+        }
+    }
     foreach key [array names ::tx] {
         lassign [split $key ,] ch net
         if {![info exists ::local($key)]} {lappend ys($net) $::track($key)}
@@ -466,12 +622,6 @@ proc leaf_end {ybot ytop ports {tops *}} {
         }
         lappend reach [list $net $x $lo $hi]
         lappend ::m2 [list $net $x $lo $hi 32 {}]
-    }
-    foreach key [array names ::tx] {
-        lassign [split $key ,] ch net
-        if {[info exists ::risers($net)] && ![info exists ::local($key)]} {
-            foreach rx $::risers($net) {span $ch $net $rx}
-        }
     }
     check_m2
     check_tracks
