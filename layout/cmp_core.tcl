@@ -409,7 +409,7 @@ proc draw_gm2 {} {
     lassign [resnodes R5 [size $L R5 segments]] t5 b5
     lassign [resnodes R6 [size $L R6 segments]] t6 b6
     set y [channel c4 [expr {[rowtop {m3 m8 m9 m10}] + 100}] \
-        [list cmref {cms half} [concat $b3 $b5] [concat $b4 $b6] vdd outp outn =vdd vss {inp inn}]]
+        [list cmref {cms half} [concat $b3 $b5] [concat $b4 $b6] vdd _ outp _ outn _ =vdd vss {inp inn}]]
     gates m3 cmref top c4
     gates m8 cms top c4
     gates m9 half top c4
@@ -423,7 +423,7 @@ proc draw_gm2 {} {
     lassign [ringbox $c(R56) 0] x1 y1 x2 y2
     place r56 $c(R56) [expr {[ring r12 right] + 320 - $x1}] [expr {$y + 200 - $y1}] 0
     set y [channel c5 [expr {[rowtop {r34 r12 r56}] + 100}] \
-        [list [concat $t3 $t5] [concat $t4 $t6] {zp zn} =vdd outn outp =vdd]]
+        [list [concat $t3 $t5] [concat $t4 $t6] {zp zn} =vdd _ outn _ outp _ =vdd]]
     resroute r34 R3R4 {R3 cms outp} {R4 cms outn} c4 c5
     resroute r12 R1R2 {R1 inp zp} {R2 inn zn} c4 c5
     resroute r56 R5R6 {R5 half vdd} {R6 half vss} c4 c5
@@ -464,6 +464,10 @@ proc draw_gm1 {} {
     save gm1_zero
     leaf_begin gm1
     pairs mirror {inp inn gp gn auxp auxn fap fan fbp fbn tap tan tbp tbn outp outn}
+
+    # fold and top nodes on minimum-width met1, because their capacitance sets the recovery
+    # from a full-scale input
+    foreach n {fap fan fbp fbn tap tan tbp tbn} {set ::twidth($n) 14}
     foreach d {M27 M28} {if {[size $L $d nf] != 2} {error "$d: the aux centroid needs two fingers"}}
     set c(aux) [mkcell sky130_fd_pr__nfet_01v8_lvt w [expr {[size $L M27 W] / 2.0}] l [size $L M27 L] nf 4 guard 1]
     set c(16) [nfet $L M16 botc 0]
@@ -504,7 +508,7 @@ proc draw_gm1 {} {
     dtie na 3 top
     dtie nb 0 bot
     dtie nb 3 bot
-    set y [channel c2 [expr {[ring nb top] + 100}] {=vss tap _ tan =vss auxs vbpc vbn vbnc cmfb cma =vss fap _ fan =vss}]
+    set y [channel c2 [expr {[ring nb top] + 100}] {=vss _ tap _ tan _ =vss auxs vbpc vbn vbnc cmfb cma =vss _ fap _ fan _ =vss}]
     sd nb {tan tan auxs tap tap} c2
     jump auxs [expr {[ring na right] + 200}] c0 c2
 
@@ -532,7 +536,7 @@ proc draw_gm1 {} {
         [list m26b $c(M25) h] [list m25b $c(M25) h]]
     set ytop [expr {$y + 200 + [rowheight $items]}]
     row $items top $ytop 240
-    set y [channel c4 [expr {$ytop + 100}] {=vss fbp _ fbn =vss outn _ outp =vss tbp _ tbn =vss}]
+    set y [channel c4 [expr {$ytop + 100}] {=vss _ fbp _ fbn _ =vss outn _ outp =vss _ tbp _ tbn _ =vss}]
     sd m25a {fbp outn} c4
     sd m26a {fbn outp} c4
     sd m38 {outn outp} c4
@@ -564,7 +568,7 @@ proc draw_gm1 {} {
     row $items top $ytop 240 [lmap i $p1920 {lindex $i 0}]
     well [concat $p1 $p2]
     rail vdd [ring m35 top] [ring m35 left] [ring m34 right] p2rail
-    set y [channel c6 [expr {$ytop + 100}] {=vdd tap _ tan =vdd ibg1 vbn vbnc vbpc cs1 cs2 src cma cmfb vdd fap _ fan =vdd}]
+    set y [channel c6 [expr {$ytop + 100}] {=vdd _ tap _ tan _ =vdd ibg1 vbn vbnc vbpc cs1 cs2 src cma cmfb vdd _ fap _ fan _ =vdd}]
     pairwire $L M19 m1920 vdd:p2rail tap tan ibg1 ibg1 bot c6 c5
     foreach i {m15 m13 m12 m34 m35} {gates $i ibg1 bot c5}
     gates m18 vbpc bot c5
@@ -635,7 +639,7 @@ proc draw_dcia {} {
         {bp ap bn bp an bn} ch chb {ch bp {ap an} bn} \
         {ap bp ch chb vss vdd} {an bn ch chb vss vdd} {ap an bp bn ch chb vdd vss}
     leaf_begin dcia
-    pairs mirror {prep pren auxp auxn op on gp gn cp cn ep en dp dn sp sn wp wn zp zn ta tb}
+    pairs mirror {auxp auxn op on gp gn cp cn ep en dp dn sp sn wp wn zp zn ta tb} {prep pren}
     set nl sky130_fd_pr__nfet_01v8_lvt
     set pl sky130_fd_pr__pfet_01v8_lvt
     foreach d {M26 M30 M18 M15 M21 M28 M32} {set c($d) [nfet $L $d topc 0]}
@@ -729,7 +733,7 @@ proc draw_dcia {} {
     sd m14 {vdd:p2rail en vdd:p2rail} c4
     sd m31 {cmref vdd:p2rail} c4
     sd m29 {vcp vdd:p2rail} c4
-    set y [channel c5 [expr {[rowtop $p2] + 100}] {ibd cmy cmx vcp win vdd =vss gp gn =vss op on =vss {prep pren} vss chop chopb}]
+    set y [channel c5 [expr {[rowtop $p2] + 100}] {ibd cmy cmx vcp win vdd =vss gp gn =vss op on =vss prep _ pren vss chop chopb}]
     link ibd c5 [sx m24 1] [gbar m24 {0 1} top [sx m24 1]]
     foreach i {m25 m27 m31} {gates $i ibd top c5}
     link cmy c5 [sx m10 1] [gbar m10 {0 1} top [sx m10 1]]
@@ -846,8 +850,9 @@ proc draw_dcia {} {
     }
     foreach i {ch2 ch3} {foreach r $::geo($i,risers) {set xl [expr {max($xl, abs([lindex $r 1]))}]}}
     set x [expr {$xl + 300}]
-    foreach l {prep auxp op gp vss cmref vcn nb cmx ibd chop win rstb vdd} \
-        r {pren auxn on gn vss vcp cmy "" "" "" chopb winb "" vdd} {
+    # the latch inputs both on the left, so that their tracks below stop short of this leaf
+    foreach l {vss pren prep vss auxp op gp vss cmref vcn nb cmx ibd chop win rstb vdd} \
+        r {"" "" "" vss auxn on gn vss vcp cmy "" "" "" chopb winb "" vdd} {
         if {$l ne ""} {riser $l -$x}
         if {$r ne ""} {riser $r $x}
         set x [expr {$x + 160}]
@@ -861,11 +866,12 @@ proc draw_core {} {
     leaf_begin cmp_core
     set ::twidth(vdd) 100
     set ::twidth(vss) 100
+    foreach n {fap fan fbp fbn tap tan tbp tbn} {set ::twidth($n) 14}
     set ports {inp inn vcm zero zerob chop chopb prst prstb latclk win winb rstb dec valid ibg1 ibg2 ibd vdd vss}
     pairs equal {inp inn gip gin fap fan fbp fbn tap tan tbp tbn g1p g1n prep pren auxp auxn}
 
     # pairs next to each other with one extent and a shield on either side, nearest the leaves
-    set y [channel tb 100 [concat {vss vdd} [lrange $ports 0 end-2] {cmref =vss g1p g1n =vss prep pren =vss auxp auxn =vss}]]
+    set y [channel tb 100 [concat {vss vdd} [lrange $ports 0 end-2] {cmref =vss _ g1p _ g1n _ =vss _ prep _ pren _ =vss auxp auxn =vss}]]
     set ybase [expr {$y + 300}]
 
     # bottom row, left to right
@@ -890,9 +896,9 @@ proc draw_core {} {
     set y [expr {$::geo(gm1,ytop) + 200}]
     foreach {inst ap an bp bn} {chfold fap fan fbp fbn chtop tap tan tbp tbn chin inp inn gip gin} {
         if {$inst eq "chin"} {
-            set tracks {vdd chop chopb vss =vss inp inn =vss {gip gin} =vss}
+            set tracks {vdd chop chopb vss =vss inp inn =vss _ {gip gin}}
         } else {
-            set tracks [list vdd chop chopb vss =vss [list $ap $an] [list $bp $bn] =vss]
+            set tracks [list vdd chop chopb vss _ [list $ap $an] _ [list $bp $bn]]
         }
         set y [channel $inst $y $tracks]
         foreach n [list $ap $an $bp $bn] {
@@ -901,6 +907,15 @@ proc draw_core {} {
         placecell $inst chopper $xm [expr {$y + 300}]
         foreach n {ap an bp bn} {drop $inst $n $inst [set $n]}
         foreach n {ch chb vdd vss} as {chop chopb vdd vss} {drop $inst $n $inst $as}
+
+        # take the ground track as far right of the axis as the pairs reach, for equal coupling
+        set reach 0
+        foreach r $::geo(gm1,risers) {
+            if {[lindex $r 0] in [string map {gip inp gin inn} [list $ap $an $bp $bn]]} {
+                set reach [expr {max($reach, abs([lindex $r 1] - $xm))}]
+            }
+        }
+        span $inst vss [expr {$xm + $reach + 100}]
         set y [expr {$::geo($inst,ytop) + 200}]
     }
     set ytop [expr {max($::geo(chin,ytop), $::geo(dcia,ytop), $::geo(gm2,ytop)) + 100}]

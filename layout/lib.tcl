@@ -276,14 +276,16 @@ proc leaf_begin {name} {
     set ::riserlist {}
     set ::trackpitch 104
     set ::pairs {}
+    set ::equal {}
     set ::balance ""
 }
 
 # Differential pairs of the leaf, as p n p n ...; mode mirror balances each pair's tracks as mirror
-# images about x = 0 and centres every other track, mode equal gives a pair's two tracks one extent
-proc pairs {mode list} {
+# images about x = 0, mode equal gives a pair's two tracks one extent, as do the pairs in equal
+proc pairs {mode list {equal {}}} {
     set ::balance $mode
-    set ::pairs $list
+    set ::pairs [concat $list $equal]
+    set ::equal $equal
 }
 proc partner {net} {
     set i [lsearch -exact $::pairs $net]
@@ -327,7 +329,16 @@ proc channel {ch y0 tracks} {
     }
     foreach key [array names ::shield $ch.s*] {
         set k $::shield($key)
-        set ::shield($key) [concat [lindex $keys [expr {$k - 1}]] [lindex $keys [expr {$k + 1}]]]
+        set next {}
+        foreach step {-1 1} {
+            for {set i [expr {$k + $step}]} {$i >= 0 && $i < [llength $keys]} {incr i $step} {
+                if {[llength [lindex $keys $i]]} {
+                    lappend next {*}[lindex $keys $i]
+                    break
+                }
+            }
+        }
+        set ::shield($key) $next
     }
     return $y
 }
@@ -531,9 +542,8 @@ proc check_tracks {} {
     if {[llength $bad]} {error "$::leaf: tracks overlap: [join $bad {, }]"}
 }
 
-# Extents of the tracks of each pair: mirror images about x = 0 where the two share a height,
-# else one extent for both, centred in mirror mode. In mirror mode a track next to a pair also
-# takes its own mirror image.
+# Extents of the tracks of each pair: mirror images about x = 0, or one extent for both. In
+# mirror mode a track next to a pair also takes its own mirror image.
 proc balance {} {
     if {$::balance eq ""} return
     foreach key [array names ::tx] {
@@ -544,15 +554,14 @@ proc balance {} {
         set ::done($ch,$other) 1
         lassign $::tx($key) a b
         lassign $::tx($ch,$other) c d
-        if {$::balance eq "mirror" && $::track($key) == $::track($ch,$other)} {
+        if {$net in $::equal} {
+            set ::tx($key) [list [expr {min($a,$c)}] [expr {max($b,$d)}]]
+            set ::tx($ch,$other) $::tx($key)
+        } elseif {$::balance eq "mirror"} {
             set a [expr {min($a, -$d)}]
             set b [expr {max($b, -$c)}]
             set ::tx($key) [list $a $b]
             set ::tx($ch,$other) [list [expr {-$b}] [expr {-$a}]]
-        } elseif {$::balance eq "mirror"} {
-            set m [tcl::mathfunc::max {*}[lmap v [list $a $b $c $d] {expr {abs($v)}}]]
-            set ::tx($key) [list [expr {-$m}] $m]
-            set ::tx($ch,$other) [list [expr {-$m}] $m]
         } elseif {$::track($key) != $::track($ch,$other)} {
             set ::tx($key) [list [expr {min($a,$c)}] [expr {max($b,$d)}]]
             set ::tx($ch,$other) $::tx($key)
