@@ -322,7 +322,7 @@ proc draw_strongarm {} {
         set xl [expr {max($xl, -$x1, $x2)}]
     }
     set x [expr {$xl + 300}]
-    foreach l {inp xp on vss clk vdd -} r {inn xn op vss dec valid vdd} {
+    foreach l {inp xp on vss clk vdd - -} r {inn xn op vss clk dec valid vdd} {
         if {$l ne "-"} {riser $l -$x}
         riser $r $x
         set x [expr {$x + 160}]
@@ -851,8 +851,8 @@ proc draw_dcia {} {
     foreach i {ch2 ch3} {foreach r $::geo($i,risers) {set xl [expr {max($xl, abs([lindex $r 1]))}]}}
     set x [expr {$xl + 300}]
     # the latch inputs both on the left, so that their tracks below stop short of this leaf
-    foreach l {vss pren prep vss auxp op gp vss cmref vcn nb cmx ibd chop win rstb vdd} \
-        r {"" "" "" vss auxn on gn vss vcp cmy "" "" "" chopb winb "" vdd} {
+    foreach l {vss pren prep vss auxp op gp vss cmref vcn nb cmx ibd chop win winb rstb vdd} \
+        r {"" "" "" vss auxn on gn vss vcp cmy "" "" "" chopb win winb rstb vdd} {
         if {$l ne ""} {riser $l -$x}
         if {$r ne ""} {riser $r $x}
         set x [expr {$x + 160}]
