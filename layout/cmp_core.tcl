@@ -73,6 +73,8 @@ cd $outdir
 # Four transmission gates in two rows of 2-finger switches, mirrored about x = 0 with the
 # sides swapped. nets names the six strips from the left, as bp ap bn | bp an bn for a chopper.
 # Inner fingers carry g in the NMOS row and gb in the PMOS row, outer fingers the other phase.
+# Each gate line also runs on the far side of the strips' tracks, so that bp and bn, which
+# cross the axis on tracks of their own, see the same neighbours.
 proc draw_quad {name leaf nmodel pmodel n p nets g gb mid left right ports} {
     leaf_begin $name
     set mirrored {}
@@ -415,8 +417,7 @@ proc draw_gm2 {} {
     gates m9 half top c4
     gates m10 cmref top c4
 
-    # resistors
-    # Rz pair on the axis, the CMFB and half-supply dividers either side
+    # resistors, the Rz pair on the axis and the dividers either side
     row [list [list r12 $c(R12) 0]] bot [expr {$y + 200}]
     lassign [ringbox $c(R34) 0] x1 y1 x2 y2
     place r34 $c(R34) [expr {[ring r12 left] - 320 - $x2}] [expr {$y + 200 - $y1}] 0
@@ -901,8 +902,11 @@ proc draw_core {} {
             set tracks [list vdd chop chopb vss _ [list $ap $an] _ [list $bp $bn]]
         }
         set y [channel $inst $y $tracks]
-        foreach n [list $ap $an $bp $bn] {
-            if {$n in {gip gin}} {rise gm1 [string map {gip inp gin inn} $n] $inst $n} elseif {$n ni {inp inn}} {rise gm1 $n $inst}
+        if {$inst eq "chin"} {
+            rise gm1 inp chin gip
+            rise gm1 inn chin gin
+        } else {
+            foreach n [list $ap $an $bp $bn] {rise gm1 $n $inst}
         }
         placecell $inst chopper $xm [expr {$y + 300}]
         foreach n {ap an bp bn} {drop $inst $n $inst [set $n]}

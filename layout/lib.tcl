@@ -295,8 +295,8 @@ proc partner {net} {
 
 # Tracks of a channel from y0 upwards; each track holds one or more nets
 proc halfwidth {net} {expr {[info exists ::twidth($net)] ? $::twidth($net) : 26}}
-# A track =net is a shield of that net, as long as the tracks on either side of it together, and
-# a track _ is left empty
+# A track =net is a shield of that net, as long as the nearest tracks on either side together,
+# and a track _ stays empty
 proc channel {ch y0 tracks} {
     set y $y0
     set prev ""
