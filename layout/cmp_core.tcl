@@ -49,7 +49,7 @@ set sizes {
         R1 {W 0.35 L 340 segments 8} R2 {W 0.35 L 340 segments 8}
         R3 {W 0.35 L 150 segments 4} R4 {W 0.35 L 150 segments 4}
         C1 {W 22.2 L 22.2} C2 {W 22.2 L 22.2} C3 {W 21 L 21} C4 {W 21 L 21}
-        C5 {W 4.65 L 4.65} C6 {W 4.65 L 4.65}
+        C5 {W 6.0 L 6.0} C6 {W 6.0 L 6.0}
     }
     gm2 {
         M1 {W 4 L 1} M2 {W 4 L 1} M3 {W 3.6 L 1}

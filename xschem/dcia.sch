@@ -180,7 +180,7 @@ mult=1
 C {lab_pin.sym} 460 -180 0 1 {name=l41 lab=wp}
 C {lab_pin.sym} 460 -120 0 1 {name=l42 lab=sp}
 C {lab_pin.sym} 440 -150 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=C5 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=C5 model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -180 0 1 {name=l44 lab=sp}
 C {lab_pin.sym} 600 -120 0 1 {name=l45 lab=wp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=M3
@@ -223,15 +223,17 @@ mult=1
 C {lab_pin.sym} 760 -180 0 1 {name=l54 lab=wn}
 C {lab_pin.sym} 760 -120 0 1 {name=l55 lab=sn}
 C {lab_pin.sym} 740 -150 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C6 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C6 model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -180 0 1 {name=l57 lab=sn}
 C {lab_pin.sym} 900 -120 0 1 {name=l58 lab=wn}
 T {Low-threshold gates avoid the dead band of a standard
 transmission gate near 0.9 V at ss. Rint (340 kohm) sets
 a loop factor of about 0.36 per window with the aux pair
-at 9% of Gm1. C5 and C6 (45 fF) put a lead zero near 10 MHz, which the offset loop needs
-for its margin. The charge they hold at the end of the
-window is integrated after it and is part of that factor.} 400 -60 0 0 0.25 0.25 {}
+at 9% of Gm1. C5 and C6 (72 fF) put a lead zero with
+Rint near 6.5 MHz, which the offset loop needs for its
+margin once the core's wiring is on auxp, auxn, gp and gn.
+The charge they hold at the end of the window is
+integrated after it and is part of that factor.} 400 -60 0 0 0.25 0.25 {}
 T {amplifier choppers} 1100 -460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -340 0 0 {name=M109
 L=0.15
