@@ -447,7 +447,7 @@ proc draw_gm2 {} {
         set xl [expr {max($xl, -$x1, $x2)}]
     }
     set x [expr {$xl + 300}]
-    foreach {l r} {inp inn outn outp vss vss cmref - prst - prstb - ibg2 - vdd vdd} {
+    foreach {l r} {inp inn vss vss outn outp cmref - prst - prstb - ibg2 - vdd vdd} {
         if {$l ne "-"} {riser $l -$x}
         if {$r ne "-"} {riser $r $x}
         set x [expr {$x + 160}]
@@ -525,12 +525,17 @@ proc draw_gm1 {} {
     sd m37 {cmfb vss:n1rail} c2
     sd m36 {vss:n1rail cma} c2
     sd m16 {vbnc vss:n1rail} c2
-    set y [channel c3 [expr {[rowtop $n1] + 100}] {vbn cmfb cma vbnc prst}]
+    set y [channel c3 [expr {[rowtop $n1] + 100}] {cmfb vbn cma vbnc prst}]
     foreach i {m29 m17 m14} {link vbn c3 [sx $i 1] [gbar $i {0 1} top [sx $i 1]]}
     pairwire $L M23 m2324 vss:n1rail fap fan cmfb cmfb top c2 c3
     gates m37 cmfb top c3
     gates m36 cma top c3
     gates m16 vbnc top c3
+
+    # CMFB load nodes up through the gaps beside M36
+    set xcma [expr {([ring m36 right] + [ring m16 left]) / 2}]
+    jump cmfb [expr {([ring m37 right] + [ring m36 left]) / 2}] c2 c3
+    jump cma $xcma c2 c3
 
     # NMOS cascodes, ABBA as single fingers, with the reset switch between the B halves
     set items [list [list m25a $c(M25) 0] [list m26a $c(M25) 0] [list m38 $c(38) 0] \
@@ -569,7 +574,7 @@ proc draw_gm1 {} {
     row $items top $ytop 240 [lmap i $p1920 {lindex $i 0}]
     well [concat $p1 $p2]
     rail vdd [ring m35 top] [ring m35 left] [ring m34 right] p2rail
-    set y [channel c6 [expr {$ytop + 100}] {=vdd _ tap _ tan _ =vdd ibg1 vbn vbnc vbpc cs1 cs2 src cma cmfb vdd _ fap _ fan _ =vdd}]
+    set y [channel c6 [expr {$ytop + 100}] {=vdd _ tap _ tan _ =vdd ibg1 vbn vbnc vbpc cs1 cs2 cma src cmfb vdd _ fap _ fan _ =vdd}]
     pairwire $L M19 m1920 vdd:p2rail tap tan ibg1 ibg1 bot c6 c5
     foreach i {m15 m13 m12 m34 m35} {gates $i ibg1 bot c5}
     gates m18 vbpc bot c5
@@ -580,6 +585,11 @@ proc draw_gm1 {} {
     sd m34 {cs1 vdd:p2rail} c6
     sd m35 {cs2 vdd:p2rail} c6
     jump vbpc [expr {[ring m18 left] - 160}] c5 c6
+
+    # CMFB load nodes on short jumps past the top sources instead of risers, because the wire
+    # on cmfb costs the common-mode loop its margin
+    jump cma $xcma c3 c6
+    jump cmfb [expr {$xcma + 320}] c3 c6
 
     # tail, input pair and CMFB pairs, each in its own well
     set items [list [list m11 $c(11) 0] [list m3233 $c(M32) h 440] [list m910 $c(910) 0 440] [list m3031 $c(M30) 0 440]]
@@ -620,8 +630,8 @@ proc draw_gm1 {} {
     foreach r $::geo(zero,risers) {set xl [expr {max($xl, abs([lindex $r 1]))}]}
     set x [expr {$xl + 300}]
     # pairs inside, a risers' pitch and a half apart
-    foreach l {inp auxp fap tap fbp tbp outn vss vcm zero prst vbn cma vbpc ibg1 vdd} \
-        r {inn auxn fan tan fbn tbn outp vss cmref zerob prstb vbnc cmfb "" "" vdd} {
+    foreach l {inp auxp fap tap fbp tbp vss outn vss vcm zero prst vbn vbpc ibg1 vdd} \
+        r {inn auxn fan tan fbn tbn vss outp vss cmref zerob prstb vbnc "" "" vdd} {
         if {$l ne ""} {riser $l -$x}
         if {$r ne ""} {riser $r $x}
         set x [expr {$x + ($l eq "vss" || [partner $l] eq "" ? 160 : 240)}]
@@ -694,7 +704,7 @@ proc draw_dcia {} {
     row $items bot [expr {$y + 200}] 240
     sd m1617 {cmx ta cmy} c1
     sd m1920 {cmy tb cmx} c1
-    set y [channel c2 [expr {[rowtop [lmap i $items {lindex $i 0}]] + 100}] {=vss gp gn =vss cmref {op on} {cp cn}}]
+    set y [channel c2 [expr {[rowtop [lmap i $items {lindex $i 0}]] + 100}] {=vss gp =vss gn =vss cmref {op on} {cp cn}}]
     gates m1617 {op cmref} top c2
     gates m1920 {cmref on} top c2
     pairwire $L M7 m711 tail cp cn gp gn top c1 c2
@@ -734,7 +744,7 @@ proc draw_dcia {} {
     sd m14 {vdd:p2rail en vdd:p2rail} c4
     sd m31 {cmref vdd:p2rail} c4
     sd m29 {vcp vdd:p2rail} c4
-    set y [channel c5 [expr {[rowtop $p2] + 100}] {ibd cmy cmx vcp win vdd =vss gp gn =vss op on =vss prep _ pren vss chop chopb}]
+    set y [channel c5 [expr {[rowtop $p2] + 100}] {ibd cmy cmx vcp win vdd =vss gp =vss gn =vss op on =vss prep _ pren vss chop chopb}]
     link ibd c5 [sx m24 1] [gbar m24 {0 1} top [sx m24 1]]
     foreach i {m25 m27 m31} {gates $i ibd top c5}
     link cmy c5 [sx m10 1] [gbar m10 {0 1} top [sx m10 1]]
@@ -761,7 +771,7 @@ proc draw_dcia {} {
     drop ch2 bn c5 gn
     drop ch3 ap c5 op
     drop ch3 an c5 on
-    set y [channel c6 [expr {$::geo(ch1,ytop) + 200}] {{dp dn} =vss sp sn =vss auxp auxn =vss}]
+    set y [channel c6 [expr {$::geo(ch1,ytop) + 200}] {{dp dn} =vss sp sn =vss auxp =vss auxn =vss}]
     rise ch1 bp c6 dp
     rise ch1 bn c6 dn
     rise ch2 ap c6 sp
@@ -801,7 +811,7 @@ proc draw_dcia {} {
 
     # resistor pairs
     foreach k {1 2 3 4} {lassign [resnodes R$k [size $L R$k segments]] t$k b$k}
-    set y [channel c9 [expr {$y + 200}] [list =vss sp sn =vss wp wn =vss auxp auxn =vss zp zn =vss [concat $b1 $b3] [concat $b2 $b4]]]
+    set y [channel c9 [expr {$y + 200}] [list =vss sp sn =vss wp wn =vss auxp =vss auxn =vss zp zn =vss [concat $b1 $b3] [concat $b2 $b4]]]
     set items [list [list r12 $c(R12) 0] [list r34 $c(R34) 0]]
     row $items bot [expr {$y + 200}] 400
     set y [channel c10 [expr {[rowtop {r12 r34}] + 100}] [list [concat $t1 $t3] [concat $t2 $t4] =vss sp sn =vss wp wn =vss zp zn =vss]]
@@ -852,8 +862,8 @@ proc draw_dcia {} {
     foreach i {ch2 ch3} {foreach r $::geo($i,risers) {set xl [expr {max($xl, abs([lindex $r 1]))}]}}
     set x [expr {$xl + 300}]
     # the latch inputs both on the left, so that their tracks below stop short of this leaf
-    foreach l {vss pren prep vss auxp op gp vss cmref vcn nb cmx ibd chop win winb rstb vdd} \
-        r {"" "" "" vss auxn on gn vss vcp cmy "" "" "" chopb win winb rstb vdd} {
+    foreach l {vss pren prep vss auxp vss op gp vss cmref vcn nb cmx ibd chop win winb rstb vdd} \
+        r {"" "" "" vss auxn vss on gn vss vcp cmy "" "" "" chopb win winb rstb vdd} {
         if {$l ne ""} {riser $l -$x}
         if {$r ne ""} {riser $r $x}
         set x [expr {$x + 160}]
@@ -871,8 +881,8 @@ proc draw_core {} {
     set ports {inp inn vcm zero zerob chop chopb prst prstb latclk win winb rstb dec valid ibg1 ibg2 ibd vdd vss}
     pairs equal {inp inn gip gin fap fan fbp fbn tap tan tbp tbn g1p g1n prep pren auxp auxn}
 
-    # pairs next to each other with one extent and a shield on either side, nearest the leaves
-    set y [channel tb 100 [concat {vss vdd} [lrange $ports 0 end-2] {cmref =vss _ g1p _ g1n _ =vss _ prep _ pren _ =vss auxp auxn =vss}]]
+    # pairs with one extent and a ground shield between and beside their halves, nearest the leaves
+    set y [channel tb 100 [concat {vss vdd} [lrange $ports 0 end-2] {cmref =vss _ g1p _ =vss _ g1n _ =vss _ prep _ pren _ =vss _ auxp _ =vss _ auxn _ =vss}]]
     set ybase [expr {$y + 300}]
 
     # bottom row, left to right
