@@ -134,3 +134,114 @@ Cases from the second review
      - ``supply`` steps the edge through a full clock period, finer near the latch edge, in both polarities,
        lets the DCIA settle with the wave present at each phase and sums the wrong decisions.
      - ``supply``: 0 wrong decisions of 320 over 16 edge phases at tt, ss and ff in the CI run of 2026-12-25.
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut met every transistor row on its schematic. The review of it found ten cases, CR1 to CR10, and
+closing them found three more, CR11 to CR13. "Extracted" means the benches simulated the drawn core
+(``cmp_core``, Magic extraction with wiring capacitance); "schematic" means they did not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - CR1
+     - high
+     - CI used about 456 ngspice CPU-minutes and 62 minutes on 8 cores, before the extracted core, the tighter
+       tolerances, the model bench and the faults.
+     - Comparator benches at the default tolerance with a 50 ps step cap only after the latch edges that are
+       read, ``tran 5n``; ``levels`` starts the converter from the settled comparator bench with ``.ic`` on every
+       node and runs four levels a run; ``offset`` integrates with Gear. Each lever has a comparison run in the
+       notes "Comparator benches at the default tolerance with a local step cap" and "Gear integration in the
+       offset bench". The converter runs of ``levels`` went to reltol = 3e-4 and came back to 1e-4 (note
+       "Phase states skipped at ff with reltol = 3e-4").
+     - @@CR1
+   * - CR2
+     - high
+     - ``strongarm-margin`` loaded ``dec`` and ``valid`` with one pin each; with the synthesised fan-out the slack
+       at the D pin was 0.212 ns at ss.
+     - The bench drives every cell that ``dec`` and ``valid`` reach in the synthesised logic plus 30 fF of
+       route each, and times at the D pin; ``strongarm`` has two more inverters in the ``valid`` delay
+       (note "dec to valid margin with the real fan-out").
+     - ``make strongarm-margin`` at tt and at ss and ff with each supply and temperature crossing, nominal and
+       mismatch seed 1: least margin 0.544 ns (ff, 1.98 V, -20 C, seed 1), on the schematic of ``strongarm``
+       (commit e566f2f). Seeds 2 and 3 were not run. @@CR2
+   * - CR3
+     - medium
+     - ``noise`` integrated from 250 kHz, biased from ideal sources and held the aux gates with dividers.
+     - The band starts at the loop's corner a fs / (2 pi), with a measured at each corner from two one-window
+       runs; bias from the ``bias`` cell; aux gates at the DCIA's held output (note "Noise integrated above the
+       offset loop's corner").
+     - ``noise`` at every corner in CI, extracted. @@CR3
+   * - CR4
+     - medium
+     - ``recovery``, ``supply`` and the settling run of ``levels`` ran at the default tolerance without a check.
+     - They keep the default tolerance with the local step cap, after comparison runs at reltol = 1e-4 at every
+       corner gave the same decisions (note "Comparator benches at the default tolerance with a local step
+       cap"). The converter runs of ``levels`` use reltol = 1e-4.
+     - ``recovery``, ``supply`` and ``levels`` in CI.
+   * - CR5
+     - medium
+     - In ``levels`` at ff the integrators started up to 38 mV from their settled values.
+     - The settling run writes every node at a quiet instant and the converter starts from all of them, with
+       the input at zero until the sampler takes over (note "Whole converter started away from the settled
+       loop"). ``levels`` prints each deviation and exits non-zero above 2 mV.
+     - On the schematic 0.008, 0.024 and 0.128 mV at tt, ss and ff (commit 172c922). @@CR5
+   * - CR6
+     - medium
+     - The worst settled offsets left 0.17 to 0.42 mV for extraction, and the unchopped half-sum was not
+       explained.
+     - Sample 10's half-sum is explained at each corner by the DCIA's own offset, the latch offset and a
+       fixed remainder (note "DCIA offset in the unchopped offset"); the DCIA amplifier and Gm2's pair were
+       resized for offset; the choppers and zero switches are drawn as mirror images with balanced routes
+       (note "Unequal wiring on the comparator core's differential pairs").
+     - @@CR6
+   * - CR7
+     - medium
+     - Nothing had been run between the three locked corners, nor at 45% and 55% duty.
+     - ``make crossings`` and ``make duty`` outside CI.
+     - @@CR7
+   * - CR8
+     - low
+     - ``recovery.sp`` held typed times for one clock.
+     - ``bench/recovery_deck.py`` writes the deck from the clock and settling parameters.
+     - ``recovery`` in CI.
+   * - CR9
+     - medium
+     - ``levels`` and ``supply`` started four ngspice runs each while ``signoff`` ran three corners.
+     - A command bench starts no more runs than the cores it may use; each run records its CPU and peak memory.
+     - @@CR9
+   * - CR10
+     - high
+     - The DCIA's reach was about two standard deviations of the raw chopped offset.
+     - Less mismatch in Gm1's current sources, an aux pair with 1.5 times the gm, a longer Rint, and a search
+       of +-32 mV (note "DCIA reach short of the raw offset spread").
+     - @@CR10
+   * - CR11
+     - high
+     - Found while closing CR1: the converter's supply rang at every clock edge, from 1.692 to 1.955 V, through
+       the bench's 0.5 ohm and 2 nH.
+     - 100 pF of on-chip decoupling (``decap``, NMOS gate capacitance behind 2 ohm of poly), which holds the
+       ringing within about 10 mV (note "Converter supply ringing at every clock edge").
+     - ``levels`` in CI.
+   * - CR12
+     - high
+     - Found on the first drawing: unequal routes gave the core a systematic offset that the DCIA had not
+       nulled after eight conversions at ss (3 wrong decisions in ``core_recovery``), and ``stability`` read
+       margins a turn away, which hid the DCIA's window-open margin (notes "Unequal wiring on the comparator
+       core's differential pairs", "Slow full-scale recovery from long fold-node routes" and "DCIA margin with
+       the window open, hidden by a phase a turn away").
+     - Mirror-image routes; every margin brought into -180 to 180 degrees.
+     - ``core_recovery`` at every corner; @@CR12
+   * - CR13
+     - medium
+     - ``dcia_loop`` cut the loop at one node, which loads it differently from the loop as built.
+     - Two differential current injections, one at each end of the forward path (note "Offset loop margin measured
+       without a cut").
+     - ``dcia_loop`` in CI.
