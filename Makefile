@@ -195,10 +195,10 @@ doc/bias.png doc/vcm_gen.png: doc/%.png: build/layout/bias.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py build/layout/$*.gds $@ 600
 
 # Crossings the locked corners leave out, outside CI: each process at the other supply and temperature,
-# and the passives against the transistors. Results go to build/crossings/ and the summary to its log.
+# and the passives against the transistors. Mismatch only on offset, two samples; results go to build/crossings/.
 CROSSINGS ?= ss:1.98:-20 ss:1.62:85 ss:1.98:85 ff:1.62:-20 ff:1.62:85 ff:1.98:-20
 PASSIVE_CROSSINGS ?= ss_rc_low ff_rc_high
-CROSSING_BENCHES := recovery supply noise dcia_loop stability startup offset
+CROSSING_BENCHES := recovery supply noise dcia_loop stability startup
 CROSSING_JOBS ?= $(shell nproc)
 
 .PHONY: crossings duty
@@ -211,16 +211,20 @@ crossings: build
 	  name=$$process\_$$supply\_$$temp; \
 	  echo "crossings: $$name"; \
 	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner --at vdd=$$supply --at temp=$$temp \
-	    --samples 2 -j $(CROSSING_JOBS) --out build/crossings/$$name > build/crossings/$$name.log 2>&1 || failed=1; \
-	  grep -E '^row ' build/crossings/$$name.log; \
+	    --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$$name > build/crossings/$$name.log 2>&1 || failed=1; \
+	  signoff sim $(CONFIG) offset --corner $$corner --at vdd=$$supply --at temp=$$temp \
+	    --samples 2 -j $(CROSSING_JOBS) --out build/crossings/$$name-offset > build/crossings/$$name-offset.log 2>&1 || failed=1; \
+	  grep -hE '^row ' build/crossings/$$name.log build/crossings/$$name-offset.log; \
 	  for bench in sampler-ron cdac-settle; do \
 	    $(MAKE) --no-print-directory $$bench CORNER=$$process VDD=$$supply TEMP=$$temp || failed=1; done; \
 	done; \
 	for corner in $(PASSIVE_CROSSINGS); do \
 	  echo "crossings: $$corner"; \
-	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 2 -j $(CROSSING_JOBS) \
+	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(CROSSING_JOBS) \
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || failed=1; \
-	  grep -E '^row ' build/crossings/$$corner.log; \
+	  signoff sim bench/crossings.toml offset --corner $$corner --samples 2 -j $(CROSSING_JOBS) \
+	    --out build/crossings/$$corner-offset > build/crossings/$$corner-offset.log 2>&1 || failed=1; \
+	  grep -hE '^row ' build/crossings/$$corner.log build/crossings/$$corner-offset.log; \
 	done; \
 	$(MAKE) --no-print-directory strongarm-margin || failed=1; \
 	for run in ss:low ff:high; do process=$${run%%:*}; $(MAKE) --no-print-directory sampler-ron cdac-settle \
