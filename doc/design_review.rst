@@ -52,8 +52,8 @@ Findings of the first review
      - The DCIA amplifier's own offset lies outside its demodulation and leaves an alternating input offset of
        Vos/16.
      - The DCIA amplifier is chopped with ``chop``.
-     - ``offset`` per-state figures (CI run of 2026-12-25); the comparison with each sample's DCIA offset from
-       an operating point is open.
+     - ``offset`` per-state figures and each sample's DCIA offset (``dcia_offset_mv``); the comparison is in
+       CR7.
    * - DR6
      - high
      - A PMOS aux pair driven by a telescopic output has almost no correction range at ss.
@@ -91,7 +91,7 @@ Findings of the first review
      - a = 0.33 at typical.
      - ``offset`` at tt, ss and ff in the CI run of 2026-12-25: at most 0.672, 0.828 and 0.578 mV after 32
        conversions, each chopper state's half-difference nulled to within 0.03 mV. The runs at 45% and 55% duty
-       are open.
+       are in CR7.
    * - DR11
      - high
      - The plan's CPU time exceeds the CI aim, and a CDAC of repeated unit switches would take hours.
@@ -127,7 +127,9 @@ Cases from the second review
        add offset that no row sees.
      - The drawn core's limits file, when the core is drawn, must carry extracted ``offset`` (1.0 mV, ten
        samples a corner) and ``supply_square`` rows at all three corners.
-     - pending with the drawn core.
+     - ``offset`` (worst 0.656 mV), ``recovery`` and ``supply_square`` (0 wrong) met on the extracted core at
+       tt, ss and ff in the CI run of commit 4acd4a4, with ``core_recovery`` in the drawn core's own
+       configuration. Closed.
    * - R2.3
      - A 3 MHz square wave is locked to the 6 MHz clock, so one run tests one phase only, and the null window
        always sees the same edge.
@@ -161,7 +163,9 @@ closing them found three more, CR11 to CR13. "Extracted" means the benches simul
        notes "Comparator benches at the default tolerance with a local step cap" and "Gear integration in the
        offset bench". The converter runs of ``levels`` went to reltol = 3e-4 and came back to 1e-4 (note
        "Phase states skipped at ff with reltol = 3e-4").
-     - @@CR1
+     - The CI run of 2026-12-25 on commit 4acd4a4: 45.6 minutes on 8 cores, 12.18 GB at the peak, 453
+       analysis-minutes in the ngspice logs and 318 CPU-minutes of ``signoff run`` and its children by ``time``.
+       The budget of 240 is not met (note "CI above its CPU budget with the drawn core"; pending).
    * - CR2
      - high
      - ``strongarm-margin`` loaded ``dec`` and ``valid`` with one pin each; with the synthesised fan-out the slack
@@ -170,15 +174,15 @@ closing them found three more, CR11 to CR13. "Extracted" means the benches simul
        route each, and times at the D pin; ``strongarm`` has two more inverters in the ``valid`` delay
        (note "dec to valid margin with the real fan-out").
      - ``make strongarm-margin`` at tt and at ss and ff with each supply and temperature crossing, nominal and
-       mismatch seed 1: least margin 0.544 ns (ff, 1.98 V, -20 C, seed 1), on the schematic of ``strongarm``
-       (commit e566f2f). Seeds 2 and 3 were not run. @@CR2
+       mismatch seeds 1 to 3: 36 runs on commit 4acd4a4, no wrong capture, least margin 0.544 ns (ff, 1.98 V,
+       -20 C, seed 1), on the schematic of ``strongarm``.
    * - CR3
      - medium
      - ``noise`` integrated from 250 kHz, biased from ideal sources and held the aux gates with dividers.
      - The band starts at the loop's corner a fs / (2 pi), with a measured at each corner from two one-window
        runs; bias from the ``bias`` cell; aux gates at the DCIA's held output (note "Noise integrated above the
        offset loop's corner").
-     - ``noise`` at every corner in CI, extracted. @@CR3
+     - ``noise`` at every corner in CI, extracted. 99.4, 102.7 and 102.8 uV at tt, ss and ff, from 34.2, 26.4 and 42.1 kHz (CI run of commit 4acd4a4).
    * - CR4
      - medium
      - ``recovery``, ``supply`` and the settling run of ``levels`` ran at the default tolerance without a check.
@@ -192,7 +196,10 @@ closing them found three more, CR11 to CR13. "Extracted" means the benches simul
      - The settling run writes every node at a quiet instant and the converter starts from all of them, with
        the input at zero until the sampler takes over (note "Whole converter started away from the settled
        loop"). ``levels`` prints each deviation and exits non-zero above 2 mV.
-     - On the schematic 0.008, 0.024 and 0.128 mV at tt, ss and ff (commit 172c922). @@CR5
+     - On the schematic 0.008, 0.024 and 0.128 mV at tt, ss and ff (commit 172c922). On the drawn core the start misses by common mode alone, 2.2 mV at tt and 3.3 mV at ff (note
+       "Converter start on the drawn core moves the DCIA's common mode"), so ``levels`` runs on the comparator's
+       schematic and the drawn core's start is pending. CI run of commit 4acd4a4: ``levels`` 1.143, 0.708 and
+       1.021 LSB.
    * - CR6
      - medium
      - The worst settled offsets left 0.17 to 0.42 mV for extraction, and the unchopped half-sum was not
@@ -201,12 +208,18 @@ closing them found three more, CR11 to CR13. "Extracted" means the benches simul
        fixed remainder (note "DCIA offset in the unchopped offset"); the DCIA amplifier and Gm2's pair were
        resized for offset; the choppers and zero switches are drawn as mirror images with balanced routes
        (note "Unequal wiring on the comparator core's differential pairs").
-     - @@CR6
+     - ``offset`` on the extracted core in the CI run of commit 4acd4a4: worst 0.594, 0.656 and 0.531 mV
+       (sample 10), half-differences within 0.19 mV, standard deviation of the settled states 0.249, 0.302 and
+       0.225 mV, so the limit is 4.0, 3.3 and 4.4 standard deviations. Short of four at ss (pending).
    * - CR7
      - medium
      - Nothing had been run between the three locked corners, nor at 45% and 55% duty.
      - ``make crossings`` and ``make duty`` outside CI.
-     - @@CR7
+     - ``make crossings`` on commit 4f7a65b: every row held at the six crossings except ``loops_pm`` (28.2 to
+       32.7 deg, as at the locked corners) and ``dcia_pm`` at the three ff crossings (49.6 to 54.1 deg), both
+       pending. ``make duty`` on commit 4acd4a4: 0.656 mV at ss with 55% and 0.531 mV at ff with 45%. DR5's
+       comparison: the settled half-sum follows each sample's DCIA offset with a slope of 0.10 to 0.15 (README,
+       "Crossings and clock duty").
    * - CR8
      - low
      - ``recovery.sp`` held typed times for one clock.
@@ -216,13 +229,15 @@ closing them found three more, CR11 to CR13. "Extracted" means the benches simul
      - medium
      - ``levels`` and ``supply`` started four ngspice runs each while ``signoff`` ran three corners.
      - A command bench starts no more runs than the cores it may use; each run records its CPU and peak memory.
-     - @@CR9
+     - ``.ci/run`` prints the peak memory: 12.18 GB in the CI run of commit 4acd4a4.
    * - CR10
      - high
      - The DCIA's reach was about two standard deviations of the raw chopped offset.
      - Less mismatch in Gm1's current sources, an aux pair with 1.5 times the gm, a longer Rint, and a search
        of +-32 mV (note "DCIA reach short of the raw offset spread").
-     - @@CR10
+     - ``make dcia-range`` (working tree on commit 4f7a65b): reach 21.6, 19.6 and 23.7 mV; ``offset`` in the CI
+       run of commit 4acd4a4: standard deviation of ``raw_difference_mv`` 2.37, 2.44 and 2.32 mV, so 9.1, 8.0 and
+       10.2 standard deviations, with the largest raw offset 3.97 mV.
    * - CR11
      - high
      - Found while closing CR1: the converter's supply rang at every clock edge, from 1.692 to 1.955 V, through
@@ -238,7 +253,8 @@ closing them found three more, CR11 to CR13. "Extracted" means the benches simul
        core's differential pairs", "Slow full-scale recovery from long fold-node routes" and "DCIA margin with
        the window open, hidden by a phase a turn away").
      - Mirror-image routes; every margin brought into -180 to 180 degrees.
-     - ``core_recovery`` at every corner; @@CR12
+     - ``core_recovery`` 0 wrong at every corner, and ``loops_pm`` unmet at 28.6 to 30.7 deg (CI run of commit 4acd4a4;
+       pending).
    * - CR13
      - medium
      - ``dcia_loop`` cut the loop at one node, which loads it differently from the loop as built.

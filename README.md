@@ -4,73 +4,199 @@ Himmel-SAR is a 10-bit, 500 kS/s fully differential SAR ADC for SkyWater SKY130 
 digitises the multiplexed ECG channels of a wearable SoC and shares one 1.8 V supply with the SAR logic. Its
 comparator is a chopped two-stage preamplifier whose residual offset is nulled by a double cross integrator
 amplifier (DCIA), followed by a StrongARM latch. The analog blocks are xschem schematics on the kit's devices, the
-levels above them are SPICE, and the conversion logic is SystemVerilog synthesised onto sky130_fd_sc_hd.
+levels above them are SPICE, and the conversion logic is SystemVerilog synthesised onto sky130_fd_sc_hd. The
+comparator core (`cmp_core`: choppers, Gm1, Gm2, latch and DCIA) is drawn in Magic by a Tcl script, and the
+benches that hold it simulate its extracted netlist.
 
 ```
  inp/inn --100R--> tg_sampler --+-- top plates --> CH_in --> Gm1 (folded cascode, aux pair, CH_out x2) --> Gm2 (CS, Miller, CMFB) --> StrongARM --> dec, valid
                                 |                                   ^                                                             |
   vref --10R/2nH--> cdac 512 Cu/side (MCS) <-- up/dn ------------- | ---------------------------- sar_ctrl (sky130_fd_sc_hd) <---+-- clk, rst_n
   vcm = vref/2 (vcm_gen)                                            +--- dcia (chopped telescopic, Rint, Rz, Cint 1 pF) <-- Gm2 out, null window
+  vdd: 100 pF on-chip decoupling (decap) behind 2 ohm
 ```
+
+![Drawn comparator core](doc/cmp_core.png)
 
 ## Results
 
-Every figure below is from a schematic simulation with estimated wire loads; nothing has been extracted yet, and
-the real-number model is not built. Unless a row says otherwise, the figures come from the CI run of 2026-12-25
-at commit d77dcb0 (`.ci/run` on a fresh clone with an empty HOME; `signoff run` verdict SIGNOFF OPEN, exit 0).
-The commits after it change documents only, and every bench uses fixed seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and
-ff (1.98 V, 85 C). Offsets are the worst of ten samples at each corner, with mismatch. Rows marked unmet are on
-the pending list (`signoff/pending`), which CI prints.
+The figures below come from the CI run of 2026-12-25 on a fresh clone of commit 4acd4a4 (`.ci/run` with an empty
+HOME; `signoff run signoff/himmel_sar.toml` SIGNOFF OPEN, exit 0, and `signoff run signoff/himmel_sar_core.toml`
+SIGNOFF PASS). The commits after it change documents and the pending list only, and every bench uses fixed
+seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). Offsets are the worst
+of ten samples at each corner, with mismatch. The Netlist column says what the bench simulated: "extracted" is the
+drawn `cmp_core` with its wiring capacitance, beside the schematic `bias` and `vcm_gen`; "schematic" is every block
+from its schematic. Rows marked unmet are on the pending list (`signoff/pending`), which CI prints. The real-number
+model, the logic's flow and their rows are not built yet.
 
-| Figure | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Eight levels from their fitted line (`conversion_tt` at tt, `levels` at every corner) | at most 1.5 LSB | 1.064 LSB | 0.849 LSB | 0.724 LSB | met |
-| Gain error of the eight-level fit | reported | +3.2% | +2.5% | +4.1% | |
-| Power from VDD and VREF over whole conversions | at most 800 uW at tt | 304 uW | 214 uW | 463 uW | met |
-| Comparator offset after 32 conversions, worst sample (`offset`) | at most 1.0 mV | 0.672 mV | 0.828 mV | 0.578 mV | met; sample 10 at each corner |
-| Offset with the DCIA held in reset, worst sample (`offset_raw`) | reported | 7.98 mV | 8.08 mV | 7.86 mV | sample 6 at each corner |
-| Recovery, wrong decisions of 10 | 0 | 0 | 0 | 0 | met |
-| Supply square wave, wrong decisions of 320 over 16 edge phases | 0 | 0 | 0 | 0 | met |
-| Comparator input noise, estimate from `.noise` | at most 200 uV (stretch) | 128 uV | 119 uV | 142 uV | met |
-| Phase margin of the offset loop (`dcia_pm`) | at least 55 deg | 68.6 deg | 67.4 deg | 66.2 deg | met |
-| Worst phase margin of the DCIA, Gm1 and Gm2 loops (`loops_pm`) | at least 45 deg | 50.6 deg | 52.5 deg | 52.0 deg | met |
-| Bias start-up after 1 us and 100 us supply ramps | at most 10 us | 0 us | 0 us | 0 us | met |
+| Figure | Limit | tt | ss | ff | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Comparator offset after 32 conversions, worst sample (`offset`) | at most 1.0 mV | 0.594 mV | 0.656 mV | 0.531 mV | extracted | met; sample 10 at each corner |
+| Offset with the DCIA held in reset, worst sample (`offset_raw`) | reported | 3.84 mV | 3.97 mV | 3.78 mV | extracted | sample 2 at each corner |
+| Recovery, wrong decisions of 10 | 0 | 0 | 0 | 0 | extracted | met |
+| Supply square wave, wrong decisions of 320 over 16 edge phases | 0 | 0 | 0 | 0 | extracted | met |
+| Comparator input noise, estimate from `.noise` | at most 200 uV (stretch) | 99.4 uV | 102.7 uV | 102.8 uV | extracted | met |
+| Phase margin of the offset loop (`dcia_pm`) | at least 55 deg | 60.3 deg | 60.9 deg | 56.8 deg | extracted | met |
+| Worst margin of the DCIA amplifier and the CMFB loops (`loops_pm`) | at least 45 deg | 30.4 deg | 28.6 deg | 30.7 deg | extracted | unmet: the DCIA amplifier with the window open |
+| Bias start-up after 1 us and 100 us supply ramps | at most 10 us | 0 us | 0 us | 0 us | schematic | met |
+| Eight levels from their fitted line (`conversion_tt` at tt, `levels` at every corner) | at most 1.5 LSB | 1.143 LSB | 0.708 LSB | 1.021 LSB | schematic | met |
+| Gain error of the eight-level fit | reported | +3.2% | +2.4% | +3.8% | schematic | |
+| Power from VDD and VREF over whole conversions | at most 800 uW at tt | 312 uW | | | schematic | met |
 
-A start-up figure of 0 us means that every bias output was within 5% of its final value by the end of each ramp
-(the bench counts settling from the end of the ramp). The bias currents were then 5.13 uA (tt), 4.16 uA (ss) and
-6.64 uA (ff).
+`levels` runs the whole converter on the comparator's schematic. On the drawn core its start from the settled
+comparator bench misses the review's 2 mV by common mode alone (2.2 mV at tt and 3.3 mV at ff, with both sides of
+every pair within 0.16 mV of each other), so the bench would stop before it reports. The codes on the drawn core
+(first symmetric drawing, tt) were within 1.03 LSB of their line; the note "Converter start on the drawn core
+moves the DCIA's common mode" has the runs, and the item stays on the pending list. `startup` simulates `bias`
+alone.
 
-The short block benches run outside CI as make targets, one corner each:
+The margins of `stability` at tt, ss and ff were 53.0, 49.9 and 54.9 deg for the DCIA amplifier in hold, 30.4,
+28.6 and 30.7 deg with the window open, and at least 46.4 deg for the three CMFB loops. `noise` measured the
+loop factor a as 0.430, 0.332 and 0.529 and integrated from 34.2, 26.4 and 42.1 kHz. The window-open margin was
+hidden until the bench brought phases a turn away back into range (note "DCIA margin with the window open, hidden by a phase a turn away").
+
+The settled offset of each sample is its unchopped half-sum: the loop nulls the half-difference to within 0.156,
+0.188 and 0.125 mV at tt, ss and ff. Sample 10 settles at -0.500, -0.562 and -0.469 mV of half-sum against -0.656
+mV raw, with the DCIA's own offset at -0.78, -0.82 and -0.76 mV; the note "DCIA offset in the unchopped offset"
+takes the half-sum apart into the DCIA's offset through the aux pair, the latch offset and a fixed remainder. The
+standard deviation of the twenty settled states is 0.249, 0.302 and 0.225 mV, so the 1.0 mV limit is 4.0, 3.3 and
+4.4 standard deviations. The review asked for four at every corner, and ss is short of it (pending). The standard
+deviation of `raw_difference_mv` is 2.37, 2.44 and 2.32 mV, against a DCIA reach of 21.6, 19.6 and 23.7 mV (below),
+or 9.1, 8.0 and 10.2 standard deviations. The search of `offset` covers +-32 mV, so no raw figure is clipped.
+
+## Drawn comparator core
+
+`make layout` runs `layout/cmp_core.tcl` in Magic, which draws `cmp_core` from the kit's device generators into
+`build/layout/`, with one subcell a leaf, and `layout/references.tcl`, which draws `bias` and `vcm_gen` beside it.
+The procedures they share are in `layout/lib.tcl`, and `layout/png.py` draws the pictures in `doc/`.
+
+| Matched group | Style |
+|---|---|
+| Gm1 input pair, DCIA input pair | fingers AABBBBAA between shared sources, a dummy finger at each end |
+| Gm1 aux pair | 2 x 2 common centroid |
+| Gm1 current sources and cascodes | single fingers in ABBA groups |
+| Gm2 pair and loads, latch input and cross-coupled pairs | mirrored about the core's axis |
+| res_high_po pairs (Rint, Rz, Gm2 CMFB) | ABBA segments with a dummy at each end |
+| integrating, window and output MIM capacitors | mirrored pairs |
+| choppers and zero switches | mirrored transmission gates, stacked on Gm1's axis |
+| differential routes | mirror-image tracks, each pair within 1.2 fF, clock couplings balanced within 0.3 fF |
+
+Each transistor and resistor cell carries the generator's guard ring. Every port is labelled on metal in the top cell. The drawing differs from the schematic only where the kit's
+generators require it: long resistors are series segments of the kit's own lengths, which read 1.7 to 3% higher
+(note "Segmented poly resistors read higher than the schematic").
+
+`signoff run signoff/himmel_sar_core.toml` checks the core alone: DRC in Magic and KLayout, LVS with netgen,
+capacitance extraction and `core_recovery` on the extracted netlist at the three corners.
+
+In the CI run of commit 4acd4a4 every check of that configuration passed: DRC with no error in either deck, LVS
+matched for `cmp_core` (192 devices, 20 ports), `bias` and `vcm_gen`, and `core_recovery` gave 0 wrong decisions
+at tt, ss and ff on the extracted core. The planted layout fault (a latch input whose source is drawn onto `vss`)
+failed LVS, as it must.
+
+| Cell | Area | Wiring capacitance |
+|---|---|---|
+| `cmp_core` | 76,546 um2 (318.6 x 240.3 um) | 3,608 fF |
+| `bias` | 2,116 um2 | 137 fF |
+| `vcm_gen` | 40,267 um2 | 3,140 fF |
+
+The drawing was brought to its present state in three steps, each with a note. The first drawing at the repaired
+sizes gave 3 wrong decisions at ss, from a systematic offset of unequal routes ("Unequal wiring on the comparator
+core's differential pairs"). The first mirror-image routes lengthened the fold nodes, which then recovered too
+slowly ("Slow full-scale recovery from long fold-node routes"). The extracted benches then showed 52 deg of
+offset-loop margin, which C5 and C6 of 72 fF and shields between the halves of the aux pair restored ("Offset
+loop and Gm1 CMFB margins lost on the drawn core").
+
+## Crossings and clock duty
+
+The locked corners pair slow devices with a low supply and cold, and fast devices with a high supply and heat.
+`make crossings` runs each process at the three other combinations of 1.62 or 1.98 V and -20 or 85 C (six
+crossings besides the locked two), with the comparator benches on the extracted core and without mismatch, except
+`offset`, which takes two samples. The runs below were made on commit 4f7a65b (2026-12-25), whose circuits and
+drawing are those of the CI run.
+
+| Figure (worst of the run) | ss_1.98_-20 | ss_1.62_85 | ss_1.98_85 | ff_1.62_-20 | ff_1.62_85 | ff_1.98_-20 |
+|---|---|---|---|---|---|---|
+| recovery | 0 | 0 | 0 | 0 | 0 | 0 |
+| supply_square | 0 | 0 | 0 | 0 | 0 | 0 |
+| noise | 91.79 uV | 118.6 uV | 107.4 uV | 91.71 uV | 106.4 uV | 85.83 uV |
+| dcia_pm | 67.71 deg | 62.77 deg | 68.47 deg | 49.57 deg (missed) | 50.79 deg (missed) | 54.14 deg (missed) |
+| loops_pm | 28.2 deg (missed) | 31.48 deg (missed) | 29.93 deg (missed) | 30.77 deg (missed) | 32.69 deg (missed) | 29.33 deg (missed) |
+| startup | 0 us | 0.0186 us | 0 us | 0 us | 0 us | 0 us |
+| offset | 0.2812 mV | 0.2188 mV | 0.2812 mV | 0.1562 mV | 0.1562 mV | 0.2188 mV |
+| offset_raw | 1.844 mV | 1.656 mV | 1.719 mV | 1.969 mV | 1.781 mV | 1.969 mV |
+| sampler (Ron + 100 ohm) x Ct spread (`make sampler-ron`) | 0.784 ns | 1.54 ns | 0.624 ns | 0.749 ns | 0.441 ns | 0.244 ns |
+| CDAC MSB settling (`make cdac-settle`) | 12.8 ns | 8.1 ns | 7.7 ns | 4.9 ns | 4.6 ns | 4.9 ns |
+
+Two rows miss at crossings. `loops_pm` misses everywhere, as at the locked corners, on the DCIA amplifier's
+window-open margin (pending). `dcia_pm` misses at all three ff crossings, 49.6 deg at 1.62 V and -20 C, where the
+loop factor is highest; it has 56.8 deg at the locked ff corner. Both stay on the pending list with these figures.
+Everything else holds at every crossing: no wrong decision in `recovery` or `supply`, offsets within 0.28 mV, and
+the sampler and CDAC well inside their limits. With the passives crossed against the devices (ss with resistors
+and capacitors low, ff with them high), `make sampler-ron cdac-settle RESCAP=low|high` gave a spread of 2.19 ns
+and 7.7 ns of settling at ss, and 0.27 ns and 5.6 ns at ff (working tree on commit 4acd4a4); the comparator benches
+were not run at those two corners.
+
+`make duty` runs `offset` with ten samples at ss with 55% clock duty and at ff with 45%.
+
+| Corner and duty | Worst settled offset | Standard deviation of the settled states | Largest half-difference | Worst raw offset |
+|---|---|---|---|---|
+| ss, 55% | 0.656 mV (sample 10) | 0.297 mV | 0.188 mV | 3.97 mV |
+| ff, 45% | 0.531 mV (sample 10) | 0.213 mV | 0.094 mV | 3.78 mV |
+
+Both meet the 1.0 mV limit, with the same worst samples as at 50% duty (runs of 2026-12-25 on commit 4acd4a4).
+Each sample also prints the DCIA's own offset, read at its output while its integrators are held in reset
+(`dcia_offset_mv`), which is DR5's comparison. Over the ten samples the settled half-sum follows it with a
+slope of 0.123, 0.152 and 0.109 at tt, ss and ff in the CI run (correlation 0.75, 0.78 and 0.71), and 0.148 and
+0.102 in the two duty runs. That is about the aux pair's share of Gm1's gm, as the note "DCIA offset in the
+unchopped offset" derives; the rest of the half-sum, with a spread of about 0.17 to 0.19 mV, is the latch, Gm2
+and the fixed remainder.
+
+## Block benches
+
+The short block benches run outside CI as make targets, one corner each, on the schematic leaves:
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Sampler spread of (Ron + 100 ohm) x Ct over 0 to 1.2 V | at most 3.5 ns | 0.62 ns | 3.18 ns | 0.19 ns | `make sampler-ron`, 2026-12-25 at commit dec843d |
 | CDAC MSB settling to 0.1 LSB | at most 60 ns | 6.1 ns | 10.5 ns | 4.2 ns | `make cdac-settle`, 2026-12-24 |
-| `dec` to `valid` margin past the register setup | above 0 | 0.585 ns | 0.729 ns | 0.527 ns | `make strongarm-margin`, 2026-12-24, no wrong capture |
-| DCIA differential output reach, DC, and the input offset it corrects at 0.2 V | plan: 0.2 V for about 10 mV | not run | 0.236 V, 10.9 mV | 0.293 V, 10.4 mV | `make dcia-range`, 2026-12-25 at commit b8cf15b (the same figures as at dec843d) |
+| `dec` to `valid` margin past the register setup, synthesised fan-out | at least 0.3 ns | 0.759 ns | 0.793 ns | 0.731 ns | `make strongarm-margin`, commit 4acd4a4, nominal |
+| DCIA correction reach (`make dcia-range`) | at least 4 standard deviations of `raw_difference_mv` | 21.6 mV | 19.6 mV | 23.7 mV | 2026-12-25, working tree on commit 4f7a65b |
+| DCIA output range (`make dcia-range`) | plan: 0.2 V | 0.290 V | 0.266 V | 0.321 V | same run |
 
-The `cdac-settle` and `strongarm-margin` figures come from runs of 2026-12-24 that were not repeated; the cells
-they simulate (`tg_sampler`, `dac_switch`, the CDAC netlist and `strongarm`) and their decks have not changed since
-commit 1e09d00, and only the Makefile's way of running `strongarm-margin` changed after it (commit dec843d).
+The cells that `sampler-ron` and `cdac-settle` simulate (`tg_sampler`, `dac_switch`, the CDAC netlist) have not
+changed since those runs. `dcia-range` is a DC sweep, so the larger C5 and C6 of commit a2be6b8 do not enter it.
 
-Three design failures were fixed on the way to these figures, each with a note in `doc/notes/`: the offset of
-sample 6 ("DCIA output swapped by its chopper just before the null window"), the offset at ff ("Gm2 common mode
-collapsed at ff") and the ff conversion, whose skipped logic states were numerical ("Whole converter at ff").
-In the CI run of 2026-12-24 (commit dec843d) before those fixes, `offset` gave 2.08, 1.14 and 8.02 mV and
-`levels` 1.064, 0.849 and 141.6 LSB at tt, ss and ff.
+`make strongarm-margin` drives `dec` and `valid` with every cell they reach in the synthesised logic plus 30 fF of
+route each, and times at the register's D pin, at tt and at each process with 1.62 and 1.98 V and -20 and 85 C,
+nominal and with mismatch seeds 1 to 3. All 36 runs on commit 4acd4a4 (2026-12-25) captured every decision, and
+the least margin was 0.544 ns:
+
+| Process | Supply | Temperature | Nominal | Seeds 1 to 3, least |
+|---|---|---|---|---|
+| tt | 1.8 V | 27 C | 0.759 ns | 0.721 ns |
+| ss | 1.62 V | -20 C | 0.793 ns | 0.728 ns |
+| ss | 1.62 V | 85 C | 0.997 ns | 0.934 ns |
+| ss | 1.98 V | -20 C | 0.670 ns | 0.640 ns |
+| ss | 1.98 V | 85 C | 0.905 ns | 0.878 ns |
+| ff | 1.62 V | -20 C | 0.641 ns | 0.597 ns |
+| ff | 1.62 V | 85 C | 0.749 ns | 0.715 ns |
+| ff | 1.98 V | -20 C | 0.567 ns | 0.544 ns |
+| ff | 1.98 V | 85 C | 0.731 ns | 0.708 ns |
+
+It simulates the schematic of `strongarm`; the drawn core's `dec` route is part of the 30 fF estimate.
 
 ## Getting started
 
 You need the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its Icarus co-simulation
-library, xschem, Yosys with `read_slang`, Icarus Verilog and Python 3. Two commands cover normal use:
+library, xschem, Magic, Netgen, KLayout, Yosys with `read_slang`, Icarus Verilog and Python 3. Two commands cover normal use:
 
 ```
-make        # builds everything and converts +0.30 V once at typical; prints the code
+make        # builds everything, layout included, and converts +0.30 V once at typical; prints the code
 make test   # runs the tests of the scripts and the logic
 ```
 
 Sign-off needs the `signoff` command, which is a tool this project requires and does not contain. Run
-`signoff run signoff/himmel_sar.toml` from the project root. Its last line is the verdict, and only
+`signoff run signoff/himmel_sar.toml` and `signoff run signoff/himmel_sar_core.toml` from the project root. The last line of each run is the verdict, and only
 `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 `make sim BENCH=offset CORNER=tt` runs one bench at one corner while you work.
 
@@ -80,7 +206,7 @@ Sign-off needs the `signoff` command, which is a tool this project requires and 
 |---|---|---|
 | `inp`, `inn` | in | analog input, 0.6 V common mode, +-1.2 V differential full scale |
 | `vref` | in | 1.2 V reference, decoupled on chip by about 58 pF |
-| `vdd`, `vss` | supply | one 1.8 V supply (1.62 to 1.98 V) for analog and logic |
+| `vdd`, `vss` | supply | one 1.8 V supply (1.62 to 1.98 V) for analog and logic, decoupled on chip by about 100 pF |
 | `clk` | in | 6 MHz, 50% +-5% duty, into the IP's own clock buffer |
 | `rst_n` | in | asynchronous reset of the logic, low active |
 | `dcia_rst_n` | in | reset of the DCIA integrators, low active; tie it to `rst_n` in the SoC |
@@ -96,13 +222,14 @@ conversions sees one chopper state only. Use `chop_state` to track it.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: `tg_sampler`, `dac_switch`, `vcm_gen`, `chopper`, `gm1`, `gm2`, `strongarm`, `dcia`, `bias` |
+| `xschem/` | leaf cells: `tg_sampler`, `dac_switch`, `vcm_gen`, `chopper`, `gm1`, `gm2`, `strongarm`, `dcia`, `bias`, `decap` |
 | `spice/` | `comparator`, `cmp_core`, `himmel_sar`, and `cdac.spice` with the script `cdac.py` that writes it |
+| `layout/` | the Magic Tcl scripts that draw `cmp_core`, `bias` and `vcm_gen`, and the picture script |
 | `rtl/` | `sar_ctrl.sv` and its Yosys script |
-| `bench/` | ngspice decks and command benches, one for each figure of the limits |
-| `scripts/`, `tests/` | line fit, gate-netlist writer, ngspice helpers, and their tests |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `bench/` | ngspice decks and command benches, one for each figure of the limits, and the crossings configuration |
+| `scripts/`, `tests/` | line fit, gate-netlist writer, ngspice helpers and their tests; `tests/faults/` holds the planted faults |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, design notes and the layout pictures |
 
 Some leaf schematics were first typed out by short scripts that are not kept; the schematics in `xschem/` are
 the source and are edited as schematics. The CDAC array is the one netlist still written by a committed script,
@@ -110,38 +237,39 @@ the source and are edited as schematics. The CDAC array is the one netlist still
 
 ## Verification
 
-CI (`.ci/run`) builds everything from source, runs `make test`, and runs `signoff run` on each configuration in
-`signoff/`, then prints `signoff/pending`. The comparator benches (`offset`, `recovery`, `supply`, and the
-settling run of `levels`) take every control from the `sar_ctrl` RTL, run inside ngspice through Icarus, so
-the null loop is operated by the real logic. The `levels` bench runs the whole converter with the logic as the
-kit's transistor-level cells.
+CI (`.ci/run`) builds everything from source (netlists, CDAC, logic and layout), runs `make test`, and runs
+`signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The comparator benches
+(`offset`, `recovery`, `supply`, and the settling run of `levels`) take every control from the `sar_ctrl` RTL,
+run inside ngspice through Icarus, so the null loop is operated by the real logic. The `levels` bench runs the
+whole converter with the logic as the kit's transistor-level cells. Each configuration plants one fault in a copy
+of the project:
 
-CPU time and memory in the CI run of 2026-12-25 (commit d77dcb0), on the 8-core machine that ran it. The command
-benches print their own ngspice CPU time; for the plain decks, which print none, the table gives the elapsed time
-from their run folders, with other benches running beside them.
+| Fault | Patch | Must fail | CI run of commit 4acd4a4 |
+|---|---|---|---|
+| the bias start-up device feeds `nbias`, so the bias stalls at about 70 nA at ss | `tests/faults/bias_startup_stall.patch` | `startup` | failed, as it must |
+| a latch input's source drawn onto `vss` | `tests/faults/latch_input_source_on_vss.patch` | LVS of `cmp_core` | failed, as it must |
 
-| Bench | ngspice runs a corner | tt | ss | ff | Measure |
+`startup` counts a bias that ends below 2 uA as never settled, because a stalled bias also holds still.
+
+CPU time and memory in that CI run, on an 8-core machine that also ran the crossings at low priority. Each ngspice
+log reports its analysis time; the command benches also print the CPU of their own processes, which is 25 to 30%
+lower on a loaded machine.
+
+| Bench | ngspice runs a corner | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
-| `offset` | 10 (one a sample) | 4188 s | 4618 s | 3849 s | CPU; at most 492 s a sample |
-| `levels` | 5 (settling, then four runs of two levels) | 3644 s | 4012 s | 3462 s | CPU; each run holds about 1.7 GB |
-| `supply` | 16 (one an edge phase) | 1073 s | 1105 s | 1020 s | CPU |
-| `recovery` | 1 | 57 s | 59 s | 69 s | elapsed |
-| `stability` | 1 | 13 s | 14 s | 8 s | elapsed |
-| `startup` | 1 | 3 s | 4 s | 3 s | elapsed |
-| `noise`, `dcia_loop` | 1 each | 1 s, 3 s | 1 s, 2 s | 1 s, 3 s | elapsed |
+| `supply` | 16 (one an edge phase) | 3501 s | 3932 s | 3235 s | extracted |
+| `offset` | 10 (one a sample) | 2724 s | 2588 s | 2787 s | extracted |
+| `levels` | 3 (settling, then two runs of four levels) | 2582 s | 2579 s | 2514 s | schematic |
+| `recovery` | 1 | 101 s | 116 s | 124 s | extracted |
+| `stability`, `noise`, `dcia_loop`, `startup` | 1 each | 13, 10, 2, 3 s | 16, 12, 3, 3 s | 10, 9, 2, 3 s | extracted (`startup`: schematic) |
+| `core_recovery` (`himmel_sar_core`) | 1 | 96 s | 125 s | 98 s | extracted |
 
-The whole-converter runs of `levels` set reltol = 1e-4, because with the default tolerance the solver stepped
-across the kit flip-flops' edges at ff (note "Whole converter at ff"); `offset` sets it for its millivolt latch
-decisions (note "Wrong latch decision from a loose time step"). `recovery`, `supply` and the settling run of
-`levels` still use the default tolerance; they gave no wrong decision, but they have not been run with the
-tighter one. With that and the design fixes of
-2026-12-25, `offset` went from 1863 to 2279 s and `levels` from 2128 to 2379 s of CPU a corner in the CI run of
-2026-12-24 to the figures above.
-The whole `signoff run` took 3566 s of elapsed time and the whole of `.ci/run` about 62 minutes. `signoff`
-runs the three corners at once and `levels` runs four ngspice processes a corner, so twelve `levels` runs held
-about 20 GB together (read with `free` during the run); the machine had 24 GB. Run no other simulation beside CI
-on a machine of that size.
+The whole of `.ci/run` took 45.6 minutes with a peak of 12.18 GB. The ngspice logs add up to 453 analysis-minutes,
+and `signoff run` with all its children used 318 CPU-minutes by `time`. Both are above the budget of 240
+ngspice CPU-minutes (pending). The drawn core doubled `supply`; the levers tried and what sets the cost are in the
+note "CI above its CPU budget with the drawn core", and each lever's comparison run is in the notes it names.
+A command bench starts no more ngspice runs at once than the cores it may use.
 
 The short block benches are make targets outside CI, one corner a run: `make sampler-ron CORNER=ss`,
-`make strongarm-margin CORNER=ff`, `make cdac-settle CORNER=tt` and `make dcia-range CORNER=ss`. Their recorded
-results are in the Results section.
+`make strongarm-margin`, `make cdac-settle CORNER=tt` and `make dcia-range CORNER=ss`. `make crossings` and
+`make duty` run the crossings and the duty corners below.
