@@ -2,7 +2,7 @@
 
 * The deck drives vdd (through its own supply source), inp_src, inn_src and dcia_rst_n.
 * Clock rising edges fall at tclk_start + n*tclk; reset ends before the second one, which is r0 of
-* conversion 1, so f(k) of conversion m lies at tclk_start + tclk*(12*m - 11 + k + 0.5).
+* conversion 1, so f(k) of conversion m lies at tclk_start + tclk*(12*m - 11 + k + duty).
 .param tclk=166.667n tclk_start=20n
 .param duty=0.5
 

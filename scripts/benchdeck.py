@@ -83,9 +83,7 @@ def core_node(environment, path):
     """A node inside cmp_core by its schematic path (xdcia.sp), as the cell netlist names it.
 
     The extracted core is flat, and its nets keep the schematic's path with underscores (xdcia_sp)."""
-    defined = defined_subcircuits(environment)
-    flat = "cmp_core" in defined and "dcia" not in defined
-    return path.replace(".", "_") if flat else path
+    return path if core_levels(environment) else path.replace(".", "_")
 
 
 def fixture(name, duty=None):
