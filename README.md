@@ -22,8 +22,9 @@ benches that hold it simulate its extracted netlist.
 
 The figures below come from the CI run of 2026-12-25 on a fresh clone of commit 4acd4a4 (`.ci/run` with an empty
 HOME; `signoff run signoff/himmel_sar.toml` SIGNOFF OPEN, exit 0, and `signoff run signoff/himmel_sar_core.toml`
-SIGNOFF PASS). The commits after it change documents and the pending list only, and every bench uses fixed
-seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). Offsets are the worst
+SIGNOFF PASS). The commits after it change documents and the pending list, plus one
+refactor of a bench helper that names the same nodes (commit 311b760, checked by `make test`, not by a second CI
+run). Every bench uses fixed seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). Offsets are the worst
 of ten samples at each corner, with mismatch. The Netlist column says what the bench simulated: "extracted" is the
 drawn `cmp_core` with its wiring capacitance, beside the schematic `bias` and `vcm_gen`; "schematic" is every block
 from its schematic. Rows marked unmet are on the pending list (`signoff/pending`), which CI prints. The real-number
