@@ -89,8 +89,29 @@ def deck(environment):
     for conversion, label in ((1, "chop1"), (2, "chop0")):
         held_at = benchdeck.edge_time(conversion, 11, falling=True) + READ_DELAY
         lines.append(f"meas tran dcia_reset_{label} find dcia_held at={held_at:.6e}")
+
+    # Read the DCIA output after each null window of the settling run, for the datasheet's settling plot
+    # (index 0 is just before the first window after reset)
+    for index in range(SETTLE_CONVERSIONS + 1):
+        if index == 0:
+            read_at = benchdeck.edge_time(3, 0, falling=True) - 2e-9
+        else:
+            read_at = benchdeck.edge_time(2 + index, 1) + READ_DELAY
+        lines.append(f"meas tran settle_{index} find dcia_held at={read_at:.6e}")
     lines += ["rusage", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def write_settling(found, folder):
+    """The DCIA output difference after each null window, conversion by conversion."""
+    names = [f"settle_{index}" for index in range(SETTLE_CONVERSIONS + 1)]
+    missing = [name for name in names if name not in found]
+    if missing:
+        sys.exit(f"offset: the settling run measured no {', '.join(missing[:3])}")
+    with open(Path(folder) / "settling.csv", "w") as handle:
+        handle.write("conversion,dcia_output_mv\n")
+        for index, name in enumerate(names):
+            handle.write(f"{index},{1000 * found[name]:.4f}\n")
 
 
 def main():
@@ -119,6 +140,7 @@ def main():
     if "dcia_reset_chop1" not in found or "dcia_reset_chop0" not in found:
         sys.exit("offset: the DCIA output in reset was not measured")
     print(f"dcia_offset_mv = {500 * (found['dcia_reset_chop1'] - found['dcia_reset_chop0']):.4f}")
+    write_settling(found, environment["SIGNOFF_DIR"])
     print(f"raw_mv = {max(abs(value) for value in raw):.4f}")
     print(f"offset_mv = {max(abs(value) for value in settled):.4f}")
     spicerun.print_usage("offset", environment["SIGNOFF_DIR"])
