@@ -21,6 +21,7 @@ package himmel_sar_model;
     real vref;
     real vcm;
     real c_bit [0:1][0:BITS-1];
+    real bit_sum [0:1];
     real table_v [0:TABLES-1][0:TABLE_LENGTH-1];
     real table_y [0:TABLES-1][0:1][0:TABLE_LENGTH-1];
     int  table_length [0:TABLES-1];
@@ -32,6 +33,7 @@ package himmel_sar_model;
     bit  correction_clamped;
     real noise_rms;
     int  noise_seed;
+    real noise_scale;
     bit  loaded;
 
     // Parameter file names
@@ -148,8 +150,11 @@ package himmel_sar_model;
         if (correction_clamped && correction_limit <= 0.0)
             $fatal(1, "model: correction_limit_v must be positive");
 
-        // Integrate the parasitic capacitance at each grid point
+        // Sum the bits and integrate the parasitic capacitance at each grid point
         for (int side = P; side <= N; side++) begin
+            bit_sum[side] = 0.0;
+            for (int bit_index = 0; bit_index < BITS; bit_index++)
+                bit_sum[side] += c_bit[side][bit_index];
             parasitic_charge[side][0] = 0.0;
             for (int point = 1; point < table_length[PARASITIC]; point++)
                 parasitic_charge[side][point] = parasitic_charge[side][point - 1]
@@ -159,13 +164,18 @@ package himmel_sar_model;
         loaded = 1'b1;
     endtask
 
-    // Take the parameter file and the noise seed from the command line
+    // Take the parameter file, the noise seed and the noise switch from the command line
+    // +noise=0 silences the comparator and kT/C alike, for benches that check codes exactly.
     task automatic load_from_plusargs();
         string path;
+        int noise;
         if (!$value$plusargs("parameters=%s", path))
             $fatal(1, "model: no +parameters=FILE given");
         if (!$value$plusargs("seed=%d", noise_seed))
             $fatal(1, "model: no +seed=N given");
+        if (!$value$plusargs("noise=%d", noise) || (noise != 0 && noise != 1))
+            $fatal(1, "model: no +noise=0|1 given");
+        noise_scale = noise;
         load(path);
     endtask
 
@@ -212,10 +222,7 @@ package himmel_sar_model;
     endfunction
 
     function automatic real bit_total(int side);
-        real total = 0.0;
-        for (int bit_index = 0; bit_index < BITS; bit_index++)
-            total += c_bit[side][bit_index];
-        return total;
+        return bit_sum[side];
     endfunction
 
     // Solve one top plate by charge conservation against its held voltage
@@ -238,10 +245,10 @@ package himmel_sar_model;
             bottom_charge += c_bit[side][bit_index] * (up[bit_index] ? vref : dn[bit_index] ? 0.0 : vcm);
         end
 
-        // Newton steps inside a bracket that the monotonic charge curve guarantees
+        // Newton steps from the small-signal estimate, inside a bracket that the monotonic charge guarantees
         low = held - 2.0 * vref - 1.0;
         high = held + 2.0 * vref + 1.0;
-        v = held;
+        v = held + (bottom_charge - bits * vcm) / (bits + table_value(PARASITIC, side, held));
         for (int iteration = 0; iteration < 100; iteration++) begin
             error = bits * v - bottom_charge + parasitic_integral(side, v) - charge;
             if (error > 0.0)
@@ -334,7 +341,7 @@ module sampler #(parameter int SIDE = 0) (
             // Track, step and add kT/C noise
             tracked = vin - table_value(TAU, SIDE, vin) * slope + table_value(PEDESTAL, SIDE, vin);
             top_capacitance = bit_total(SIDE) + table_value(PARASITIC, SIDE, tracked);
-            held = tracked + $sqrt(BOLTZMANN * (temp_c + 273.15) / top_capacitance)
+            held = tracked + noise_scale * $sqrt(BOLTZMANN * (temp_c + 273.15) / top_capacitance)
                 * $dist_normal(seed, 0, 1000000) * 1.0e-6;
             droop_rate = table_value(DROOP, SIDE, vin);
             sampled_at = $realtime * 1.0e-9;
@@ -344,7 +351,7 @@ module sampler #(parameter int SIDE = 0) (
 endmodule
 
 
-// Capacitor DAC of one side, refreshed on each switch and at each latch edge
+// Capacitor DAC of one side, solved at each latch edge, where the comparator reads it
 module cdac #(parameter int SIDE = 0) (
     input  logic [8:0] up,
     input  logic [8:0] dn,
@@ -358,8 +365,7 @@ module cdac #(parameter int SIDE = 0) (
 
     initial top = 0.0;
 
-    always @(up or dn or held or posedge latclk)
-        if (loaded)
+    always @(posedge latclk)
             top = top_plate(SIDE, held + droop_rate * ($realtime * 1.0e-9 - sampled_at), up, dn);
 endmodule
 
@@ -399,7 +405,7 @@ module comparator (
         #(DECISION_NS);
         residue = top_p - top_n;
         if (latclk)
-            dec = decide(residue, chop ? 1 : -1, x, noise_rms * $dist_normal(seed, 0, 1000000) * 1.0e-6);
+            dec = decide(residue, chop ? 1 : -1, x, noise_scale * noise_rms * $dist_normal(seed, 0, 1000000) * 1.0e-6);
         #(VALID_NS - DECISION_NS);
         if (latclk)
             valid = 1'b1;

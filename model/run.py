@@ -130,14 +130,17 @@ def _stream_seed(seed):
     return random.Random(f"himmel_sar model {seed}").randrange(1, 2 ** 31 - 1)
 
 
-def run_model(parameters, folder, conversions, source, seed=1, mismatch_scale=1.0, arguments=()):
-    """Run the model for a number of conversions; returns (code, chop_state, x) for each."""
+def run_model(parameters, folder, conversions, source, seed=1, mismatch_scale=1.0, arguments=(), noise=True):
+    """Run the model for a number of conversions; returns (code, chop_state, x) for each.
+
+    noise=False silences the comparator noise and kT/C, which otherwise follows from temp_c.
+    """
     folder = Path(folder)
     binary = compile_model(folder)
     parameter_path = folder / "parameters.txt"
     write_parameters(parameters, parameter_path, mismatch_scale)
     command = ["vvp", "-n", str(binary), f"+parameters={parameter_path}", f"+seed={_stream_seed(seed)}",
-               f"+conversions={conversions}", f"+source={source}"] + list(arguments)
+               f"+conversions={conversions}", f"+source={source}", f"+noise={int(bool(noise))}"] + list(arguments)
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
@@ -166,15 +169,17 @@ def run_model(parameters, folder, conversions, source, seed=1, mismatch_scale=1.
 
 
 def convert_sine(parameters, folder, signal_bin=509, points=2048, discard=32, amplitude_dbfs=-1.0, seed=1,
-                 mismatch_scale=1.0):
+                 mismatch_scale=1.0, noise=True):
     """Codes of a coherent tone at signal_bin / points of the sample rate, after discarded conversions."""
+    if "vref" not in parameters:
+        raise ModelError("parameter vref is missing")
     amplitude = _number(parameters["vref"], "vref") * 10 ** (amplitude_dbfs / 20)
     records = run_model(parameters, folder, discard + points, "sine", seed, mismatch_scale,
-                        [f"+signal_bin={signal_bin}", f"+points={points}", f"+amplitude_v={amplitude:.17g}"])
+                        [f"+signal_bin={signal_bin}", f"+points={points}", f"+amplitude_v={amplitude:.17g}"], noise)
     return [code for code, _, _ in records[discard:]]
 
 
-def convert_levels(parameters, folder, levels_v, settle=32, seed=1):
+def convert_levels(parameters, folder, levels_v, settle=32, seed=1, noise=True):
     """One code for each differential DC level, after settling conversions at 0 V."""
     levels = [0.0] * settle + [_number(level, "level") for level in levels_v]
     if len(levels) == settle:
@@ -183,7 +188,7 @@ def convert_levels(parameters, folder, levels_v, settle=32, seed=1):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "levels.txt").write_text("".join(f"{level:.17g}\n" for level in levels))
     records = run_model(parameters, folder, len(levels), "levels", seed, 1.0,
-                        [f"+levels={folder / 'levels.txt'}"])
+                        [f"+levels={folder / 'levels.txt'}"], noise)
     return [code for code, _, _ in records[settle:]]
 
 
