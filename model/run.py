@@ -179,16 +179,23 @@ def convert_sine(parameters, folder, signal_bin=509, points=2048, discard=32, am
     return [code for code, _, _ in records[discard:]]
 
 
-def convert_levels(parameters, folder, levels_v, settle=32, seed=1, noise=True):
-    """One code for each differential DC level, after settling conversions at 0 V."""
-    levels = [0.0] * settle + [_number(level, "level") for level in levels_v]
-    if len(levels) == settle:
+def run_levels(parameters, folder, levels_v, seed=1, noise=True):
+    """Convert one differential DC level a conversion from reset; returns (code, chop_state, x) for each."""
+    levels = [_number(level, "level") for level in levels_v]
+    if not levels:
         raise ModelError("no levels to convert")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "levels.txt").write_text("".join(f"{level:.17g}\n" for level in levels))
-    records = run_model(parameters, folder, len(levels), "levels", seed, 1.0,
-                        [f"+levels={folder / 'levels.txt'}"], noise)
+    return run_model(parameters, folder, len(levels), "levels", seed, 1.0, [f"+levels={folder / 'levels.txt'}"],
+                     noise)
+
+
+def convert_levels(parameters, folder, levels_v, settle=32, seed=1, noise=True):
+    """One code for each differential DC level, after settling conversions at 0 V."""
+    if not list(levels_v):
+        raise ModelError("no levels to convert")
+    records = run_levels(parameters, folder, [0.0] * settle + list(levels_v), seed, noise)
     return [code for code, _, _ in records[settle:]]
 
 
