@@ -54,6 +54,11 @@ build/rtl/sar_ctrl.spice: rtl/sar_ctrl.sv rtl/synth.ys scripts/gates_to_spice.py
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
+# Self-checking logic bench and reset test around the model
+.PHONY: logic
+logic:
+	$(PYTHON) -u bench/logic.py
+
 # Compile the logic for mixed-signal comparator benches
 build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	@mkdir -p $(@D)
