@@ -64,7 +64,7 @@ def main():
         return 1
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"logic: CPU {usage.ru_utime + usage.ru_stime:.1f} s in {2 * len(BENCHES)} Icarus runs, one at once, "
+    print(f"logic: CPU {usage.ru_utime + usage.ru_stime:.1f} s in {len(BENCHES)} Icarus benches, one at once, "
           f"peak memory {usage.ru_maxrss / 1024:.0f} MB a run")
     for key in FIGURES:
         print(f"{key} = {totals[key]}")

@@ -130,6 +130,42 @@ def _stream_seed(seed):
     return random.Random(f"himmel_sar model {seed}").randrange(1, 2 ** 31 - 1)
 
 
+def parse_output(text, conversions):
+    """Records (code, chop_state, x) of a model log, one line a conversion, in order."""
+    records = []
+    for line in text.splitlines():
+        if not line.startswith("conversion"):
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise ModelError(f"garbled model line: {line!r}")
+        index, code, chop_state, x = match.groups()
+        if int(index) != len(records):
+            raise ModelError(f"model line {index} out of order, expected {len(records)}")
+        try:
+            x = float(x)
+        except ValueError:
+            raise ModelError(f"garbled integrator value in {line!r}") from None
+        if not 0 <= int(code) < 1024 or not math.isfinite(x):
+            raise ModelError(f"model line out of range: {line!r}")
+        records.append((int(code), int(chop_state), x))
+    if len(records) != conversions or f"run: {conversions} conversions" not in text:
+        raise ModelError(f"the model gave {len(records)} conversions, expected {conversions}")
+    return records
+
+
+def simulate(binary, parameter_path, conversions, source, seed=1, arguments=(), noise=True):
+    """Run a compiled model on a parameter file; returns (code, chop_state, x) for each conversion."""
+    folder = Path(binary).parent
+    command = ["vvp", "-n", str(binary), f"+parameters={parameter_path}", f"+seed={_stream_seed(seed)}",
+               f"+conversions={conversions}", f"+source={source}", f"+noise={int(bool(noise))}"] + list(arguments)
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
+        raise ModelError(f"model run in {folder} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return parse_output(result.stdout, conversions)
+
+
 def run_model(parameters, folder, conversions, source, seed=1, mismatch_scale=1.0, arguments=(), noise=True):
     """Run the model for a number of conversions; returns (code, chop_state, x) for each.
 
@@ -139,33 +175,7 @@ def run_model(parameters, folder, conversions, source, seed=1, mismatch_scale=1.
     binary = compile_model(folder)
     parameter_path = folder / "parameters.txt"
     write_parameters(parameters, parameter_path, mismatch_scale)
-    command = ["vvp", "-n", str(binary), f"+parameters={parameter_path}", f"+seed={_stream_seed(seed)}",
-               f"+conversions={conversions}", f"+source={source}", f"+noise={int(bool(noise))}"] + list(arguments)
-    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
-        raise ModelError(f"model run in {folder} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-
-    # Parse one line a conversion, in order
-    records = []
-    for line in result.stdout.splitlines():
-        if line.startswith("conversion"):
-            match = LINE.match(line)
-            if not match:
-                raise ModelError(f"garbled model line: {line!r}")
-            index, code, chop_state, x = match.groups()
-            if int(index) != len(records):
-                raise ModelError(f"model line {index} out of order, expected {len(records)}")
-            try:
-                x = float(x)
-            except ValueError:
-                raise ModelError(f"garbled integrator value in {line!r}") from None
-            if not 0 <= int(code) < 1024 or not math.isfinite(x):
-                raise ModelError(f"model line out of range: {line!r}")
-            records.append((int(code), int(chop_state), x))
-    if len(records) != conversions or f"run: {conversions} conversions" not in result.stdout:
-        raise ModelError(f"model run in {folder} gave {len(records)} conversions, expected {conversions}")
-    return records
+    return simulate(binary, parameter_path, conversions, source, seed, arguments, noise)
 
 
 def convert_sine(parameters, folder, signal_bin=509, points=2048, discard=32, amplitude_dbfs=-1.0, seed=1,
