@@ -1,6 +1,6 @@
 # Model sampled at power-up and shifted its DC levels by one conversion
 
-In the first DC-level run of the model (ideal parameters, levels 0, +0.3, -0.7 V and on, working tree on the model's first commit 28eb954) every code belonged to the level after its own: 639 for 0 V, 213 for +0.3 V.
+In the first DC-level run of the model (ideal parameters, levels 0, +0.3, -0.7 V and on, working tree on commit f5084f9, before the model's first commit) every code belonged to the level after its own: 639 for 0 V, 213 for +0.3 V.
 
 `smp` goes from x to 0 at time zero, which Verilog counts as a falling edge. The sampler took a sample there and the run's level counter advanced, so conversion k read level k + 1.
 

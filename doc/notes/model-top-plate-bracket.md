@@ -1,6 +1,6 @@
 # Model top plate solved to the middle of its bracket
 
-The first run of the real-number model (ideal parameters, a 2080-conversion tone, working tree on commit f5084f9) stopped at its first result with an unknown output, and a trace of the same run showed the p top plate at 2.52 V with every bottom plate at VCM, where it must equal the held 0.82 V, and one MSB step of 0.15 V instead of 0.30 V.
+A trace of the first run of the real-number model (ideal parameters, a 2080-conversion tone, working tree on commit f5084f9) showed the p top plate at 2.52 V with every bottom plate at VCM, where it must equal the held 0.82 V, and an MSB step of 0.15 V instead of 0.30 V.
 
 The CDAC solves each top plate by Newton steps kept inside a bracket. Once the step fell below one unit in the last place, the new estimate equalled the bracket's end, the bracket test took it as a step outside and replaced it with the bracket's middle.
 
