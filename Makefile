@@ -50,6 +50,11 @@ build/rtl/sar_ctrl.spice: rtl/sar_ctrl.sv rtl/synth.ys scripts/gates_to_spice.py
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -s rtl/synth.ys
 	$(PYTHON) scripts/gates_to_spice.py build/rtl/sar_ctrl.json $(CELL_SPICE) --top sar_ctrl > $@
 
+# Run the logic's stock OpenROAD flow and time it at the slow and fast corners (FLOW_CORES=2)
+.PHONY: flow
+flow:
+	$(PYTHON) -u bench/flow.py
+
 # Run the measurement and logic tests
 test:
 	$(PYTHON) -m unittest discover -s tests -v
@@ -123,7 +128,7 @@ MARGIN_DIR := build/bench/margin
 strongarm-margin: build/xschem/strongarm.spice bench/strongarm_margin.sp
 	@mkdir -p $(MARGIN_DIR)
 	@printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(MARGIN_DIR)/.spiceinit
-	@worst=100; failed=0; \
+	@worst=100; least_lead=100; failed=0; \
 	for run in $(MARGIN_RUNS); do \
 	  process=$${run%%:*}; rest=$${run#*:}; supply=$${rest%%:*}; temp=$${rest#*:}; \
 	  for seed in $(MARGIN_SEEDS); do \
@@ -141,13 +146,17 @@ strongarm-margin: build/xschem/strongarm.spice bench/strongarm_margin.sp
 	      echo "$$name: ngspice failed"; tail -5 $(MARGIN_DIR)/$$name.log; failed=1; continue; fi; \
 	    margin=$$(sed -n 's/^margin_ns = //p' $(MARGIN_DIR)/$$name.log); \
 	    wrong=$$(sed -n 's/^wrong_captures = //p' $(MARGIN_DIR)/$$name.log); \
-	    if [ -z "$$margin" ] || [ -z "$$wrong" ]; then echo "$$name: no margin printed"; failed=1; continue; fi; \
-	    echo "$$process $$supply V $$temp C seed $$seed: margin_ns = $$margin wrong_captures = $$wrong"; \
+	    lead=$$(sed -n 's/^lead_ns = //p' $(MARGIN_DIR)/$$name.log); \
+	    slews=$$(grep -E '^(dec|valid)_slew_ns = ' $(MARGIN_DIR)/$$name.log | tr '\n' ' '); \
+	    if [ -z "$$margin" ] || [ -z "$$wrong" ] || [ -z "$$lead" ]; then echo "$$name: no margin printed"; failed=1; continue; fi; \
+	    echo "$$process $$supply V $$temp C seed $$seed: margin_ns = $$margin wrong_captures = $$wrong lead_ns = $$lead $$slews"; \
 	    if [ "$$wrong" != 0 ]; then failed=1; fi; \
 	    worst=$$(python3 -c "print(min($$worst, $$margin))"); \
+	    least_lead=$$(python3 -c "print(min($$least_lead, $$lead))"); \
 	  done; \
 	done; \
 	echo "worst margin_ns = $$worst"; \
+	echo "least lead_ns = $$least_lead"; \
 	exit $$failed
 
 # DCIA output range and correction reach at one corner (CORNER=tt|ss|ff)

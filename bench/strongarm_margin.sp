@@ -107,19 +107,41 @@ let half = v(half)[0]
 let hi = 1.8*half
 let lo = 0.2*half
 let margin = 100
+let lead = 100
+let dec_slew = 0
+let valid_slew = 0
 let wrong = 0
+let mid_hi = 1.6*half
+let mid_lo = 0.4*half
 let k = 1
 while k <= 4
   let tedge = 10.5n + 20n*k
   let expect = k - 2*floor(k/2)
   let tdec = 0
   let tval = 0
+  let tport = 0
+  let tslew_start = 0
+  let tslew_end = 0
+  let tval_start = 0
+  let tval_end = 0
   if expect > 0.5
     meas tran tdec when v(d)=$&hi rise=1 td=$&tedge
+    meas tran tport when v(dec)=$&half rise=1 td=$&tedge
+    meas tran tslew_start when v(dec)=$&mid_lo rise=1 td=$&tedge
+    meas tran tslew_end when v(dec)=$&mid_hi rise=1 td=$&tedge
   else
     meas tran tdec when v(d)=$&lo fall=1 td=$&tedge
+    meas tran tport when v(dec)=$&half fall=1 td=$&tedge
+    meas tran tslew_start when v(dec)=$&mid_hi fall=1 td=$&tedge
+    meas tran tslew_end when v(dec)=$&mid_lo fall=1 td=$&tedge
   end
   meas tran tval when v(valid)=$&half rise=1 td=$&tedge
+  meas tran tval_start when v(valid)=$&mid_lo rise=1 td=$&tedge
+  meas tran tval_end when v(valid)=$&mid_hi rise=1 td=$&tedge
+  if tport = 0 | tslew_start = 0 | tslew_end = 0 | tval_start = 0 | tval_end = 0
+    echo "decision $&k: an edge at the latch outputs was not found"
+    quit 1
+  end
   if tdec = 0
     echo "decision $&k: D pin never settled"
     quit 1
@@ -135,12 +157,28 @@ while k <= 4
   if slack < margin
     let margin = slack
   end
+
+  * lead of dec before valid at the latch outputs, 50% to 50%, and 20-80% edges
+  let port_lead = (tval - tport)/1n
+  echo "decision $&k lead_ns $&port_lead"
+  if port_lead < lead
+    let lead = port_lead
+  end
+  if (tslew_end - tslew_start)/1n > dec_slew
+    let dec_slew = (tslew_end - tslew_start)/1n
+  end
+  if (tval_end - tval_start)/1n > valid_slew
+    let valid_slew = (tval_end - tval_start)/1n
+  end
   if abs(qcap/(2*half) - expect) > 0.5
     let wrong = wrong + 1
   end
   let k = k + 1
 end
 echo "margin_ns = $&margin"
+echo "lead_ns = $&lead"
+echo "dec_slew_ns = $&dec_slew"
+echo "valid_slew_ns = $&valid_slew"
 echo "wrong_captures = $&wrong"
 .endc
 
