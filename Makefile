@@ -122,7 +122,10 @@ build/cdac/cdac.spice: spice/cdac.py
 # make strongarm-margin MARGIN_RUNS=ss:1.62:-20 MARGIN_SEEDS="0 1"
 MARGIN_RUNS ?= tt:1.8:27 ss:1.62:-20 ss:1.62:85 ss:1.98:-20 ss:1.98:85 ff:1.62:-20 ff:1.62:85 ff:1.98:-20 ff:1.98:85
 MARGIN_SEEDS ?= 0 1 2 3
-MARGIN_DIR := build/bench/margin
+MARGIN_DIR ?= build/bench/margin
+
+# Route capacitance on dec and valid, for a rerun with the routed loads (MARGIN_ROUTE="dec_route=7f valid_route=26f")
+MARGIN_ROUTE ?= dec_route=30f valid_route=30f
 
 .PHONY: strongarm-margin
 strongarm-margin: build/xschem/strongarm.spice bench/strongarm_margin.sp
@@ -141,13 +144,14 @@ strongarm-margin: build/xschem/strongarm.spice bench/strongarm_margin.sp
 	      echo ".param vdd=$$supply"; \
 	      echo ".include $(CELL_SPICE)"; \
 	      echo ".include $(CURDIR)/build/xschem/strongarm.spice"; \
-	      tail -n +2 bench/strongarm_margin.sp; } > $(MARGIN_DIR)/$$name.sp; \
+	      tail -n +2 bench/strongarm_margin.sp | sed 's/^\.param dec_route=.*/.param $(MARGIN_ROUTE)/'; } > $(MARGIN_DIR)/$$name.sp; \
+	    grep -q '^\.param $(MARGIN_ROUTE)$$' $(MARGIN_DIR)/$$name.sp || { echo "$$name: route not set"; exit 1; }; \
 	    if ! (cd $(MARGIN_DIR) && ngspice -b $$name.sp > $$name.log 2>&1); then \
 	      echo "$$name: ngspice failed"; tail -5 $(MARGIN_DIR)/$$name.log; failed=1; continue; fi; \
 	    margin=$$(sed -n 's/^margin_ns = //p' $(MARGIN_DIR)/$$name.log); \
 	    wrong=$$(sed -n 's/^wrong_captures = //p' $(MARGIN_DIR)/$$name.log); \
 	    lead=$$(sed -n 's/^lead_ns = //p' $(MARGIN_DIR)/$$name.log); \
-	    slews=$$(grep -E '^(dec|valid)_slew_ns = ' $(MARGIN_DIR)/$$name.log | tr '\n' ' '); \
+	    slews=$$(grep -E '^(dec_slew|valid_slew|latch_delay|reset_delay)_ns = ' $(MARGIN_DIR)/$$name.log | tr '\n' ' '); \
 	    if [ -z "$$margin" ] || [ -z "$$wrong" ] || [ -z "$$lead" ]; then echo "$$name: no margin printed"; failed=1; continue; fi; \
 	    echo "$$process $$supply V $$temp C seed $$seed: margin_ns = $$margin wrong_captures = $$wrong lead_ns = $$lead $$slews"; \
 	    if [ "$$wrong" != 0 ]; then failed=1; fi; \

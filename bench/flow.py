@@ -15,7 +15,7 @@ CORNERS = {
     "slow": LIBERTY / "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": LIBERTY / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
-TIMING_FIGURES = ("unannotated_nets", "setup_slack_ns", "hold_slack_ns", "dec_slack_ns", "dec_hold_slack_ns",
+TIMING_FIGURES = ("unannotated_nets", "setup_problems", "setup_slack_ns", "hold_slack_ns", "dec_slack_ns", "dec_hold_slack_ns",
                   "dec_pin_ff", "dec_wire_ff", "valid_pin_ff", "valid_wire_ff")
 FIGURE = re.compile(r"^([a-z_]+) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
 CELL = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\);", re.MULTILINE | re.DOTALL)
@@ -135,6 +135,8 @@ def main():
             sys.exit(f"flow: {corner}: {error}")
         if by_corner[corner]["unannotated_nets"] != 0:
             sys.exit(f"flow: {corner}: loaded nets without parasitics, see {work}/timing_{corner}.log")
+        if by_corner[corner]["setup_problems"] != 0:
+            sys.exit(f"flow: {corner}: unconstrained or unclocked timing, see {work}/timing_{corner}.log")
         for name in ("setup_slack_ns", "hold_slack_ns", "dec_slack_ns"):
             print(f"{name.replace('_ns', '')}_{corner}_ns = {by_corner[corner][name]:.4f}")
 

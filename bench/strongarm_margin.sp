@@ -29,8 +29,9 @@ rclk clk0 clk 50
 xlatch inp inn clk dec valid vdd 0 strongarm
 
 * Route estimate: about 200 um of met1 and met2 from the core to the 19 sinks of each net.
-cwire_dec dec 0 30f
-cwire_valid valid 0 30f
+.param dec_route=30f valid_route=30f
+cwire_dec dec 0 {dec_route}
+cwire_valid valid 0 {valid_route}
 
 * timed path: dec through a selected mux2_1 into the D pin of a bit register
 xmux_timed dec dec vdd 0 0 vdd vdd d sky130_fd_sc_hd__mux2_1
@@ -110,6 +111,8 @@ let margin = 100
 let lead = 100
 let dec_slew = 0
 let valid_slew = 0
+let latch_delay = 100
+let reset_delay = 100
 let wrong = 0
 let mid_hi = 1.6*half
 let mid_lo = 0.4*half
@@ -138,7 +141,9 @@ while k <= 4
   meas tran tval when v(valid)=$&half rise=1 td=$&tedge
   meas tran tval_start when v(valid)=$&mid_lo rise=1 td=$&tedge
   meas tran tval_end when v(valid)=$&mid_hi rise=1 td=$&tedge
-  if tport = 0 | tslew_start = 0 | tslew_end = 0 | tval_start = 0 | tval_end = 0
+  let tval_fall = 0
+  meas tran tval_fall when v(valid)=$&half fall=1 td=$&tedge
+  if tport = 0 | tslew_start = 0 | tslew_end = 0 | tval_start = 0 | tval_end = 0 | tval_fall = 0
     echo "decision $&k: an edge at the latch outputs was not found"
     quit 1
   end
@@ -170,6 +175,14 @@ while k <= 4
   if (tval_end - tval_start)/1n > valid_slew
     let valid_slew = (tval_end - tval_start)/1n
   end
+
+  * valid's edges after the latch clock's, 50% to 50%; the clock falls 10 ns after it rises
+  if (tval - tedge)/1n < latch_delay
+    let latch_delay = (tval - tedge)/1n
+  end
+  if (tval_fall - tedge - 10n)/1n < reset_delay
+    let reset_delay = (tval_fall - tedge - 10n)/1n
+  end
   if abs(qcap/(2*half) - expect) > 0.5
     let wrong = wrong + 1
   end
@@ -179,6 +192,8 @@ echo "margin_ns = $&margin"
 echo "lead_ns = $&lead"
 echo "dec_slew_ns = $&dec_slew"
 echo "valid_slew_ns = $&valid_slew"
+echo "latch_delay_ns = $&latch_delay"
+echo "reset_delay_ns = $&reset_delay"
 echo "wrong_captures = $&wrong"
 .endc
 

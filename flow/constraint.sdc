@@ -2,12 +2,13 @@
 
 set period 166.667
 
-# Comparator edges at the latch outputs from make strongarm-margin (see the note on the timing of dec)
-# Each corner takes the least lead and the slowest edges of that process's runs at its own supply,
-# which the latch shares with the logic. The longest lead of any run bounds the hold side.
-set edges(slow) {lead 1.573 dec_slew 0.82 valid_slew 0.39 latch_delay 1.0 reset_delay 1.0}
-set edges(fast) {lead 0.769 dec_slew 0.48 valid_slew 0.24 latch_delay 1.0 reset_delay 1.0}
-set dec_lead_longest 1.6
+# Comparator edges at the latch outputs from make strongarm-margin (see the note 'Timing of dec against
+# valid in the logic's flow')
+# Each corner takes the least lead and delays and the slowest edges of its process's runs at its own
+# supply, which the latch shares with the logic. The longest lead of any run bounds the hold side.
+set edges(slow) {lead 1.562 dec_slew 0.829 valid_slew 0.387 latch_delay 3.073 reset_delay 2.900}
+set edges(fast) {lead 0.767 dec_slew 0.479 valid_slew 0.241 latch_delay 1.547 reset_delay 1.498}
+set dec_lead_longest 1.743
 
 # Pick the corner's edges
 # The flow repairs both corners in one session, where an input delay has one value, and takes the slow
@@ -20,6 +21,8 @@ dict with edges($corner) {}
 
 # Clocks
 # valid rises when the latch fires on clk's falling edge and falls when clk's rising edge resets it.
+# Its delays count from the latch clock at the comparator and leave out the logic's gate ahead of
+# latclk, which only moves paths that have half a period.
 create_clock -name clk -period $period [get_ports clk]
 create_clock -name valid -period $period \
   -waveform [list [expr {$period / 2 + $latch_delay}] [expr {$period + $reset_delay}]] [get_ports valid]
@@ -58,8 +61,11 @@ set_output_delay -clock clk 0 $clk_controls
 set_output_delay -clock valid 0 $dac_controls
 set_max_delay $control_budget -to [concat $clk_controls $dac_controls]
 
-# Estimated loads: gate area of the switches driven at about 10 fF/um2, plus 30 fF of route
-set_load 0.40 [get_ports {smp smpb}]
-set_load 0.08 [get_ports {chop chopb}]
-set_load 0.05 [get_ports {zero zerob prst prstb win winb latclk}]
+# Estimated loads
+# Gate area of the switches driven at 8.4 fF/um2 plus overlap, and the converter netlist's wire
+# estimates; up and dn add 30 fF of route across the CDAC.
+set_load 0.30 [get_ports smp]
+set_load 0.37 [get_ports smpb]
+set_load 0.10 [get_ports {chop chopb}]
+set_load 0.03 [get_ports {zero zerob prst prstb win winb latclk}]
 set_load 0.05 $dac_controls

@@ -49,7 +49,13 @@ report_checks -from [get_ports dec] -path_delay max -format full_clock_expanded 
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 report_net -digits 4 dec
 report_net -digits 4 valid
-check_setup -verbose
+
+# Count unconstrained endpoints, unclocked registers and loops
+sta::redirect_string_begin
+check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
+set setup_report [sta::redirect_string_end]
+puts $setup_report
+set setup_problems [regexp -all -line {^Warning} $setup_report]
 
 # Print the figures
 proc path_slack {args} {
@@ -81,6 +87,7 @@ proc net_ff {name kind} {
 }
 
 puts "unannotated_nets = $unannotated"
+puts "setup_problems = $setup_problems"
 puts "setup_slack_ns = [path_slack -path_delay max]"
 puts "hold_slack_ns = [path_slack -path_delay min]"
 puts "dec_slack_ns = [path_slack -from [get_ports dec] -path_delay max]"
