@@ -5,9 +5,11 @@ set period 166.667
 # Comparator edges at the latch outputs from make strongarm-margin (see the note 'Timing of dec against
 # valid in the logic's flow')
 # Each corner takes the least lead and delays and the slowest edges of its process's runs at its own
-# supply, which the latch shares with the logic. The longest lead of any run bounds the hold side.
-set edges(slow) {lead 1.562 dec_slew 0.829 valid_slew 0.387 latch_delay 3.073 reset_delay 2.900}
-set edges(fast) {lead 0.767 dec_slew 0.479 valid_slew 0.241 latch_delay 1.547 reset_delay 1.498}
+# supply, which the latch shares with the logic. The leads and delays come from reruns with valid's
+# routed wire alone (25.3 fF) in place of the 30 fF estimate, which leaves out the route from the
+# comparator and so gives valid its earliest edge. The longest lead of any run bounds the hold side.
+set edges(slow) {lead 1.541 dec_slew 0.829 valid_slew 0.387 latch_delay 2.824 reset_delay 2.871}
+set edges(fast) {lead 0.755 dec_slew 0.479 valid_slew 0.241 latch_delay 1.443 reset_delay 1.485}
 set dec_lead_longest 1.743
 
 # Pick the corner's edges
