@@ -50,7 +50,7 @@ build/rtl/sar_ctrl.spice: rtl/sar_ctrl.sv rtl/synth.ys scripts/gates_to_spice.py
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -s rtl/synth.ys
 	$(PYTHON) scripts/gates_to_spice.py build/rtl/sar_ctrl.json $(CELL_SPICE) --top sar_ctrl > $@
 
-# Run the logic's stock OpenROAD flow and time it at the slow and fast corners (FLOW_CORES=2)
+# Run the logic's stock OpenROAD flow on at most FLOW_CORES cores (default 2) and time it at the slow and fast corners
 .PHONY: flow
 flow:
 	$(PYTHON) -u bench/flow.py
