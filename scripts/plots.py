@@ -15,6 +15,7 @@ import numpy  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import linefit  # noqa: E402
+import spectrum  # noqa: E402
 
 SIZE = (6.0, 3.4)
 DPI = 110
@@ -74,18 +75,19 @@ def settling_plot(arguments):
 
 def spectrum_plot(arguments):
     """Power spectrum of a coherent record of codes, in dB below full scale."""
-    (codes,) = read_columns(arguments.inputs[0], ["code"])
-    points = len(codes)
-    spectrum = numpy.abs(numpy.fft.rfft(codes - codes.mean())) ** 2
-    full_scale = (1024 / 2) ** 2 * (points / 2) ** 2
-    decibels = 10 * numpy.log10(numpy.maximum(spectrum / full_scale, 1e-20))
-    frequency_khz = numpy.arange(len(spectrum)) * 500.0 / points
+    codes = spectrum.read_codes(arguments.inputs[0])
+    result = spectrum.analyse(codes)
+    power = spectrum.power_spectrum(numpy.array(codes, dtype=float))
+    full_scale = (1024 / 2) ** 2 / 2
+    decibels = 10 * numpy.log10(numpy.maximum(power / full_scale, 1e-20))
+    frequency_khz = numpy.arange(len(power)) * 500.0 / len(codes)
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(frequency_khz[1:], decibels[1:], linewidth=0.6)
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("power (dBFS)")
     axes.set_ylim(-130, 5)
-    axes.set_title(arguments.labels[0], fontsize=8)
+    axes.set_title(f"{arguments.labels[0]}: SNDR {result['sndr_db']:.1f} dB, SFDR {result['sfdr_db']:.1f} dB, "
+                   f"ENOB {result['enob']:.2f}", fontsize=8)
     save(figure, arguments.output, arguments.run)
 
 

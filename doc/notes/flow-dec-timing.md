@@ -83,3 +83,14 @@ At -40 C the slow library is slower on this path than at 100 C, and the `dec` pa
 the latch reach only -20 C, and no library lies at -20 C, so the miss stands as found. The flow cannot close it.
 With `ss_n40C_1v60` as its slow corner and repair limited to sizing, it upsized the port buffer to `buf_16` and
 left -0.143 ns. The path needs a longer lead, which the comparator gives with more delay on `valid`.
+
+The latch was also run at the cold library's own temperature, `make strongarm-margin MARGIN_RUNS="ss:1.60:-40
+ss:1.62:-20" MARGIN_SEEDS="0 1 2 3" MARGIN_ROUTE="dec_route=30f valid_route=25.3f"` on commit cd795c5
+(2026-12-25, 400 s of CPU). At 1.60 V and -40 C the least lead was 1.573 ns and the least D-pin margin of the
+transistor bench 0.700 ns, with no wrong capture, against 1.541 ns and 0.708 ns at 1.62 V and -20 C. The valid
+delay chain slows with the logic, so the lead grows by only 0.03 ns and the cold path would still miss by about
+0.17 ns in OpenSTA. The transistor bench keeps 0.7 ns at the D pin because it simulates the netlist of
+`rtl/synth.ys`, in which `dec` drives its multiplexers directly; the flow's own synthesis puts a `buf_6` on the
+port. The miss stays open, with its figure, on the pending list. Two changes were not built in this round: two
+more inverters in the `valid` delay of `strongarm`, which would change the drawn core, and bit registers that
+take `dec` on their D pins without a multiplexer.
