@@ -40,7 +40,8 @@ Findings of the first review
        bin-509 tone by 1.3 to 3.7 mV rms.
      - Spread of (Ron + 100 ohm) x Ct over 0 to 1.2 V at most 3.5 ns at every corner; sampler junctions are
        counted in the 3% top-plate budget.
-     - ``make sampler-ron``; the sine run of the model bench is open (model not built).
+     - ``make sampler-ron``; the model takes its tracking term from one period of the bin-509 tone on the
+       transistors, and ``make sampler-record`` checks the sampler terms on a coherent clocked record (MR4).
    * - DR4
      - high
      - With the PMOS current sources of Gm1 outside the output chopper, their mismatch reaches the input in both
@@ -83,7 +84,8 @@ Findings of the first review
      - ``chop_state`` taken from ``chop`` at r0 labels each code with the next chopper state.
      - ``chop_state`` is registered with ``data`` from the state of the conversion that produced it.
      - ``make test`` (Icarus run of ``sar_ctrl`` checks ``chop_state`` against the chopper state while each
-       conversion holds its sample); the whole-converter check is open.
+       conversion holds its sample), and the ``logic`` bench, which checks it on every conversion around the
+       model. No whole-converter transistor run checks it.
    * - DR10
      - medium
      - The loop factor spreads 0.5x to 2.1x over corners and duty cycle, so a = 0.5 at typical overshoots at ff
@@ -121,7 +123,8 @@ Cases from the second review
        seed 3) was run twice through ``bench/offset.py``: with the logic as committed, 2.61 mV of raw offset
        settled to 0.14 mV after 32 conversions; with the window moved to f1-r2 in a scratch copy of the RTL it
        stayed at 2.61 mV, which fails the 1.0 mV limit. The model's own loop is not built yet.
-     - ``offset``; the logic bench around the model is pending.
+     - ``offset``; the model runs ``sar_ctrl`` itself, so its loop moves only in the windows that the logic
+       opens, and the ``logic`` bench checks every code and ``chop_state`` around it.
    * - R2.2
      - ``offset`` and ``supply_square`` are judged only on schematics, so wire coupling in the drawn core could
        add offset that no row sees.
@@ -175,7 +178,9 @@ closing them found three more, CR11 to CR13. "Extracted" means the benches simul
        (note "dec to valid margin with the real fan-out").
      - ``make strongarm-margin`` at tt and at ss and ff with each supply and temperature crossing, nominal and
        mismatch seeds 1 to 3: 36 runs on commit 4acd4a4, no wrong capture, least margin 0.544 ns (ff, 1.98 V,
-       -20 C, seed 1), on the schematic of ``strongarm``.
+       -20 C, seed 1), on the schematic of ``strongarm``. The bench also prints the lead of ``dec`` before
+       ``valid``, which the flow's constraints take (MR2): 1.541 ns at ss and 0.755 ns at ff with the routed
+       wire of ``valid``.
    * - CR3
      - medium
      - ``noise`` integrated from 250 kHz, biased from ideal sources and held the aux gates with dividers.
@@ -183,6 +188,7 @@ closing them found three more, CR11 to CR13. "Extracted" means the benches simul
        runs; bias from the ``bias`` cell; aux gates at the DCIA's held output (note "Noise integrated above the
        offset loop's corner").
      - ``noise`` at every corner in CI, extracted. 99.4, 102.7 and 102.8 uV at tt, ss and ff, from 34.2, 26.4 and 42.1 kHz (CI run of commit 4acd4a4).
+       The model's fit runs the same deck for each sample and takes its comparator noise from this estimate.
    * - CR4
      - medium
      - ``recovery``, ``supply`` and the settling run of ``levels`` ran at the default tolerance without a check.
@@ -261,3 +267,68 @@ closing them found three more, CR11 to CR13. "Extracted" means the benches simul
      - Two differential current injections, one at each end of the forward path (note "Offset loop margin measured
        without a cut").
      - ``dcia_loop`` in CI.
+
+Findings of the review of the model plan
+----------------------------------------
+
+The model plan was reviewed with short numpy models of a 10-bit SAR before the model was written. Each finding is
+answered in ``model/himmel_sar.sv``, ``model/fit.py`` and the benches that run them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - MR1
+     - high
+     - A residue from the fitted bit capacitances alone misses the transistors' gain error of +2.4 to +3.8%,
+       which comes from top-plate capacitance beyond the CDAC, so the model's codes would differ by 10 to 18
+       LSB at the ends of the range.
+     - The model solves the charge on each top plate with the nine bit capacitances, measured with the top
+       plates held at VCM, and the voltage-dependent parasitic ``C_p(v)`` from an AC sweep of the top plate
+       with the sampler open. Nothing is fitted from the codes.
+     - ``levels`` prints ``model_error_lsb`` and ``model_gain_error_pct`` beside ``gain_error_pct``. At ss all
+       eight codes agreed (2.430% for both); at tt the model gave 1 LSB more at -1.05 and -0.70 V and 3.089%
+       against 3.215% (note "Block fits of the model").
+   * - MR2
+     - high
+     - With ``valid`` as a clock and an ordinary input delay, the flow checks ``dec`` against the next edge of
+       ``valid`` and hold repair may add delay on ``dec``.
+     - ``valid`` is a clock rising the latch delay after the falling edge of ``clk``; ``dec`` has an input
+       delay of the period less the lead measured by ``make strongarm-margin``, so it is checked against the
+       edge that captures it; ``dec`` and ``valid`` are dont-touch, so no repair buffers them.
+     - The ``flow`` bench prints ``dec_slack_ns``: 0.120 ns at the slow and 0.273 ns at the fast corner, and
+       -0.201 ns with the slow library at -40 C, which is open (note "Timing of dec against valid in the
+       logic's flow").
+   * - MR3
+     - high
+     - The kit draws MIM mismatch inside ngspice, so a model that reads capacitors from the netlist text has
+       none, and the size of the mismatch depends on the model file (0.2% for a 2.4 um unit in the combined
+       models, 1.2% in the separate MIM model file).
+     - Each bit's capacitance is measured by charge for every sample. The datasheet gives the SNDR with each
+       bit's deviation scaled to the larger figure. A planted fault moves two units of b8 onto b7's bottom
+       plate.
+     - The ``model`` bench at four samples a corner; ``make mismatch-figure``; the fault
+       ``tests/faults/cdac_msb_units_on_bit7.patch``, which must fail ``sndr``.
+   * - MR4
+     - medium
+     - A short sine run cannot separate the third harmonic of the bin-509 tone, and an always-on run misses
+       the pedestal and the droop over ten hold cycles.
+     - The tracking term from one period of an always-on sampler, the pedestal and droop from a clocked run at
+       five DC levels, and once at each corner a coherent clocked transistor record of 64 conversions beside
+       the model's figure for the same record.
+     - ``make sampler-record``: held-value SNDR of 81.8, 71.3 and 78.9 dB on transistors against 82.1, 72.5
+       and 80.4 dB in the model at tt, ss and ff, residual 28 to 51 uV rms (note "Block fits of the model").
+   * - MR5
+     - medium
+     - The chopper residual lands in the single fs/2 bin, so dropping or doubling it moves the SNDR by up to
+       1.5 dB; a record from reset smears the decaying alternating offset; a model with one integrator per
+       chopper state nulls the half-sum that the circuit keeps.
+     - ``scripts/spectrum.py`` counts fs/2 once and excludes DC; the record starts after 32 conversions; the
+       model has one demodulated integrator.
+     - ``tests/test_spectrum.py`` (alternating sequence, DC, decaying burst, factor-of-2 and wrong-bin cases)
+       and ``tests/test_model_loop.py`` ((1 - a)^n from 10 mV, half-difference to zero, half-sum kept).
