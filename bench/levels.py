@@ -4,6 +4,7 @@
 import csv
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -89,7 +90,7 @@ def converter_state(names, rows, slow):
     return start
 
 
-def converter_deck(environment, levels, start, dcia_reset_s=0.0):
+def converter_deck(environment, levels, start, dcia_reset_s=0.0, progress_steps=0):
     """Whole converter from a logic reset, with the comparator started from its settled state."""
     vdd = float(environment["SIGNOFF_VDD"])
     vref = float(environment["SIGNOFF_VREF"])
@@ -135,7 +136,17 @@ def converter_deck(environment, levels, start, dcia_reset_s=0.0):
         ".control",
         "save d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 i(vsupply) i(vref_src) "
         + " ".join(f"v(xadc.xcore.{node})" for node in slow_nodes(environment) if start),
-        f"tran {benchdeck.TRAN_STEP} {end:.6e}",
+    ]
+    if progress_steps:
+        # Stop the transient at even steps and say how far it has come
+        stops = [end * step / progress_steps for step in range(1, progress_steps)]
+        lines += [f"stop when time = {stops[0]:.6e}", f"tran {benchdeck.TRAN_STEP} {end:.6e}"]
+        for step, next_stop in enumerate(stops[1:] + [None], start=1):
+            lines.append(f'echo "convert: {100 * step // progress_steps}% of {end * 1e6:.2f} us simulated"')
+            lines += ([f"stop when time = {next_stop:.6e}"] if next_stop else []) + ["resume"]
+    else:
+        lines.append(f"tran {benchdeck.TRAN_STEP} {end:.6e}")
+    lines += [
         f"meas tran supply_a avg i(vsupply) from={begin:.6e} to={stop:.6e}",
         f"meas tran reference_a avg i(vref_src) from={begin:.6e} to={stop:.6e}",
     ]
@@ -150,9 +161,10 @@ def converter_deck(environment, levels, start, dcia_reset_s=0.0):
     return "\n".join(lines)
 
 
-def convert(environment, group, levels, start, dcia_reset_s=0.0):
+def convert(environment, group, levels, start, dcia_reset_s=0.0, progress_steps=0):
     folder = Path(environment["SIGNOFF_DIR"]) / f"levels{group}"
-    log = spicerun.run(converter_deck(environment, levels, start, dcia_reset_s), folder, timeout_s=4 * 3600)
+    deck = converter_deck(environment, levels, start, dcia_reset_s, progress_steps)
+    log = spicerun.run(deck, folder, timeout_s=4 * 3600)
     found = spicerun.figures(log)
     vdd = float(environment["SIGNOFF_VDD"])
     codes = []
@@ -178,11 +190,31 @@ def convert(environment, group, levels, start, dcia_reset_s=0.0):
     return codes, power, starts
 
 
+def report_progress(log, finished):
+    """Print the run's progress lines as ngspice writes them."""
+    printed = 0
+    while not finished.wait(2.0):
+        if log.is_file():
+            lines = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("convert:")]
+            for line in lines[printed:]:
+                print(line, flush=True)
+            printed = len(lines)
+
+
 def single(level):
     """One conversion at typical outside signoff, with the integrators reset at the start."""
     environment = benchdeck.standalone_environment(benchdeck.ROOT / "build" / "convert")
-    print(f"convert: {level:+.4f} V at typical, one conversion after reset")
-    codes, power, _ = convert(environment, 0, [level], {}, dcia_reset_s=150e-9)
+    print(f"convert: {level:+.4f} V at typical, one conversion after reset", flush=True)
+    log = Path(environment["SIGNOFF_DIR"]) / "levels0" / "run.log"
+    log.unlink(missing_ok=True)
+    finished = threading.Event()
+    watcher = threading.Thread(target=report_progress, args=(log, finished))
+    watcher.start()
+    try:
+        codes, power, _ = convert(environment, 0, [level], {}, dcia_reset_s=150e-9, progress_steps=10)
+    finally:
+        finished.set()
+        watcher.join()
     print(f"convert: power {power * 1e6:.1f} uW")
     print(f"code = {codes[0]}")
 
