@@ -8,9 +8,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 import benchdeck  # noqa: E402
+import fit  # noqa: E402
 import linefit  # noqa: E402
+import run  # noqa: E402
 import spicerun  # noqa: E402
 
 # Alternating signs; codes 341 and 682 at the typical gain (+3.2%), +0.30 V, and 0.875 V on inp at +0.55 V
@@ -178,6 +181,45 @@ def convert(environment, group, levels, start, dcia_reset_s=0.0):
     return codes, power, starts
 
 
+def code_error(model_codes, codes):
+    """Largest code difference between the model and the transistors, level by level."""
+    if len(model_codes) != len(codes) or not codes:
+        raise ValueError(f"{len(model_codes)} model codes against {len(codes)} transistor codes")
+    return max(abs(model - code) for model, code in zip(model_codes, codes))
+
+
+def compare_model(environment, codes):
+    """Fit the blocks at this corner, convert the same levels on the model and print its agreement."""
+    folder = Path(environment["SIGNOFF_DIR"])
+    print(f"levels: block fits for the model at {environment['SIGNOFF_CORNER']}", flush=True)
+    parameters = fit.fit(environment, folder)
+    fit.write(parameters, folder / "fit.json")
+    model_codes = run.convert_levels(parameters, folder / "model", LEVELS_V)
+    for level, code, model_code in zip(LEVELS_V, codes, model_codes):
+        print(f"levels: {level:+.4f} V -> transistors {code}, model {model_code}")
+    result = linefit.fit(list(zip(LEVELS_V, model_codes)))
+    print(f"model_error_lsb = {code_error(model_codes, codes)}")
+    print(f"model_gain_error_pct = {result['gain_error_pct']:.3f}")
+
+
+def model_only(folder, corner):
+    """The model part alone, against the codes of a finished levels run in its folder."""
+    folder = Path(folder)
+    levels = linefit.read_levels(folder / "levels.csv")
+    if [level for level, _ in levels] != LEVELS_V:
+        raise RuntimeError(f"{folder / 'levels.csv'} holds other levels than {LEVELS_V}")
+    setting = fit.CORNERS[corner]
+    environment = {"SIGNOFF_DIR": str(folder / "model_only"), "SIGNOFF_HEADER": str(folder / "header.spice"),
+                   "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_CORNER": fit.SIGNOFF_NAMES[corner],
+                   "SIGNOFF_VDD": str(setting["vdd"]), "SIGNOFF_VREF": "1.2", "SIGNOFF_TEMP": str(setting["temp"]),
+                   "SIGNOFF_SEED": "0"}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(environment[name]).is_file():
+            raise RuntimeError(f"the levels run in {folder} left no {Path(environment[name]).name}")
+    compare_model(environment, [code for _, code in levels])
+    spicerun.print_usage("levels model", environment["SIGNOFF_DIR"])
+
+
 def single(level):
     """One conversion at typical outside signoff, with the integrators reset at the start."""
     environment = benchdeck.standalone_environment(benchdeck.ROOT / "build" / "convert")
@@ -190,6 +232,9 @@ def single(level):
 def main():
     if len(sys.argv) == 3 and sys.argv[1] == "--single":
         single(float(sys.argv[2]))
+        return
+    if len(sys.argv) == 4 and sys.argv[1] == "--model-only":
+        model_only(sys.argv[2], sys.argv[3])
         return
     environment = benchdeck.signoff_environment()
     corner = environment["SIGNOFF_CORNER"]
@@ -240,6 +285,9 @@ def main():
     print(f"fit_error_lsb = {result['fit_error_lsb']:.3f}")
     print(f"gain_error_pct = {result['gain_error_pct']:.3f}")
     print(f"power_uw = {1e6 * sum(powers) / len(powers):.1f}")
+
+    # Compare the model, fitted at this corner, on the same levels
+    compare_model(environment, codes)
     spicerun.print_usage("levels", environment["SIGNOFF_DIR"], at_once)
     if worst > LIMIT_MV:
         sys.exit(f"levels: a slow node started {worst:.3f} mV from its settled value, more than {LIMIT_MV} mV")

@@ -48,6 +48,9 @@ HOLD_RELTOL = 1e-4
 OFFSET_SEARCH_V = 40e-3
 OFFSET_STEPS = 14
 
+# Run folders of the fits, one level below the bench's own folder
+RUNS = ("charge", "parasitic", "tracking", "hold", "offset", "noise")
+
 # Standalone corners, as the make targets run them
 CORNERS = {
     "tt": {"lib": "tt", "vdd": 1.8, "temp": 27.0, "rescap": None},
@@ -197,7 +200,11 @@ def solve_bits(found, side):
 
 
 def fit_bits(environment, folder):
-    found = spicerun.figures(spicerun.run(charge_deck(environment), folder / "charge"))
+    return bits_from(spicerun.figures(spicerun.run(charge_deck(environment), folder / "fit_charge")))
+
+
+def bits_from(found):
+    """Bit capacitances per side and the VCM level from the charge run's figures."""
     capacitance = {side: solve_bits(found, side) for side in "pn"}
     if "at0_vcm" not in found:
         raise RuntimeError("charge run printed no VCM")
@@ -247,8 +254,12 @@ def parasitic_deck(environment):
 
 
 def fit_parasitic(environment, folder, bits):
-    found = spicerun.figures(spicerun.run(parasitic_deck(environment), folder / "parasitic"))
-    vref = float(environment["SIGNOFF_VREF"])
+    found = spicerun.figures(spicerun.run(parasitic_deck(environment), folder / "fit_parasitic"))
+    return parasitic_from(found, bits, float(environment["SIGNOFF_VREF"]))
+
+
+def parasitic_from(found, bits, vref):
+    """Top-plate capacitance beyond the bits, per side against its own voltage."""
     result = {"v": [], "p": [], "n": []}
     for index, level in enumerate(PARASITIC_GRID_V):
         for side in "pn":
@@ -259,9 +270,10 @@ def fit_parasitic(environment, folder, bits):
         # The n side sits at vref - v while the p side is at v; file each under its own voltage.
         result["p"].append(found[f"ctop_p{index}"] - sum(bits["p"]))
     for level in PARASITIC_GRID_V:
-        index = PARASITIC_GRID_V.index(round(vref - level, 3)) if round(vref - level, 3) in PARASITIC_GRID_V else None
-        if index is None:
+        mirror = round(vref - level, 3)
+        if mirror not in PARASITIC_GRID_V:
             raise RuntimeError(f"the parasitic grid is not symmetric about {vref / 2} V")
+        index = PARASITIC_GRID_V.index(mirror)
         result["n"].append(found[f"ctop_n{index}"] - sum(bits["n"]))
     for side in "pn":
         if min(result[side]) <= 0:
@@ -316,7 +328,7 @@ def tracking_deck(environment):
 
 
 def tau_on_grid(level, rate, error, grid):
-    """tau at each grid voltage from a local fit of error = c0 + c1 (v - v_k) - tau dv/dt."""
+    """tau at each grid voltage from a local fit of error = c0 + c1 (v - v_k) - (tau + t1 (v - v_k)) dv/dt."""
     spacing = grid[1] - grid[0]
     taus = []
     for centre in grid:
@@ -324,14 +336,15 @@ def tau_on_grid(level, rate, error, grid):
         if numpy.count_nonzero(near & (rate > 0)) < 4 or numpy.count_nonzero(near & (rate < 0)) < 4:
             raise RuntimeError(f"too few rising or falling points near {centre:.3f} V for the tracking fit")
         weight = 1 - numpy.abs(level[near] - centre) / spacing
-        basis = numpy.column_stack([numpy.ones(weight.size), level[near] - centre, -rate[near]])
+        offset = level[near] - centre
+        basis = numpy.column_stack([numpy.ones(weight.size), offset, -rate[near], -offset * rate[near]])
         solution, *_ = numpy.linalg.lstsq(basis * weight[:, None], error[near] * weight, rcond=None)
         taus.append(float(solution[2]))
     return taus
 
 
 def fit_tracking(environment, folder):
-    run_folder = folder / "tracking"
+    run_folder = folder / "fit_tracking"
     spicerun.run(tracking_deck(environment), run_folder)
     names, rows = spicerun.read_ascii_raw((run_folder / "tracking.raw").read_text())
     data = numpy.array(rows)
@@ -410,8 +423,12 @@ def hold_deck(environment):
 
 
 def fit_hold(environment, folder):
-    found = spicerun.figures(spicerun.run(hold_deck(environment), folder / "hold"))
-    vref = float(environment["SIGNOFF_VREF"])
+    found = spicerun.figures(spicerun.run(hold_deck(environment), folder / "fit_hold"))
+    return hold_from(found, float(environment["SIGNOFF_VREF"]))
+
+
+def hold_from(found, vref):
+    """Pedestal and droop per side against its own input voltage."""
     levels = pedestal_levels(vref)
     span = benchdeck.edge_time(1, 11, falling=True) - benchdeck.edge_time(1, 2, falling=True)
     by_side = {"p": {}, "n": {}}
@@ -436,7 +453,7 @@ def fit_hold(environment, folder):
     return pedestal, droop
 
 
-# Comparator offsets, correction limit, loop factor and noise
+# Comparator offsets, loop factor and noise
 
 def comparator_dc_lines(environment, controls):
     vref = float(environment["SIGNOFF_VREF"])
@@ -499,7 +516,11 @@ def offset_deck(environment):
 
 
 def fit_offsets(environment, folder):
-    found = spicerun.figures(spicerun.run(offset_deck(environment), folder / "offset"))
+    return offsets_from(spicerun.figures(spicerun.run(offset_deck(environment), folder / "fit_offset")))
+
+
+def offsets_from(found):
+    """Each chopper state's offset, as the decision adds it, from the bisection's thresholds."""
     offsets = {}
     for label, state in (("high", 1), ("low", -1)):
         names = [f"threshold_{label}", f"top_{label}", f"bottom_{label}"]
@@ -528,7 +549,11 @@ def noise_deck(environment):
 
 
 def fit_loop(environment, folder):
-    found = spicerun.figures(spicerun.run(noise_deck(environment), folder / "noise"))
+    return loop_from(spicerun.figures(spicerun.run(noise_deck(environment), folder / "fit_noise")))
+
+
+def loop_from(found):
+    """Loop factor and input-referred noise in volts."""
     missing = [name for name in ("loop_factor", "comparator_uv") if name not in found]
     if missing:
         raise RuntimeError(f"noise run printed no {', '.join(missing)}")
@@ -537,15 +562,28 @@ def fit_loop(environment, folder):
     return found["loop_factor"], found["comparator_uv"] * 1e-6
 
 
+def setting(environment, name):
+    """A signoff setting from the environment dictionary, or else from the process environment."""
+    value = environment.get(name) or os.environ.get(name)
+    if value is None:
+        raise RuntimeError(f"{name} is unset")
+    return value
+
+
+def sample(environment):
+    """The mismatch sample; a run without one is nominal."""
+    return int(environment.get("SIGNOFF_SEED") or os.environ.get("SIGNOFF_SEED") or 0)
+
+
 def fit(environment, folder):
     """Every block fit at the environment's corner and sample, as a fit.json dictionary."""
     folder = Path(folder)
     started = time.time()
     parameters = {
         "corner": environment["SIGNOFF_CORNER"],
-        "sample": int(environment.get("SIGNOFF_SEED") or 0),
+        "sample": sample(environment),
         "vdd": float(environment["SIGNOFF_VDD"]),
-        "temp_c": float(environment.get("SIGNOFF_TEMP") or 27.0),
+        "temp_c": float(setting(environment, "SIGNOFF_TEMP")),
         "vref": float(environment["SIGNOFF_VREF"]),
     }
 
@@ -579,7 +617,7 @@ def fit(environment, folder):
     log("loop factor and noise")
     parameters["loop_factor"], parameters["noise_rms_v"] = fit_loop(environment, folder)
 
-    _, cpu, _ = spicerun.usage(folder)
+    cpu = sum(spicerun.cpu_seconds(folder / f"fit_{name}") for name in RUNS)
     parameters["fit_cpu_s"] = cpu
     log(f"{cpu:.1f} s of ngspice CPU in {time.time() - started:.0f} s")
     return parameters
@@ -635,7 +673,7 @@ def main():
         environment = standalone(arguments.corner, folder)
     else:
         environment = benchdeck.signoff_environment()
-        folder = Path(environment["SIGNOFF_DIR"]) / "fit"
+        folder = Path(environment["SIGNOFF_DIR"])
     parameters = fit(environment, folder)
     write(parameters, arguments.out or folder / "fit.json")
     print_summary(parameters)
