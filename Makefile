@@ -248,3 +248,23 @@ duty: build
 	  grep -E '^row |mismatch' build/duty/$$corner.log; \
 	done; \
 	exit $$failed
+
+# Block fits of the model at one corner outside signoff, on the schematic leaves (CORNER=tt|ss|ff)
+.PHONY: fit linearity sampler-record mismatch-figure
+fit: build
+	$(PYTHON) -u model/fit.py --corner $(CORNER)
+
+# INL and DNL of the model from a 2^18-conversion sine histogram, by code in build/linearity_$(CORNER).csv
+linearity: fit
+	$(PYTHON) -u model/records.py linearity $(CORNER)
+
+# A coherent clocked transistor record of the sampler against the model's sampler terms
+sampler-record: fit
+	$(PYTHON) -u model/records.py sampler-record $(CORNER)
+
+# The model's SNDR with the MIM mismatch of the kit's separate model file, from the fits of one corner's
+# model bench (MODEL_RUN=its spec/model folder, CORNER_NAME=the signoff corner)
+MODEL_RUN ?= build/signoff/himmel_sar/spec/model
+CORNER_NAME ?= ss_1v62_m20c
+mismatch-figure:
+	$(PYTHON) -u model/records.py mismatch $(sort $(dir $(wildcard $(MODEL_RUN)/$(CORNER_NAME)_sample_*/fit.json)))

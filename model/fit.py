@@ -46,7 +46,7 @@ HOLD_RELTOL = 1e-4
 
 # DC offset search
 OFFSET_SEARCH_V = 40e-3
-OFFSET_STEPS = 14
+OFFSET_STEPS = 12
 
 # Run folders of the fits, one level below the bench's own folder
 RUNS = ("charge", "parasitic", "tracking", "hold", "offset", "noise")
@@ -471,13 +471,14 @@ def comparator_dc_lines(environment, controls):
 
 
 def threshold_lines(label):
-    """Bisect the input for the preamplifier's zero crossing, one operating point a step.
+    """Bisect the input for the preamplifier's zero crossing, one operating point a step, then interpolate.
 
     A DC sweep is avoided because every point of it falls back to gmin stepping here."""
     return [
         f"let lo = {-OFFSET_SEARCH_V}",
         f"let hi = {OFFSET_SEARCH_V}",
-        "let rising = 0",
+        "let out_lo = 0",
+        "let out_hi = 0",
         f"repeat {OFFSET_STEPS}",
         "  let mid = (lo + hi) / 2",
         "  alter vdiff dc = $&mid",
@@ -485,20 +486,19 @@ def threshold_lines(label):
         "  let out = v(xcore.prep) - v(xcore.pren)",
         "  if out gt 0",
         "    let hi = mid",
+        "    let out_hi = out",
         "  else",
         "    let lo = mid",
+        "    let out_lo = out",
         "  end",
         "end",
         f"let threshold_{label} = (lo + hi) / 2",
-        f"print threshold_{label}",
-        f"alter vdiff dc = {OFFSET_SEARCH_V}",
-        "op",
-        f"let top_{label} = v(xcore.prep) - v(xcore.pren)",
-        f"print top_{label}",
-        f"alter vdiff dc = {-OFFSET_SEARCH_V}",
-        "op",
-        f"let bottom_{label} = v(xcore.prep) - v(xcore.pren)",
-        f"print bottom_{label}",
+        "if out_hi - out_lo gt 0",
+        f"  let threshold_{label} = lo - out_lo * (hi - lo) / (out_hi - out_lo)",
+        "end",
+        f"let out_lo_{label} = out_lo",
+        f"let out_hi_{label} = out_hi",
+        f"print threshold_{label} out_lo_{label} out_hi_{label}",
     ]
 
 
@@ -523,11 +523,13 @@ def offsets_from(found):
     """Each chopper state's offset, as the decision adds it, from the bisection's thresholds."""
     offsets = {}
     for label, state in (("high", 1), ("low", -1)):
-        names = [f"threshold_{label}", f"top_{label}", f"bottom_{label}"]
+        names = [f"threshold_{label}", f"out_lo_{label}", f"out_hi_{label}"]
         missing = [name for name in names if name not in found]
         if missing:
             raise RuntimeError(f"offset run printed no {', '.join(missing)}")
-        if not found[f"top_{label}"] > 0 > found[f"bottom_{label}"]:
+
+        # Both ends of the last bracket must have been run, with the output on either side of zero
+        if not found[f"out_hi_{label}"] > 0 >= found[f"out_lo_{label}"]:
             raise RuntimeError(f"preamplifier output does not cross zero in the search range in chopper state {state}")
         if abs(found[f"threshold_{label}"]) > 0.99 * OFFSET_SEARCH_V:
             raise RuntimeError(f"offset in chopper state {state} reached the end of the search range")

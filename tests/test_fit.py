@@ -161,7 +161,7 @@ class ComparatorFitTest(unittest.TestCase):
     def test_no_crossing_fails(self):
         print("fit: a preamplifier output that does not change sign fails")
         found = spicerun.figures((CASES / "fit_offset.log").read_text())
-        found["bottom_high"] = 0.2
+        found["out_lo_high"] = 0.2
         with self.assertRaises(RuntimeError):
             fit.offsets_from(found)
 
