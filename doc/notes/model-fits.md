@@ -1,0 +1,59 @@
+# Block fits of the model
+
+`model/fit.py` fits the real-number model at the corner and sample that signoff gives the `model` and `levels`
+benches. It runs six short ngspice decks on the blocks that the bench lists and writes `fit.json`.
+
+| Run | Blocks | What it gives |
+|---|---|---|
+| charge | CDAC with its switches, `vcm_gen`, supply and reference | each bit's capacitance per side, VCM |
+| parasitic | CDAC, open sampler, comparator in reset | top-plate capacitance beyond the bits, 0 to 1.2 V |
+| tracking | always-on sampler into the CDAC and comparator input | tau against each side's voltage |
+| hold | clocked sampler, five DC levels | pedestal at f2 and droop from f2 to f11 |
+| offset | comparator with the integrators reset | each chopper state's offset |
+| noise | the `noise` bench's deck | loop factor, `.noise` estimate in the band of the noise bench |
+
+The first versions of three fits failed. Each is described below with the run that showed it.
+
+## Charge lost to the VCM divider
+
+The first charge run (tt, nominal, 2026-12-25, working tree on commit f5084f9) read the bits as 1, 2.87, 6.46,
+13.5 ... 443.8 units and the unit as 7.50 fF, against 13.005 fF for a nominal 2.4 um unit. Every step moved VCM
+by about 0.55 mV, because the switch leaving VCM kicks it and its `res_high_po` divider recovers over
+microseconds. The plates still on VCM then moved with it during the window and took back about 3 fC from the
+top-plate source. The fit now records every bottom plate and VCM at each window boundary and solves the nine
+charges as one linear system, with the dummy unit taken as one bit-0 unit. It also needs `reltol = 1e-4` and
+`chgtol = 1e-18`. At `reltol = 1e-3` the same nominal run read 11.6 fF and 286.7 units for bit 8. After the
+fix the nominal run read 13.0095 fF and 1, 1.9975, 4.0006 ... 255.914 units (bit 8 at 3329.3 fF against
+3329.3 fF nominal).
+
+## VCM recovering from the operating point
+
+The first hold run started with the sampler off, so the operating point left the top plates away from the
+input. When the sampler closed, the common-mode step kicked VCM, and the held plates followed its recovery.
+At tt (nominal, 2026-12-25, working tree on commit f5084f9) the first conversion gave a droop of 25,600 V/s
+and the mid level 1,340 V/s. The sampler is now on from time zero, so VCM starts settled. The same run then
+gave 169 V/s at 0.065 V and 86 V/s at 0.6 V. The remaining common droop is the top plates following VCM after
+the sampler's own charge injection, as in the converter.
+
+## DC sweep of the comparator falling back to gmin stepping
+
+A DC sweep of the input over +-40 mV took 843 iterations a point (81 points, 68,288 iterations), and the two
+chopper states' coarse and fine sweeps took 576 s of CPU on the schematic comparator (tt, seed 3,
+2026-12-25, working tree on commit f5084f9). One operating point alone took 777 iterations. The offset is now
+bisected with one operating point a step and interpolated in the last bracket. The same sample then took 8.1 s
+and gave -5.3310 and +5.1689 mV for the two states, within 0.2 uV of a 17-step bisection.
+
+## Results
+
+The `model` bench at four samples a corner, with `cmp_core` extracted (`signoff sim`, 2026-12-25):
+
+| Corner | SNDR | Fit CPU a sample |
+|---|---|---|
+| tt | 57.19 to 57.58 dB | 81 to 91 s |
+| ss_1v62_m20c | 58.00 to 58.35 dB | 86 to 103 s |
+| ff_1v98_85c | 59.37 to 59.70 dB | 77 to 80 s |
+
+The third harmonic sets the figure at tt (-59.9 dBc on sample 1). It comes from the voltage dependence of the
+top-plate parasitic, which falls from about 426 fF at 0 V to 270 fF at 0.7 V on the extracted core. With
+the same sample's parasitic held at its mean, the model gives 61.3 dB and the third harmonic falls to -83.9 dBc.
+A flat tau changes nothing, and without the pedestal the figure rises by 0.2 dB.
