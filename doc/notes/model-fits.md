@@ -45,15 +45,29 @@ and gave -5.3310 and +5.1689 mV for the two states, within 0.2 uV of a 17-step b
 
 ## Results
 
-The `model` bench at four samples a corner, with `cmp_core` extracted (`signoff sim`, 2026-12-25):
+The `model` bench at four samples a corner, with `cmp_core` extracted (`signoff sim`, 2026-12-25, commit
+61271d8). The CPU is ngspice's for the six fits of one sample.
 
-| Corner | SNDR | Fit CPU a sample |
-|---|---|---|
-| tt | 57.19 to 57.58 dB | 81 to 91 s |
-| ss_1v62_m20c | 58.00 to 58.35 dB | 86 to 103 s |
-| ff_1v98_85c | 59.37 to 59.70 dB | 77 to 80 s |
+| Corner | SNDR | SFDR | Loop factor | Noise (.noise estimate) | Fit CPU a sample |
+|---|---|---|---|---|---|
+| tt | 57.20 to 57.58 dB | 59.9 to 60.4 dB | 0.40 to 0.46 | 94.6 to 104.7 uV | 71 to 74 s |
+| ss_1v62_m20c | 58.01 to 58.35 dB | 62.1 to 62.7 dB | 0.29 to 0.38 | 95.9 to 107.4 uV | 79 to 84 s |
+| ff_1v98_85c | 59.37 to 59.70 dB | 65.0 to 65.5 dB | 0.52 to 0.55 | 98.1 to 106.9 uV | 65 to 69 s |
+
+On sample 1 at tt the fits took 19.0 s (charge), 15.5 s (parasitic), 9.3 s (tracking), 9.0 s (hold), 12.2 s
+(offset) and 9.4 s (noise). The fits are above the one CPU-minute a sample that the plan allows.
 
 The third harmonic sets the figure at tt (-59.9 dBc on sample 1). It comes from the voltage dependence of the
-top-plate parasitic, which falls from about 426 fF at 0 V to 270 fF at 0.7 V on the extracted core. With
-the same sample's parasitic held at its mean, the model gives 61.3 dB and the third harmonic falls to -83.9 dBc.
-A flat tau changes nothing, and without the pedestal the figure rises by 0.2 dB.
+top-plate parasitic, which falls from about 426 fF at 0 V to 270 fF at 0.7 V on the extracted core (169 fF at
+0.6 V on the schematic core, so about 120 fF of it is the drawn core's input wiring). With the same sample's
+parasitic held at its mean, the model gives 61.3 dB and the third harmonic falls to -83.9 dBc. A flat tau
+changes nothing, and without the pedestal the figure rises by 0.2 dB.
+
+`levels` compares the model with the transistors on the comparator's schematic. At ss_1v62_m20c
+(`signoff sim`, 2026-12-25, commit 0e3ac76) every one of the eight codes agreed and both gain errors were
+2.430%. At tt the model part alone (`bench/levels.py --model-only`) against a levels run of commit f5084f9
+gave codes 49 and 204 against the transistors' 48 and 203 at -1.05 and -0.70 V, the rest equal, and a gain
+error of 3.089% against 3.215%.
+
+With each bit's deviation scaled by 6, as the kit's separate MIM model file would give it, the model's SNDR
+at tt is 55.89, 57.66, 58.25 and 57.75 dB on the four samples of the run above (`make mismatch-figure`).
