@@ -147,11 +147,22 @@ def sampler_record(corner):
     measured = spectrum.analyse(transistors, signal_bin=RECORD_CYCLES, full_scale=full_scale)
     modelled = spectrum.analyse(model, signal_bin=RECORD_CYCLES, full_scale=full_scale)
     difference = numpy.array(transistors) - numpy.array(model)
+
+    # Take off the best-fit sampling delay, which shifts the tone's phase and distorts nothing
+    amplitude = fit.tone_amplitude_v(parameters["vref"])
+    omega = 2 * math.pi * record_hz()
+    slope = [amplitude * omega * math.cos(omega * sample_time(conversion))
+             for conversion in range(1, RECORD_CONVERSIONS + 1)]
+    basis = numpy.column_stack([numpy.ones(RECORD_CONVERSIONS), slope])
+    solution, *_ = numpy.linalg.lstsq(basis, difference, rcond=None)
+    residual = difference - basis @ solution
     print(f"record_sndr_db = {measured['sndr_db']:.2f}")
     print(f"record_sfdr_db = {measured['sfdr_db']:.2f}")
     print(f"model_record_sndr_db = {modelled['sndr_db']:.2f}")
     print(f"model_record_sfdr_db = {modelled['sfdr_db']:.2f}")
     print(f"record_difference_rms_uv = {1e6 * numpy.std(difference):.1f}")
+    print(f"record_delay_ns = {-1e9 * solution[1]:.3f}")
+    print(f"record_residual_rms_uv = {1e6 * numpy.std(residual):.1f}")
     spicerun.print_usage("sampler-record", folder)
 
 
