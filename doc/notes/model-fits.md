@@ -65,9 +65,34 @@ changes nothing, and without the pedestal the figure rises by 0.2 dB.
 
 `levels` compares the model with the transistors on the comparator's schematic. At ss_1v62_m20c
 (`signoff sim`, 2026-12-25, commit 0e3ac76) every one of the eight codes agreed and both gain errors were
-2.430%. At tt the model part alone (`bench/levels.py --model-only`) against a levels run of commit f5084f9
-gave codes 49 and 204 against the transistors' 48 and 203 at -1.05 and -0.70 V, the rest equal, and a gain
-error of 3.089% against 3.215%.
+2.430%. At tt the model part alone (`bench/levels.py --model-only`, commit 05a9505) against a levels run of
+commit f5084f9 gave codes 49 and 204 against the transistors' 48 and 203 at -1.05 and -0.70 V, the rest
+equal, and a gain error of 3.089% against 3.215%. That is 1 LSB, exactly the limit.
+
+## Records outside CI
+
+The fits for these ran outside signoff on the schematic leaves, nominal, with `model/fit.py --corner`
+(2026-12-25, commit 61271d8). `make sampler-record` clocks the sampler into the CDAC and comparator load
+through 64 conversions of a -1 dBFS tone with 15 cycles, reads the held difference at f2, and puts the
+model's sampler terms with the same fit beside it. The transistors sample about 0.1 to 0.6 ns after the
+edge that the model takes, which only shifts the tone's phase, so the residual is given after the best-fit
+delay (commit 05a9505).
+
+| Corner | Held-value SNDR, transistors | Model | Delay | Residual rms |
+|---|---|---|---|---|
+| tt | 81.83 dB | 82.09 dB | 0.264 ns | 27.7 uV |
+| ss | 71.28 dB | 72.47 dB | 0.643 ns | 51.1 uV |
+| ff | 78.87 dB | 80.37 dB | 0.125 ns | 34.0 uV |
+
+`make linearity` runs the model on 2^18 conversions of a +0.5 dBFS sine in bin 65151 and writes INL and DNL
+by code to `build/linearity_CORNER.csv` (commit 61271d8, nominal fits, so no capacitor mismatch).
+
+| Corner | DNL | INL | Missing codes |
+|---|---|---|---|
+| tt | -0.060 to +0.055 LSB | -0.813 to +0.810 LSB | 0 |
+| ss | -0.050 to +0.061 LSB | -0.666 to +0.653 LSB | 0 |
+| ff | -0.052 to +0.077 LSB | -0.521 to +0.526 LSB | 0 |
+
 
 With each bit's deviation scaled by 6, as the kit's separate MIM model file would give it, the model's SNDR
 at tt is 55.89, 57.66, 58.25 and 57.75 dB on the four samples of the run above (`make mismatch-figure`).
