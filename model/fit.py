@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -28,6 +27,9 @@ AMPLITUDE_DBFS = -1.0
 STEP_START_S = 40e-9
 STEP_SPACING_S = 25e-9
 STEP_MARGIN_S = 5e-9
+
+# The charge is the integral of the source's current, so the solver's tolerances set the small bits'
+# accuracy; reltol = 1e-3 misreads the unit by 11% (note 'Block fits of the model').
 CHARGE_RELTOL = 1e-4
 
 # Top-plate voltages of the parasitic sweep, and its test frequency
