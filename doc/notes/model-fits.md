@@ -69,6 +69,14 @@ changes nothing, and without the pedestal the figure rises by 0.2 dB.
 commit f5084f9 gave codes 49 and 204 against the transistors' 48 and 203 at -1.05 and -0.70 V, the rest
 equal, and a gain error of 3.089% against 3.215%. That is 1 LSB, exactly the limit.
 
+At ff_1v98_85c (`signoff sim`, 2026-12-25, commit 05a9505) the model missed by 2 LSB. It gave 934 and 756
+against the transistors' 932 and 754 at +0.95 and +0.55 V, and 45 and 341 against 46 and 342 at -1.05 and
+-0.3846 V, so its gain error is 4.093% against 3.768%. The cause is not found. The pedestal alone adds about
+0.17% of gain at ff (it rises by 1.8 mV per side across the swing), and it is fitted with `smp` driven from a
+bench source with 0.2 ns edges through 1 kohm, not from the logic's own cell as in the converter. The
+parasitic sweep holds the comparator in reset, while the converter's preamplifier amplifies for half of each
+bit cycle. Either can move the gain by a few tenths of a percent. This failure is open.
+
 ## Records outside CI
 
 The fits for these ran outside signoff on the schematic leaves, nominal, with `model/fit.py --corner`
