@@ -104,3 +104,20 @@ by code to `build/linearity_CORNER.csv` (commit 61271d8, nominal fits, so no cap
 
 With each bit's deviation scaled by 6, as the kit's separate MIM model file would give it, the model's SNDR
 at tt is 55.89, 57.66, 58.25 and 57.75 dB on the four samples of the run above (`make mismatch-figure`).
+
+## Agreement at ff
+
+The 2 LSB at ff was looked at with `bench/levels.py --model-only` against the ff levels run of commit 05a9505
+(2026-12-25, commit b6be9ae with scratch changes to the fits, 56 s of CPU each). The model's codes at -1.05,
++0.95, -0.3846, +0.30, -0.70, +0.3896, -0.15 and +0.55 V were 45, 934, 341, 644, 201, 684, 445 and 756 against
+the transistors' 46, 932, 342, 644, 201, 684, 445 and 754.
+
+| Run | Change | Model codes that differ | Model gain error |
+|---|---|---|---|
+| 1 | `smp` and `smpb` of the hold fit driven by a `buf_1` and a `clkinv_1`, as the logic drives them | 45, 934, 341, 200, 756 | 4.144% |
+| 2 | top-plate sweep with the preamplifier amplifying instead of in reset | 45, 934, 341, 756 | 4.093% |
+| 3 | the fitted model with its noise off, without its pedestal, or with a flat parasitic | 45 to 44, 933 to 934, 340 to 341, 755 to 756 | |
+
+None brings the model within 1 LSB. The difference is a gain of about 0.3% that neither the pedestal, the
+shape of the parasitic nor the noise explains, so the bit capacitances by charge and the top-plate sweep at ff are
+the parts still to be compared with the converter's own charge.
