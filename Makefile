@@ -281,3 +281,26 @@ MODEL_RUN ?= build/signoff/himmel_sar/spec/model
 CORNER_NAME ?= ss_1v62_m20c
 mismatch-figure:
 	$(PYTHON) -u model/records.py mismatch $(sort $(dir $(wildcard $(MODEL_RUN)/$(CORNER_NAME)_sample_*/fit.json)))
+
+# Datasheet tables and plots from a finished sign-off run; the plots need matplotlib
+# (make datasheet RUN_NAME="CI run of commit abc1234" SPECTRUM=tt_sample_1 LINEARITY="build/linearity_tt.csv ...")
+PLOT_PYTHON ?= $(PYTHON)
+RUN_ROOT ?= build/signoff
+RUN_NAME ?= local run
+SPECTRUM ?= tt_sample_1
+LINEARITY ?= build/linearity_tt.csv build/linearity_ss.csv build/linearity_ff.csv
+LINEARITY_RUN ?= make linearity
+SETTLING ?= ss_1v62_m20c_sample_10
+SPEC_RUN := $(RUN_ROOT)/himmel_sar/spec
+.PHONY: datasheet plots
+datasheet: plots
+	$(PYTHON) scripts/datasheet.py $(RUN_ROOT) --run "$(RUN_NAME)"
+
+plots:
+	$(PLOT_PYTHON) scripts/plots.py levels doc/levels.png $(foreach corner,tt ss_1v62_m20c ff_1v98_85c,$(SPEC_RUN)/levels/$(corner)/levels.csv) \
+		--labels tt ss ff --run "levels, $(RUN_NAME)"
+	$(PLOT_PYTHON) scripts/plots.py spectrum doc/spectrum.png $(SPEC_RUN)/model/$(SPECTRUM)/codes.txt \
+		--labels "model, $(SPECTRUM)" --run "model, $(RUN_NAME)"
+	$(PLOT_PYTHON) scripts/plots.py settling doc/settling.png $(SPEC_RUN)/offset/$(SETTLING)/settling.csv \
+		--labels "$(SETTLING)" --run "offset, $(RUN_NAME)"
+	$(PLOT_PYTHON) scripts/plots.py linearity doc/linearity.png $(LINEARITY) --labels tt ss ff --run "$(LINEARITY_RUN)"

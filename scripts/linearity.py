@@ -7,6 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from spectrum import read_codes  # noqa: E402
+
 
 def _codes(codes, bits):
     try:
@@ -58,18 +62,6 @@ def analyse(codes, bits=10):
         "missing_codes": int(np.sum(histogram[1:-1] == 0)),
         "samples": int(record.size),
     }
-
-
-def read_codes(path):
-    """Codes of a text file, separated by white space."""
-    words = Path(path).read_text().split()
-    try:
-        codes = [int(word) for word in words]
-    except ValueError:
-        raise ValueError(f"{path} holds something that is not a code") from None
-    if not codes:
-        raise ValueError(f"{path} holds no codes")
-    return codes
 
 
 def main():

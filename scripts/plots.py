@@ -21,7 +21,8 @@ SIZE = (6.0, 3.4)
 DPI = 110
 
 
-def read_columns(path, names):
+def read_columns(path, names, blank=False):
+    """Columns of a CSV file as arrays; with blank, an empty cell reads as NaN (the end codes of a DNL)."""
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not set(names) <= set(reader.fieldnames):
@@ -29,7 +30,7 @@ def read_columns(path, names):
         rows = list(reader)
     if not rows:
         raise ValueError(f"{path} holds no rows")
-    return [numpy.array([float(row[name]) for row in rows]) for name in names]
+    return [numpy.array([float(row[name]) if row[name] or not blank else numpy.nan for row in rows]) for name in names]
 
 
 def save(figure, output, run):
@@ -95,7 +96,7 @@ def linearity_plot(arguments):
     """DNL and INL by code from a code-density record."""
     figure, (dnl_axes, inl_axes) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)
     for path, label in zip(arguments.inputs, arguments.labels):
-        codes, dnl, inl = read_columns(path, ["code", "dnl_lsb", "inl_lsb"])
+        codes, dnl, inl = read_columns(path, ["code", "dnl_lsb", "inl_lsb"], blank=True)
         dnl_axes.plot(codes, dnl, linewidth=0.5, label=label)
         inl_axes.plot(codes, inl, linewidth=0.5, label=label)
     dnl_axes.set_ylabel("DNL (LSB)")
