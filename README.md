@@ -20,17 +20,20 @@ benches that hold it simulate its extracted netlist.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 on a fresh clone of commit 4acd4a4 (`.ci/run` with an empty
-HOME; `signoff run signoff/himmel_sar.toml` SIGNOFF OPEN, exit 0, and `signoff run signoff/himmel_sar_core.toml`
-SIGNOFF PASS). The commits after it change documents and the pending list, plus one
-refactor of a bench helper that names the same nodes (commit 311b760, checked by `make test`, not by a second CI
-run). Every bench uses fixed seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). Offsets are the worst
-of ten samples at each corner, with mismatch. The Netlist column says what the bench simulated: "extracted" is the
-drawn `cmp_core` with its wiring capacitance, beside the schematic `bias` and `vcm_gen`; "schematic" is every block
-from its schematic. Rows marked unmet are on the pending list (`signoff/pending`), which CI prints. The real-number
-model, the logic's flow and their rows are not built yet.
+The figures below come from the CI run of 2026-12-25 on a fresh clone of commit 9168dbe (`.ci/run` with an empty
+HOME, exit 0; `signoff run signoff/himmel_sar.toml` SIGNOFF OPEN and `signoff run signoff/himmel_sar_core.toml`
+SIGNOFF PASS). The commits after it change documents, the pending list, the plot and datasheet scripts and the
+code reader of `scripts/linearity.py`, which `make test` checked; they were not run through CI again. Every bench
+uses fixed seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V,
+85 C, low). Offsets are the worst of ten samples at each corner and SNDR the worst of four, with mismatch. The
+Source column says what made the figure: "extracted" is the drawn `cmp_core` with its wiring capacitance, beside
+the schematic `bias` and `vcm_gen`; "schematic" is every block from its schematic; "model" is the real-number model
+fitted to block runs of the extracted core at the same corner and sample. Sign-off's own table calls every figure
+of a bench that simulates any schematic block "on the schematic". Rows marked unmet are on the pending list
+(`signoff/pending`), which CI prints. The datasheet (`doc/datasheet.md`) has the same rows, written from this
+run's tables by `scripts/datasheet.py`.
 
-| Figure | Limit | tt | ss | ff | Netlist | Status |
+| Figure | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | Comparator offset after 32 conversions, worst sample (`offset`) | at most 1.0 mV | 0.594 mV | 0.656 mV | 0.531 mV | extracted | met; sample 10 at each corner |
 | Offset with the DCIA held in reset, worst sample (`offset_raw`) | reported | 3.84 mV | 3.97 mV | 3.78 mV | extracted | sample 2 at each corner |
@@ -42,7 +45,13 @@ model, the logic's flow and their rows are not built yet.
 | Bias start-up after 1 us and 100 us supply ramps | at most 10 us | 0 us | 0 us | 0 us | schematic | met |
 | Eight levels from their fitted line (`conversion_tt` at tt, `levels` at every corner) | at most 1.5 LSB | 1.143 LSB | 0.708 LSB | 1.021 LSB | schematic | met |
 | Gain error of the eight-level fit | reported | +3.2% | +2.4% | +3.8% | schematic | |
+| Model against transistors on the eight codes (`model_agreement`) | at most 1 LSB | 1 LSB | 0 LSB | 2 LSB | model and schematic | unmet at ff |
 | Power from VDD and VREF over whole conversions | at most 800 uW at tt | 312 uW | | | schematic | met |
+| SNDR, -1 dBFS tone in bin 509 of 2048 (`sndr`) | at least 56 dB | 57.20 dB | 58.01 dB | 59.37 dB | model | met; 58 dB stretch missed at tt |
+| Failures of the logic bench around the model (`logic_bench`) | 0 | 0 | | | RTL in Icarus | met |
+| Unknown outputs after reset in Icarus (`logic_reset`) | 0 | 0 | | | RTL in Icarus | met |
+| Router and DRC violations of the logic's flow (`flow_violations`) | 0 | 0 | | | routed logic | met |
+| Worst setup and hold slack at the slow and fast libraries, 5% derate | at least 0 ns | 0.120 ns, 0.151 ns | | | routed logic | met |
 
 `levels` runs the whole converter on the comparator's schematic. On the drawn core its start from the settled
 comparator bench misses the review's 2 mV by common mode alone (2.2 mV at tt and 3.3 mV at ff, with both sides of
@@ -64,6 +73,56 @@ standard deviation of the twenty settled states is 0.249, 0.302 and 0.225 mV, so
 4.4 standard deviations. The review asked for four at every corner, and ss is short of it (pending). The standard
 deviation of `raw_difference_mv` is 2.37, 2.44 and 2.32 mV, against a DCIA reach of 21.6, 19.6 and 23.7 mV (below),
 or 9.1, 8.0 and 10.2 standard deviations. The search of `offset` covers +-32 mV, so no raw figure is clipped.
+
+## Real-number model
+
+`model/himmel_sar.sv` models the converter one block a module (sampler, CDAC, comparator, DCIA) around
+`rtl/sar_ctrl.sv` itself, so every control the model sees comes from the RTL. `model/run.py` runs it in Icarus.
+`model/fit.py` takes its parameters from six short ngspice runs at the corner and mismatch sample that sign-off
+gives the bench:
+
+| Fit | Run | Parameter |
+|---|---|---|
+| charge | top plates held at VCM, each bottom plate stepped through its `dac_switch` | each bit's capacitance, VCM |
+| parasitic | AC sweep of the top plates over 0 to 1.2 V, sampler open | top-plate capacitance beyond the bits |
+| tracking | one period of the bin-509 tone on an always-on sampler into its load | tau(v) |
+| hold | clocked sampler at five DC levels | pedestal and droop |
+| offset | preamplifier operating points in each chopper state, integrators reset | half-sum and half-difference |
+| noise | the `noise` deck | loop factor and `.noise` estimate |
+
+Nothing is fitted from the codes that the model is compared with. The `model` bench converts a -1 dBFS tone in
+bin 509 of 2048 after 32 conversions from reset and prints `sndr_db`, `sfdr_db` and `enob` (`scripts/spectrum.py`:
+the tone's bin alone, DC excluded, fs/2 counted once). In the CI run it gave 57.20 to 57.58 dB at tt, 58.01 to
+58.35 dB at ss and 59.37 to 59.70 dB at ff. The third harmonic sets the figure, from the top-plate parasitic
+falling from about 430 fF at 0 V to 270 fF at 0.7 V on the drawn core, which is above the plan's 3% of the array
+(note "Block fits of the model"). `levels` fits the model the same way and converts its eight levels: the codes
+agree at ss, differ by 1 LSB at tt and by 2 LSB at ff, where the model's gain error is 4.09% against the
+transistors' 3.77% (unmet; the note has the runs). The fits take 84 to 86 CPU-seconds a sample against the plan's
+one minute (pending).
+
+Outside CI, at CORNER=tt|ss|ff:
+
+| Target | What it runs | Result |
+|---|---|---|
+| `make linearity` | the model on a sine-histogram record of 2^18 conversions, INL and DNL by code | DNL within -0.060 and +0.077 LSB, INL within 0.81 LSB, no missing code (nominal fits, commit 61271d8) |
+| `make sampler-record` | a coherent clocked transistor record of the sampler, 64 conversions with 15 cycles, beside the model's sampler terms | held-value SNDR 81.8, 71.3 and 78.9 dB on transistors against 82.1, 72.5 and 80.4 dB in the model (commit 05a9505) |
+| `make mismatch-figure` | the model with each bit's deviation scaled by six, the kit's separate MIM model file against the simulated one | 55.89 to 58.25 dB on the four tt samples of commit 61271d8 |
+
+## Logic and its flow
+
+The `logic` bench runs two Icarus benches around the model (`bench/logic_tb.sv`, `bench/logic_reset_tb.sv`):
+17 edge-of-range and 400 random levels with a reset in the middle of one conversion (416 codes checked against the model's own
+quantiser), `data_valid` once a conversion and `chop_state` against the chopper state of the conversion in `data`,
+then a reset test of 521 checks that fails on any unknown output. Both printed 0 in the CI run.
+
+`flow/run.sh` takes `sar_ctrl` through the kit's stock OpenROAD flow (ORFS, platform sky130hd) on at most two cores,
+with the slow library `ss_100C_1v60`, the fast library `ff_n40C_1v95`, a 5% derate and a hold margin of 0.1 ns.
+`valid` is a clock that rises the latch delay after the falling edge of `clk`, and `dec` is timed against the
+same `valid` edge with the lead that `make strongarm-margin` measures (1.541 ns at ss, 0.755 ns at ff, with the
+routed wire of `valid`). `dec` and `valid` are dont-touch, so no repair buffers them. In the CI run the flow had no
+router, antenna or DRC violation, 0.120 ns of setup slack (the `dec` path, slow) and 0.151 ns of hold slack
+(fast). The flow also reports the slow library at -40 C, where the `dec` path misses by 0.201 ns; that is open
+(note "Timing of dec against valid in the logic's flow"). `make flow` runs the same script outside sign-off.
 
 ## Drawn comparator core
 
@@ -189,7 +248,9 @@ It simulates the schematic of `strongarm`; the drawn core's `dec` route is part 
 ## Getting started
 
 You need the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its Icarus co-simulation
-library, xschem, Magic, Netgen, KLayout, Yosys with `read_slang`, Icarus Verilog and Python 3. Two commands cover normal use:
+library, xschem, Magic, Netgen, KLayout, Yosys with `read_slang`, Icarus Verilog 13, OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), and Python 3 with NumPy. Two commands cover
+normal use:
 
 ```
 make        # builds everything, layout included, and converts +0.30 V once at typical; prints the code
@@ -200,6 +261,10 @@ Sign-off needs the `signoff` command, which is a tool this project requires and 
 `signoff run signoff/himmel_sar.toml` and `signoff run signoff/himmel_sar_core.toml` from the project root. The last line of each run is the verdict, and only
 `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 `make sim BENCH=offset CORNER=tt` runs one bench at one corner while you work.
+
+`make datasheet RUN_ROOT=build/signoff RUN_NAME="..."` writes the datasheet's tables from a finished sign-off run
+and redraws its plots. The plots need matplotlib (`pip install matplotlib`), which nothing else uses; give its
+interpreter as `PLOT_PYTHON=...` if it is not `python3`.
 
 ## Interface
 
@@ -227,10 +292,12 @@ conversions sees one chopper state only. Use `chop_state` to track it.
 | `spice/` | `comparator`, `cmp_core`, `himmel_sar`, and `cdac.spice` with the script `cdac.py` that writes it |
 | `layout/` | the Magic Tcl scripts that draw `cmp_core`, `bias` and `vcm_gen`, and the picture script |
 | `rtl/` | `sar_ctrl.sv` and its Yosys script |
+| `flow/` | the stock OpenROAD flow's configuration, constraints, run script and timing script for `sar_ctrl` |
+| `model/` | the real-number model, its runner, the block fits and the records outside CI |
 | `bench/` | ngspice decks and command benches, one for each figure of the limits, and the crossings configuration |
-| `scripts/`, `tests/` | line fit, gate-netlist writer, ngspice helpers and their tests; `tests/faults/` holds the planted faults |
+| `scripts/`, `tests/` | spectrum, code density, line fit, gate-netlist writer, ngspice helpers, datasheet tables and plots, and their tests; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design notes and the layout pictures |
+| `doc/` | datasheet, design review, design notes, the datasheet's plots and the layout pictures |
 
 Some leaf schematics were first typed out by short scripts that are not kept; the schematics in `xschem/` are
 the source and are edited as schematics. The CDAC array is the one netlist still written by a committed script,
@@ -242,34 +309,39 @@ CI (`.ci/run`) builds everything from source (netlists, CDAC, logic and layout),
 `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The comparator benches
 (`offset`, `recovery`, `supply`, and the settling run of `levels`) take every control from the `sar_ctrl` RTL,
 run inside ngspice through Icarus, so the null loop is operated by the real logic. The `levels` bench runs the
-whole converter with the logic as the kit's transistor-level cells. Each configuration plants one fault in a copy
-of the project:
+whole converter with the logic as the kit's transistor-level cells. The `model`, `logic` and `flow` benches are
+described above. Four faults are planted, each in a copy of the project:
 
-| Fault | Patch | Must fail | CI run of commit 4acd4a4 |
+| Fault | Patch | Must fail | CI run of commit 9168dbe |
 |---|---|---|---|
-| the bias start-up device feeds `nbias`, so the bias stalls at about 70 nA at ss | `tests/faults/bias_startup_stall.patch` | `startup` | failed, as it must |
-| a latch input's source drawn onto `vss` | `tests/faults/latch_input_source_on_vss.patch` | LVS of `cmp_core` | failed, as it must |
+| the bias start-up device feeds `nbias`, so the bias stalls at about 70 nA at ss | `tests/faults/bias_startup_stall.patch` | `startup` | failed: 160 us at ss |
+| two units of the MSB wired to bit 7's bottom plate on each side | `tests/faults/cdac_msb_units_on_bit7.patch` | `sndr` | failed on all 12 samples: 43.96 to 44.37 dB |
+| the LSB register takes bit 0's decision | `tests/faults/lsb_register_early.patch` | `logic_bench` | failed: 206 failures |
+| a latch input's source drawn onto `vss` | `tests/faults/latch_input_source_on_vss.patch` | LVS of `cmp_core` | failed LVS |
 
 `startup` counts a bias that ends below 2 uA as never settled, because a stalled bias also holds still.
 
-CPU time and memory in that CI run, on an 8-core machine that also ran the crossings at low priority. Each ngspice
-log reports its analysis time; the command benches also print the CPU of their own processes, which is 25 to 30%
-lower on a loaded machine.
+CPU time and memory in that CI run, on an 8-core machine with nothing else running. The command benches record the
+CPU of each ngspice process they start, which is the figure below. ngspice's own "Total analysis time" counts
+elapsed time, and with three corners running side by side it read about twice as high (476 analysis-minutes for
+`himmel_sar`), so the decks are given by that figure and marked so.
 
-| Bench | ngspice runs a corner | tt | ss | ff | Netlist |
+| Bench | ngspice runs a corner | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| `supply` | 16 (one an edge phase) | 3501 s | 3932 s | 3235 s | extracted |
-| `offset` | 10 (one a sample) | 2724 s | 2588 s | 2787 s | extracted |
-| `levels` | 3 (settling, then two runs of four levels) | 2582 s | 2579 s | 2514 s | schematic |
-| `recovery` | 1 | 101 s | 116 s | 124 s | extracted |
-| `stability`, `noise`, `dcia_loop`, `startup` | 1 each | 13, 10, 2, 3 s | 16, 12, 3, 3 s | 10, 9, 2, 3 s | extracted (`startup`: schematic) |
-| `core_recovery` (`himmel_sar_core`) | 1 | 96 s | 125 s | 98 s | extracted |
+| `offset` | 10 (one a sample) | 2338 s | 2235 s | 2088 s | extracted |
+| `supply` | 16 (one an edge phase) | 1730 s | 2019 s | 1575 s | extracted |
+| `levels` | 3 runs and 6 fits | 1690 s | 1705 s | 1637 s | schematic |
+| `model` | 6 fits a sample, 4 samples | 419 s | 442 s | 304 s | extracted |
+| `recovery` (analysis time) | 1 | 81 s | 92 s | 98 s | extracted |
+| `stability`, `noise`, `dcia_loop`, `startup` (analysis time) | 1 each | 13, 11, 3, 3 s | 17, 11, 2, 3 s | 9, 11, 2, 3 s | extracted (`startup`: schematic) |
+| `core_recovery` (`himmel_sar_core`, analysis time) | 1 | 80 s | 96 s | 75 s | extracted |
 
-The whole of `.ci/run` took 45.6 minutes with a peak of 12.18 GB. The ngspice logs add up to 453 analysis-minutes,
-and `signoff run` with all its children used 318 CPU-minutes by `time`. Both are above the budget of 240
-ngspice CPU-minutes (pending). The drawn core doubled `supply`; the levers tried and what sets the cost are in the
-note "CI above its CPU budget with the drawn core", and each lever's comparison run is in the notes it names.
-A command bench starts no more ngspice runs at once than the cores it may use.
+The planted model fault reran `model` at every corner (891 s), `flow` used 98 s and `logic` 0.9 s. The whole of
+`.ci/run` took 51.6 minutes with a peak of 14.59 GB, and `signoff run` with all its children used 327.3 and 4.9
+CPU-minutes by `time` for the two configurations, 332 in all. That is above the budget of 240 ngspice CPU-minutes
+and above the 318 of the previous CI run (pending): the model bench, its fits in `levels` and its planted fault
+added about 40 CPU-minutes. The levers tried and what sets the cost are in the note "CI above its CPU budget with
+the drawn core". A command bench starts no more ngspice runs at once than the cores it may use.
 
 The short block benches are make targets outside CI, one corner a run: `make sampler-ron CORNER=ss`,
 `make strongarm-margin`, `make cdac-settle CORNER=tt` and `make dcia-range CORNER=ss`. `make crossings` and

@@ -29,3 +29,14 @@ which the solver pays at every time point. `offset` is set by its ten samples, e
 millivolt bisection. The budget would need `supply` to share its settling between phases (one run with the wave
 stepped through its phases) and `offset` to read both chopper states in one search; neither was built in this
 round.
+
+## With the model, the logic and the flow
+
+The CI run of commit 9168dbe (2026-12-25, fresh clone, 8 cores with nothing else running) took 51.6 minutes and
+14.59 GB of peak memory, and `signoff run` with its children used 332 CPU-minutes by `time`. The command benches'
+own ngspice processes used 6661 s (`offset`), 5324 s (`supply`), 5032 s (`levels`, its model fits included) and
+1165 s (`model`), and the planted CDAC fault reran `model` for 891 s. ngspice's "Total analysis time" of the same
+runs adds up to 481 minutes: it counts elapsed time, which ran about twice the process CPU while three corners ran
+side by side, so it is not a CPU figure. The model's block fits take 84 to 86 CPU-seconds a sample, against the
+plan's one minute; they, the fits in `levels` and the fault's rerun add about 40 CPU-minutes to the run of commit
+4acd4a4.
