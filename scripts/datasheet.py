@@ -161,7 +161,9 @@ def pending_rows(path):
 def tables(run_folder, run):
     pending = pending_rows(ROOT / "signoff" / "pending")
     lines = [BEGIN, "", f"Written by `scripts/datasheet.py` from sign-off's `spec/table.md` and `spec/values.csv` of the {run}.",
-             "Each figure is the worst of its corner, over every mismatch sample where the row takes samples.", ""]
+             "Each figure is the worst of its corner, over every mismatch sample where the row takes samples.",
+             "The logic and flow rows have one figure, shown under tt; the flow's own figure is the worst of its slow",
+             "and fast libraries.", ""]
     for name in CONFIGS:
         lines += [f"Configuration `{name}`:", ""] + row_table(name, run_folder, pending) + [""]
     return lines + [END]
