@@ -97,7 +97,7 @@ the tone's bin alone, DC excluded, fs/2 counted once). In the CI run it gave 57.
 falling from about 430 fF at 0 V to 270 fF at 0.7 V on the drawn core, which is above the plan's 3% of the array
 (note "Block fits of the model"). `levels` fits the model the same way and converts its eight levels: the codes
 agree at ss, differ by 1 LSB at tt and by 2 LSB at ff, where the model's gain error is 4.09% against the
-transistors' 3.77% (unmet; the note has the runs). The fits take 84 to 86 CPU-seconds a sample against the plan's
+transistors' 3.77% (unmet; the note has the runs). The fits took 67 to 114 CPU-seconds a sample in the CI run, against the plan's
 one minute (pending).
 
 Outside CI, at CORNER=tt|ss|ff:

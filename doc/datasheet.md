@@ -55,14 +55,14 @@ nanoseconds after the latch edge, so every residue has the other half cycle to s
 
 ```
           r0   f0   r1   f1   r2   f2   r3   f3        r11  f11  r0
-clk       ‾‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|____| .. |‾‾‾‾|____|‾‾‾‾
-smp       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____________________ .. __________|‾‾‾‾
-zero      ‾‾‾‾‾‾‾‾‾‾|_________________________________ .. _______________
-win       _____|‾‾‾‾|__________________________________ .. _______________
-latclk    _________________________|‾‾‾‾|____|‾‾‾‾|__ .. ____|‾‾‾‾|______
-decision                           b9        b8             b0
-data      ===== previous code ================================ .. ====|= new
-data_valid‾‾‾‾‾|____________________________________ .. _________|‾‾‾‾
+clk       ‾‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|____ ..  |‾‾‾‾|____|‾‾‾‾
+smp       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________ ..  __________|‾‾‾‾
+zero      ‾‾‾‾‾‾‾‾‾‾|_____________________________ ..  __________|‾‾‾‾
+win       _____|‾‾‾‾|_____________________________ ..  _______________
+latclk    _________________________|‾‾‾‾|____|‾‾‾‾ ..  |____|‾‾‾‾|____
+                                   b9        b8             b0
+data      ===== previous code ===================================|=== new
+data_valid‾‾‾‾‾‾‾‾‾‾|_____________________________ ..  __________|‾‾‾‾
 ```
 
 `chop` toggles at every r0, while the preamplifier is held in reset, so consecutive conversions alternate between
@@ -260,8 +260,8 @@ These items stand on the project's pending list, which CI prints, with their bes
 | `levels` on the drawn core | start 2.2 mV (tt) and 3.3 mV (ff) from the settled loop | 2 mV |
 | settled offset spread at ss | 3.3 standard deviations inside 1.0 mV | four |
 | `dec` path with the slow library at -40 C | -0.201 ns | 0 ns |
-| block fits of the model | 84 to 86 CPU-seconds a sample | one CPU-minute |
-| CI's CPU | 481 ngspice analysis-minutes, 332 CPU-minutes | 240 |
+| block fits of the model | 67 to 114 CPU-seconds a sample | one CPU-minute |
+| CI's CPU | 332 CPU-minutes by `time` | 240 ngspice CPU-minutes |
 
 `loops_pm` and the ff crossings were each tried with three compensation families, and no change keeps 1 pF
 integrators and meets both loops (note "DCIA margin with the window open, hidden by a phase a turn away").

@@ -37,6 +37,6 @@ The CI run of commit 9168dbe (2026-12-25, fresh clone, 8 cores with nothing else
 own ngspice processes used 6661 s (`offset`), 5324 s (`supply`), 5032 s (`levels`, its model fits included) and
 1165 s (`model`), and the planted CDAC fault reran `model` for 891 s. ngspice's "Total analysis time" of the same
 runs adds up to 481 minutes: it counts elapsed time, which ran about twice the process CPU while three corners ran
-side by side, so it is not a CPU figure. The model's block fits take 84 to 86 CPU-seconds a sample, against the
+side by side, so it is not a CPU figure. The model's block fits took 67 to 114 CPU-seconds a sample, against the
 plan's one minute; they, the fits in `levels` and the fault's rerun add about 40 CPU-minutes to the run of commit
 4acd4a4.
