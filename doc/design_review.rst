@@ -168,7 +168,8 @@ closing them found three more, CR11 to CR13. "Extracted" means the benches simul
        "Phase states skipped at ff with reltol = 3e-4").
      - The CI run of 2026-12-25 on commit 4acd4a4: 45.6 minutes on 8 cores, 12.18 GB at the peak, 453
        analysis-minutes in the ngspice logs and 318 CPU-minutes of ``signoff run`` and its children by ``time``.
-       The budget of 240 is not met (note "CI above its CPU budget with the drawn core"; pending).
+       With the model, the logic and the flow (CI run of commit 9168dbe): 51.6 minutes, 14.59 GB and 332
+       CPU-minutes. The budget of 240 is not met (note "CI above its CPU budget with the drawn core"; pending).
    * - CR2
      - high
      - ``strongarm-margin`` loaded ``dec`` and ``valid`` with one pin each; with the synthesised fan-out the slack
@@ -332,3 +333,14 @@ answered in ``model/himmel_sar.sv``, ``model/fit.py`` and the benches that run t
        model has one demodulated integrator.
      - ``tests/test_spectrum.py`` (alternating sequence, DC, decaying burst, factor-of-2 and wrong-bin cases)
        and ``tests/test_model_loop.py`` ((1 - a)^n from 10 mV, half-difference to zero, half-sum kept).
+   * - MR6
+     - medium
+     - Found while fitting the model: the top-plate capacitance beyond the bits is 270 to 430 fF a side on the
+       drawn core (about 120 fF more than on the schematic, from the core's input wiring), 4 to 6.4% of the array
+       against the plan's 3%. Its fall with voltage gives a third harmonic of -59.9 dBc at tt, which sets the
+       SNDR.
+     - None in this round. The SNDR row holds with 1.2 dB to spare at the worst corner, and the cost is the
+       58 dB stretch figure at tt. A shorter input route on the drawn core or a smaller comparator input pair
+       would reduce it.
+     - The ``model`` bench: 57.20 to 57.58 dB at tt, 61.3 dB with the parasitic held flat (note "Block fits of
+       the model").
