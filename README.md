@@ -6,7 +6,9 @@ comparator is a chopped two-stage preamplifier whose residual offset is nulled b
 amplifier (DCIA), followed by a StrongARM latch. The analog blocks are xschem schematics on the kit's devices, the
 levels above them are SPICE, and the conversion logic is SystemVerilog synthesised onto sky130_fd_sc_hd. The
 comparator core (`cmp_core`: choppers, Gm1, Gm2, latch and DCIA) is drawn in Magic by a Tcl script, and the
-benches that hold it simulate its extracted netlist.
+benches that hold it simulate its extracted netlist. A real-number SystemVerilog model, fitted to block runs of
+the transistors at each corner, carries the SNDR row, and the logic goes through the kit's stock OpenROAD flow. The
+user guide with every figure is the datasheet, `doc/datasheet.md`.
 
 ```
  inp/inn --100R--> tg_sampler --+-- top plates --> CH_in --> Gm1 (folded cascode, aux pair, CH_out x2) --> Gm2 (CS, Miller, CMFB) --> StrongARM --> dec, valid
