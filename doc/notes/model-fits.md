@@ -121,3 +121,23 @@ the transistors' 46, 932, 342, 644, 201, 684, 445 and 754.
 None brings the model within 1 LSB. The difference is a gain of about 0.3% that neither the pedestal, the
 shape of the parasitic nor the noise explains, so the bit capacitances by charge and the top-plate sweep at ff are
 the parts still to be compared with the converter's own charge.
+
+A fourth run took the top-plate sweep at 1 MHz instead of 100 kHz, to leave out any resistive path at 85 C. The
+parasitic changed by less than 0.1 fF at every grid point and the codes did not change.
+
+## CPU of the fits
+
+The fits take 65 to 114 CPU-seconds a sample, against the plan's one minute. Three levers were run with
+`bench/levels.py --model-only` on the tt levels run of commit f5084f9 (schematic comparator, nominal, 2026-12-25,
+commit 06ddc37 with one constant changed each time, on a machine loaded by a CI run), each followed by the model's
+tone on the fitted parameters:
+
+| Run | Change | Fit CPU | Effect on the figures |
+|---|---|---|---|
+| as committed | | 78.1 s | SNDR 56.956 dB, gain error 3.089% |
+| 1 | parasitic grid of 0.2 V instead of 0.1 V | 68.3 s | SNDR 57.466 dB, gain error 3.169%: the coarser grid misses the parasitic's step near 0.5 V |
+| 2 | charge fit at reltol = 2e-4 | 63.4 s | the 1- and 2-unit bits read 0.1 and 0.2% high, SNDR 57.095 dB |
+| 3 | tracking fit at reltol = 1e-4 instead of 1e-5 | 70.3 s | tau equal to 1 ps, SNDR 56.956 dB and gain error 3.089%, as committed |
+
+Only the third keeps the figures, and it saves 8 s, not enough on its own. The charge fit's tolerance sets the small
+bits, which carry the mismatch that the fit exists to measure, so the fits stay as they are and the row stays open.
