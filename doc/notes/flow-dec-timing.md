@@ -95,7 +95,7 @@ port. The miss stays open, with its figure, on the pending list. Two changes wer
 more inverters in the `valid` delay of `strongarm`, which would change the drawn core, and bit registers that
 take `dec` on their D pins without a multiplexer.
 
-A third run set `ABC_AREA = 1` in the flow's configuration (working tree on commit cd795c5, 2026-12-25, scratch
+A third run set `ABC_AREA = 1` in the flow's configuration (working tree on commit 9943829, 2026-12-25, scratch
 change), so that synthesis would map `dec` onto its multiplexers without the port buffer. The flow stopped at
 placement with ODB-0373, because repair then tried to buffer `valid`, which is dont-touch. So three attempts are
 recorded (the flow's sizing with the cold library, the lead at -40 C, area mapping), and the path stays open.
