@@ -85,7 +85,7 @@ With `ss_n40C_1v60` as its slow corner and repair limited to sizing, it upsized 
 left -0.143 ns. The path needs a longer lead, which the comparator gives with more delay on `valid`.
 
 The latch was also run at the cold library's own temperature, `make strongarm-margin MARGIN_RUNS="ss:1.60:-40
-ss:1.62:-20" MARGIN_SEEDS="0 1 2 3" MARGIN_ROUTE="dec_route=30f valid_route=25.3f"` on commit cd795c5
+ss:1.62:-20" MARGIN_SEEDS="0 1 2 3" MARGIN_ROUTE="dec_route=30f valid_route=25.3f"` on commit 9943829
 (2026-12-25, 400 s of CPU). At 1.60 V and -40 C the least lead was 1.573 ns and the least D-pin margin of the
 transistor bench 0.700 ns, with no wrong capture, against 1.541 ns and 0.708 ns at 1.62 V and -20 C. The valid
 delay chain slows with the logic, so the lead grows by only 0.03 ns and the cold path would still miss by about
