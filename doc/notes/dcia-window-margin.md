@@ -43,8 +43,8 @@ while the window is open) is the next step.
 
 ## Three compensation attempts on the drawn core
 
-Each attempt below changed devices in the extracted netlist of the drawn core (commit 4acd4a4, the core of the CI
-run) and ran the `stability` and `dcia_loop` decks that `signoff sim` wrote for that netlist, at tt, ss and ff
+Each attempt below changed devices in the extracted netlist of the drawn core (commit f5084f9, whose core is that of the CI
+run of commit 4acd4a4) and ran the `stability` and `dcia_loop` decks that `signoff sim` wrote for that netlist, at tt, ss and ff
 (2026-12-25, scratch runs outside the repository, one thread a run). The drawing itself was not changed, so the
 wiring is that of the present core. The worst of the three corners is given, in degrees, with the loop that sets it.
 
@@ -67,7 +67,7 @@ deg. The DCIA's integrators are 1 pF by the product's block definition, so this 
 stays on the pending list with its best figure on the drawn core, 28.6 deg at ss (CI run of commit 4acd4a4).
 
 The same decks at the three ff crossings where `dcia_pm` misses (ff with 1.62 V at -20 C and 85 C, and 1.98 V at
--20 C; `signoff sim ... --at vdd= --at temp=` on commit 4acd4a4) gave these worst figures over the three:
+-20 C; `signoff sim ... --at vdd= --at temp=` on commit f5084f9) gave these worst figures over the three:
 
 | Change | Window open | `dcia_pm` |
 |---|---|---|
