@@ -24,8 +24,9 @@ user guide with every figure is the datasheet, `doc/datasheet.md`.
 
 The figures below come from the CI run of 2026-12-25 on a fresh clone of commit 9168dbe (`.ci/run` with an empty
 HOME, exit 0; `signoff run signoff/himmel_sar.toml` SIGNOFF OPEN and `signoff run signoff/himmel_sar_core.toml`
-SIGNOFF PASS). The commits after it change documents, the pending list, the plot and datasheet scripts and the
-code reader of `scripts/linearity.py`, which `make test` checked; they were not run through CI again. Every bench
+SIGNOFF PASS). CI ran again on a fresh clone of commit b90389e, which adds the datasheet, its scripts and two
+Makefile targets: exit 0 in 52.8 minutes, every figure of the sign-off table the same, the four faults caught, and
+333 CPU-minutes. The commits after b90389e change documents and the pending list only. Every bench
 uses fixed seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V,
 85 C, low). Offsets are the worst of ten samples at each corner and SNDR the worst of four, with mismatch. The
 Source column says what made the figure: "extracted" is the drawn `cmp_core` with its wiring capacitance, beside
