@@ -37,10 +37,42 @@ class RouteTest(unittest.TestCase):
             flow.antenna_violations("[INFO ANT-0002] Found 3 net violations.\n")
 
 
+# KLayout's report database with one m1.2 marker, and the same cut off before its items
+DRC_HEAD = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>SKY130 DRC runset</description>
+ <top-cell>sar_ctrl</top-cell>
+ <categories>
+  <category>
+   <name>m1.2</name>
+   <description>m1.2 : min. m1 spacing : 0.14um</description>
+  </category>
+ </categories>
+ <cells>
+  <cell>
+   <name>sar_ctrl</name>
+  </cell>
+ </cells>
+"""
+DRC_ITEMS = """ <items>
+  <item>
+   <category>'m1.2'</category>
+   <cell>sar_ctrl</cell>
+   <values>
+    <value>edge-pair: (10.2,4.1;10.6,4.1)|(10.6,4.2;10.2,4.2)</value>
+   </values>
+  </item>
+ </items>
+</report-database>
+"""
+DRC_ONE = DRC_HEAD + DRC_ITEMS
+DRC_CUT = DRC_HEAD
+
+
 class DrcTest(unittest.TestCase):
     def test_one_marker(self):
         print("flow: one marker in the database counts although the count file says 0")
-        database = (CASES / "drc_one.lyrdb").read_text()
+        database = DRC_ONE
         self.assertEqual(flow.drc_violations("1\n", database), 1)
         self.assertEqual(flow.drc_violations("0\n", database), 1)
         self.assertEqual(flow.drc_violations("12\n", database), 12)
@@ -48,11 +80,11 @@ class DrcTest(unittest.TestCase):
     def test_garbled(self):
         print("flow: a garbled count and a cut database fail")
         with self.assertRaises(ValueError):
-            flow.drc_violations("DRC not supported on this platform\n", (CASES / "drc_one.lyrdb").read_text())
+            flow.drc_violations("DRC not supported on this platform\n", DRC_ONE)
         with self.assertRaises(ValueError):
-            flow.drc_violations("", (CASES / "drc_one.lyrdb").read_text())
+            flow.drc_violations("", DRC_ONE)
         with self.assertRaises(ValueError):
-            flow.drc_violations("0\n", (CASES / "drc_cut.lyrdb").read_text())
+            flow.drc_violations("0\n", DRC_CUT)
 
 
 class TimingTest(unittest.TestCase):
