@@ -4,7 +4,6 @@
 import argparse
 import json
 import math
-import os
 import sys
 import time
 from pathlib import Path
@@ -567,8 +566,8 @@ def loop_from(found):
 
 
 def setting(environment, name):
-    """A signoff setting from the environment dictionary, or else from the process environment."""
-    value = environment.get(name) or os.environ.get(name)
+    """A signoff setting of the environment dictionary."""
+    value = environment.get(name)
     if value is None:
         raise RuntimeError(f"{name} is unset")
     return value
@@ -576,7 +575,7 @@ def setting(environment, name):
 
 def sample(environment):
     """The mismatch sample; a run without one is nominal."""
-    return int(environment.get("SIGNOFF_SEED") or os.environ.get("SIGNOFF_SEED") or 0)
+    return int(environment.get("SIGNOFF_SEED") or 0)
 
 
 def fit(environment, folder):
@@ -647,16 +646,8 @@ def standalone(corner, folder):
     """Header and cell netlist for a fit outside signoff, on the schematic leaves."""
     setting = CORNERS[corner]
     environment = benchdeck.standalone_environment(folder, corner=setting["lib"], vdd=setting["vdd"],
-                                                   temp=setting["temp"])
-    if setting["rescap"]:
-        models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
-        header = Path(environment["SIGNOFF_HEADER"])
-        header.write_text(header.read_text()
-                          + f".include {models}/parameters_res_{setting['rescap']}.spice\n"
-                          + f".include {models}/parameters_cap_{setting['rescap']}.spice\n")
+                                                   temp=setting["temp"], rescap=setting["rescap"])
     environment["SIGNOFF_CORNER"] = SIGNOFF_NAMES[corner]
-    environment["SIGNOFF_TEMP"] = str(setting["temp"])
-    environment["SIGNOFF_SEED"] = "0"
     return environment
 
 

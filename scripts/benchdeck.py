@@ -32,7 +32,13 @@ def signoff_environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(os.environ[name]).is_file():
             raise RuntimeError(f"{name} names no file: {os.environ[name]}")
-    return {name: os.environ[name] for name in names}
+    environment = {name: os.environ[name] for name in names}
+
+    # Temperature and mismatch seed, where signoff gives them
+    for name in ("SIGNOFF_TEMP", "SIGNOFF_SEED"):
+        if os.environ.get(name):
+            environment[name] = os.environ[name]
+    return environment
 
 
 def edge_time(conversion, cycle, falling=False, duty=None):
@@ -100,8 +106,10 @@ def supply_lines(vdd):
     return [f"vsupply vdd_ext 0 {vdd}", "rsupply vdd_ext vdd_l 0.5", "lsupply vdd_l vdd 2n"]
 
 
-def standalone_environment(folder, corner="tt", vdd=1.8, temp=27, vref=1.2):
-    """Header and cell netlist for a run outside signoff, from the kit's combined models and build/xschem."""
+def standalone_environment(folder, corner="tt", vdd=1.8, temp=27, vref=1.2, rescap=None):
+    """Header and cell netlist for a run outside signoff, from the kit's combined models and build/xschem.
+
+    rescap (high or low) moves the resistors and capacitors to that corner, as signoff's ss and ff corners do."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -109,14 +117,19 @@ def standalone_environment(folder, corner="tt", vdd=1.8, temp=27, vref=1.2):
     if not models.is_file():
         raise RuntimeError(f"no models at {models}")
     header = folder / "header.spice"
-    header.write_text(f".lib {models} {corner}\n.temp {temp}\n.param vdd={vdd}\n.param vref={vref}\n")
+    lines = [f".lib {models} {corner}"]
+    if rescap:
+        lines += [f".include {models.parent}/continuous/parameters_{kind}_{rescap}.spice" for kind in ("res", "cap")]
+    lines += [f".temp {temp}", f".param vdd={vdd}", f".param vref={vref}"]
+    header.write_text("\n".join(lines) + "\n")
     netlists = sorted((ROOT / "build" / "xschem").glob("*.spice"))
     if not netlists:
         raise RuntimeError("no leaf netlists in build/xschem; run make build first")
     cells = folder / "cells.spice"
     cells.write_text("".join(path.read_text() for path in netlists))
     return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells),
-            "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": str(vdd), "SIGNOFF_VREF": str(vref)}
+            "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": str(vdd), "SIGNOFF_VREF": str(vref),
+            "SIGNOFF_TEMP": str(temp), "SIGNOFF_SEED": "0"}
 
 
 def comparator_deck(environment, title, supply, inputs, dcia_release_s, end_s, control, decided=()):
