@@ -147,7 +147,8 @@ at tt. The spectrum below is that record.
 
 The third harmonic sets the SNDR. It comes from the top-plate parasitic of the sampler, the comparator input and
 its wiring, which falls from about 430 fF at 0 V to about 270 fF at 0.7 V on the drawn core. With the same
-parasitic held flat the model gives 61.3 dB at tt (note "Block fits of the model").
+parasitic held flat the model gives 61.3 dB at tt (model bench runs of commit 61271d8, note "Block fits of the
+model").
 
 The simulated MIM models give a 2.4 um unit about 0.2% of mismatch, and the kit's separate MIM model file about
 1.2%. With each bit's deviation scaled by six on the four tt samples of a model bench run of commit 61271d8, the
@@ -243,8 +244,9 @@ against valid in the logic's flow").
 
 The comparator core (`cmp_core`: choppers, Gm1, Gm2, StrongARM and DCIA) is drawn in Magic with common-centroid
 input and aux pairs, mirrored second stage and latch, and interdigitated resistors, and is signed off with zero
-DRC errors in Magic and KLayout and an LVS match. It measures 318.6 x 240.3 um (76,546 um2) with 3,608 fF of
-extracted wiring capacitance.
+DRC errors in Magic and KLayout and an LVS match (CI run of commit 9168dbe). It measures 318.6 x 240.3 um
+(76,546 um2 in that run) with 3,608 fF of extracted wiring capacitance (Magic extraction of commit 7bb54a7, whose
+drawing the core still has).
 
 ![Drawn comparator core](cmp_core.png)
 
