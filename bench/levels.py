@@ -137,7 +137,7 @@ def converter_deck(environment, levels, start, dcia_reset_s=0.0, progress_steps=
         # 'Phase states skipped at ff with reltol = 3e-4').
         ".option klu reltol=1e-4",
         ".control",
-        "save d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 i(vsupply) i(vref_src) "
+        "save d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 chop_state i(vsupply) i(vref_src) "
         + " ".join(f"v(xadc.xcore.{node})" for node in slow_nodes(environment) if start),
     ]
     if progress_steps:
@@ -160,6 +160,7 @@ def converter_deck(environment, levels, start, dcia_reset_s=0.0, progress_steps=
         read_at = benchdeck.edge_time(index + 2, 0) + READ_DELAY
         for bit in range(10):
             lines += [f"meas tran code{index}_bit{bit} find v(d{bit}) at={read_at:.6e}"]
+        lines += [f"meas tran state{index} find v(chop_state) at={read_at:.6e}"]
     lines += ["rusage", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -171,14 +172,15 @@ def convert(environment, group, levels, start, dcia_reset_s=0.0, progress_steps=
     found = spicerun.figures(log)
     vdd = float(environment["SIGNOFF_VDD"])
     codes = []
+    states = []
     for index in range(len(levels)):
         bits = []
-        for bit in range(10):
-            name = f"code{index}_bit{bit}"
+        for name in [f"code{index}_bit{bit}" for bit in range(10)] + [f"state{index}"]:
             if name not in found:
                 raise RuntimeError(f"run {group} printed no {name}")
             bits.append(1 if found[name] > vdd / 2 else 0)
-        codes.append(sum(value << bit for bit, value in enumerate(bits)))
+        codes.append(sum(value << bit for bit, value in enumerate(bits[:10])))
+        states.append(bits[10])
     for name in ("supply_a", "reference_a"):
         if name not in found:
             raise RuntimeError(f"run {group} printed no {name}")
@@ -190,7 +192,7 @@ def convert(environment, group, levels, start, dcia_reset_s=0.0, progress_steps=
             if name not in found:
                 raise RuntimeError(f"run {group} printed no {name}")
             starts[node] = found[name]
-    return codes, power, starts
+    return codes, power, starts, states
 
 
 def report_progress(log, finished):
@@ -253,7 +255,7 @@ def single(level):
     watcher = threading.Thread(target=report_progress, args=(log, finished))
     watcher.start()
     try:
-        codes, power, _ = convert(environment, 0, [level], {}, dcia_reset_s=150e-9, progress_steps=10)
+        codes, power, _, _ = convert(environment, 0, [level], {}, dcia_reset_s=150e-9, progress_steps=10)
     finally:
         finished.set()
         watcher.join()
@@ -293,15 +295,15 @@ def main():
 
     # Compare each slow node at the first null window with the settled loop
     worst = 0.0
-    for group, (_, _, starts) in enumerate(results):
+    for group, (_, _, starts, _) in enumerate(results):
         for node, value in starts.items():
             deviation = 1000 * (value - settled[node])
             worst = max(worst, abs(deviation))
             print(f"levels: run {group} {node} at its first null window {value:.6f} V, {deviation:+.3f} mV from settled")
     print(f"levels: slow nodes start within {worst:.3f} mV of the settled loop (limit {LIMIT_MV} mV)")
 
-    codes = [code for group_codes, _, _ in results for code in group_codes]
-    powers = [power for _, power, _ in results]
+    codes = [code for group_codes, _, _, _ in results for code in group_codes]
+    powers = [power for _, power, _, _ in results]
 
     # Fit the line and report
     table = Path(environment["SIGNOFF_DIR"]) / "levels.csv"
