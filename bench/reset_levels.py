@@ -14,12 +14,13 @@ import levels  # noqa: E402
 import linefit  # noqa: E402
 import spicerun  # noqa: E402
 
-# One sign a run, so each chopper state converts two levels of each sign over the two runs
+# The chopper state alternates from 1 in the first conversion, so in each run the two 0 V codes fall in
+# both states and each state converts one level of each sign
 RUNS_V = [
-    [-1.0512, -0.7461, -0.4433, -0.1387],
-    [+0.1627, +0.4589, +0.7604, +1.0491],
+    [-1.0512, -0.4433, +0.4589, +1.0491],
+    [-0.7461, -0.1387, +0.1627, +0.7604],
 ]
-ZERO_CONVERSIONS = 6
+ZERO_CONVERSIONS = 2
 WORKERS = 2
 
 # rst_n and dcia_rst_n are released together, as in a chip whose SoC ties them
@@ -34,6 +35,14 @@ def zero_report(codes, states):
     if not by_state[0] or not by_state[1]:
         raise RuntimeError(f"the 0 V conversions saw one chopper state only: {states}")
     return by_state, max(codes) - min(codes)
+
+
+def check_signs(pairs):
+    """Raise unless each chopper state converted levels of both signs."""
+    for state in (0, 1):
+        signs = {level > 0 for level, _, level_state in pairs if level_state == state}
+        if signs != {False, True}:
+            raise RuntimeError(f"chopper state {state} converted levels of one sign only: {pairs}")
 
 
 def main():
@@ -61,9 +70,7 @@ def main():
     by_state, spread = zero_report(zero_codes, zero_states)
     for state in (1, 0):
         print(f"reset_levels: 0 V codes with the chopper state {state}: {' '.join(map(str, by_state[state]))}")
-    signs = {state: {level > 0 for level, _, level_state in pairs if level_state == state} for state in (0, 1)}
-    if signs[0] != {False, True} or signs[1] != {False, True}:
-        raise RuntimeError(f"a chopper state converted levels of one sign only: {pairs}")
+    check_signs(pairs)
 
     # Fit the line through the eight levels
     table = Path(environment["SIGNOFF_DIR"]) / "levels.csv"
