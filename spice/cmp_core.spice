@@ -6,6 +6,6 @@
 xcmp inp inn vcm zero zerob chop chopb prst prstb latclk auxp auxn prep pren dec valid ibg1 ibg2 vdd vss comparator
 
 * chopped integrator
-xdcia prep pren auxp auxn win winb chop chopb rstb ibd vdd vss dcia
+xdcia prep pren auxp auxn win winb chop chopb rstb ibd vcm vdd vss dcia
 
 .ends cmp_core

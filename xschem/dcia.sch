@@ -15,8 +15,9 @@ C {ipin.sym} -220 -260 0 0 {name=p7 lab=chop}
 C {ipin.sym} -220 -230 0 0 {name=p8 lab=chopb}
 C {ipin.sym} -220 -200 0 0 {name=p9 lab=rstb}
 C {iopin.sym} -220 -170 0 1 {name=p10 lab=ibd}
-C {iopin.sym} -220 -140 0 1 {name=p11 lab=vdd}
-C {iopin.sym} -220 -110 0 1 {name=p12 lab=vss}
+C {iopin.sym} -220 -140 0 1 {name=p13 lab=vcm}
+C {iopin.sym} -220 -110 0 1 {name=p11 lab=vdd}
+C {iopin.sym} -220 -80 0 1 {name=p12 lab=vss}
 T {demodulation, window, Rint} 0 -460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -40 -340 0 0 {name=M101
 L=0.15
@@ -153,7 +154,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 420 -330 0 1 {name=l33 lab=dp}
 C {lab_pin.sym} 380 -300 0 0 {name=l34 lab=win}
-C {lab_pin.sym} 420 -270 0 1 {name=l35 lab=wp}
+C {lab_pin.sym} 420 -270 0 1 {name=l35 lab=mp}
 C {lab_pin.sym} 420 -300 0 1 {name=l36 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -300 0 0 {name=M2
 L=0.35
@@ -168,7 +169,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 540 -330 0 1 {name=l37 lab=dp}
 C {lab_pin.sym} 500 -300 0 0 {name=l38 lab=winb}
-C {lab_pin.sym} 540 -270 0 1 {name=l39 lab=wp}
+C {lab_pin.sym} 540 -270 0 1 {name=l39 lab=mp}
 C {lab_pin.sym} 540 -300 0 1 {name=l40 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 460 -150 0 0 {name=R1
 W=0.35
@@ -196,7 +197,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 720 -330 0 1 {name=l46 lab=dn}
 C {lab_pin.sym} 680 -300 0 0 {name=l47 lab=win}
-C {lab_pin.sym} 720 -270 0 1 {name=l48 lab=wn}
+C {lab_pin.sym} 720 -270 0 1 {name=l48 lab=mn}
 C {lab_pin.sym} 720 -300 0 1 {name=l49 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -300 0 0 {name=M4
 L=0.35
@@ -211,7 +212,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 840 -330 0 1 {name=l50 lab=dn}
 C {lab_pin.sym} 800 -300 0 0 {name=l51 lab=winb}
-C {lab_pin.sym} 840 -270 0 1 {name=l52 lab=wn}
+C {lab_pin.sym} 840 -270 0 1 {name=l52 lab=mn}
 C {lab_pin.sym} 840 -300 0 1 {name=l53 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 760 -150 0 0 {name=R2
 W=0.35
@@ -226,6 +227,104 @@ C {lab_pin.sym} 740 -150 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C6 model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -180 0 1 {name=l57 lab=sn}
 C {lab_pin.sym} 900 -120 0 1 {name=l58 lab=wn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -420 0 0 {name=M33
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -450 0 1 {name=l301 lab=mp}
+C {lab_pin.sym} 380 -420 0 0 {name=l302 lab=win}
+C {lab_pin.sym} 420 -390 0 1 {name=l303 lab=wp}
+C {lab_pin.sym} 420 -420 0 1 {name=l304 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -420 0 0 {name=M34
+L=0.35
+W=2
+nf=1
+mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 540 -450 0 1 {name=l305 lab=mp}
+C {lab_pin.sym} 500 -420 0 0 {name=l306 lab=winb}
+C {lab_pin.sym} 540 -390 0 1 {name=l307 lab=wp}
+C {lab_pin.sym} 540 -420 0 1 {name=l308 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -420 0 0 {name=M36
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -450 0 1 {name=l309 lab=mn}
+C {lab_pin.sym} 680 -420 0 0 {name=l310 lab=win}
+C {lab_pin.sym} 720 -390 0 1 {name=l311 lab=wn}
+C {lab_pin.sym} 720 -420 0 1 {name=l312 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -420 0 0 {name=M37
+L=0.35
+W=2
+nf=1
+mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 840 -450 0 1 {name=l313 lab=mn}
+C {lab_pin.sym} 800 -420 0 0 {name=l314 lab=winb}
+C {lab_pin.sym} 840 -390 0 1 {name=l315 lab=wn}
+C {lab_pin.sym} 840 -420 0 1 {name=l316 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -420 0 0 {name=M35
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 -450 0 1 {name=l317 lab=mp}
+C {lab_pin.sym} 960 -420 0 0 {name=l318 lab=winb}
+C {lab_pin.sym} 1000 -390 0 1 {name=l319 lab=vcm}
+C {lab_pin.sym} 1000 -420 0 1 {name=l320 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -300 0 0 {name=M38
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 -330 0 1 {name=l321 lab=mn}
+C {lab_pin.sym} 960 -300 0 0 {name=l322 lab=winb}
+C {lab_pin.sym} 1000 -270 0 1 {name=l323 lab=vcm}
+C {lab_pin.sym} 1000 -300 0 1 {name=l324 lab=vss}
+T {Each window switch is a T. While the window is closed
+the middle node is held at vcm, so the off-state
+leakage of M1 to M4 from a preamplifier output at a
+rail goes to vcm and M33, M34, M36 and M37 hold about
+0.4 V of reverse gate drive. A single gate leaked up
+to 0.2 uA through Rint into Cint at ff and 85 C. The
+second gates match the first, and M35 and M38 are the
+first gate's nfet, on with at least 1 V of drive.} 1040 -440 0 0 0.25 0.25 {}
 T {Low-threshold gates avoid the dead band of a standard
 transmission gate near 0.9 V at ss. Rint (340 kohm) sets
 a loop factor of about 0.36 per window with the aux pair

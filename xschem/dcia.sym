@@ -41,6 +41,9 @@ T {rstb} -55 55 0 0 0.2 0.2 {}
 L 4 80 -20 60 -20 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=ibd dir=inout}
 T {ibd} 55 -25 0 1 0.2 0.2 {}
+L 4 80 0 60 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vcm dir=inout}
+T {vcm} 55 -5 0 1 0.2 0.2 {}
 L 4 0 -110 0 -90 {}
 B 5 -2.5 -112.5 2.5 -107.5 {name=vdd dir=inout}
 L 4 0 110 0 90 {}
