@@ -46,6 +46,7 @@ set sizes {
         M21 {W 0.75 L 2} M22 {W 2.8 L 1} M23 {W 2.8 L 1} M24 {W 10 L 1 nf 2} M25 {W 1.5 L 1}
         M26 {W 0.5 L 2} M27 {W 2 L 1} M28 {W 0.42 L 4} M29 {W 0.42 L 4} M30 {W 0.5 L 2}
         M31 {W 2 L 1} M32 {W 0.42 L 5}
+        M33 {W 1 L 0.15} M34 {W 2 L 0.35} M35 {W 1 L 0.15} M36 {W 1 L 0.15} M37 {W 2 L 0.35} M38 {W 1 L 0.15}
         R1 {W 0.35 L 340 segments 8} R2 {W 0.35 L 340 segments 8}
         R3 {W 0.35 L 150 segments 4} R4 {W 0.35 L 150 segments 4}
         C1 {W 22.2 L 22.2} C2 {W 22.2 L 22.2} C3 {W 21 L 21} C4 {W 21 L 21}
@@ -650,7 +651,7 @@ proc draw_dcia {} {
         {bp ap bn bp an bn} ch chb {ch bp {ap an} bn} \
         {ap bp ch chb vss vdd} {an bn ch chb vss vdd} {ap an bp bn ch chb vdd vss}
     leaf_begin dcia
-    pairs mirror {auxp auxn op on gp gn cp cn ep en dp dn sp sn wp wn zp zn ta tb} {prep pren}
+    pairs mirror {auxp auxn op on gp gn cp cn ep en dp dn sp sn wp wn mp mn zp zn ta tb} {prep pren}
     set nl sky130_fd_pr__nfet_01v8_lvt
     set pl sky130_fd_pr__pfet_01v8_lvt
     foreach d {M26 M30 M18 M15 M21 M28 M32} {set c($d) [nfet $L $d topc 0]}
@@ -663,8 +664,16 @@ proc draw_dcia {} {
     foreach d {M8 M12} {set c($d) [nfet $L $d botc 0]}
     foreach d {M9 M13} {set c($d) [pfet $L $d topc 0 viagt 100]}
     foreach d {M24 M25 M27 M10 M22 M23 M14 M31 M29} {set c($d) [pfet $L $d botc 0 viagb 100]}
-    foreach d {M1 M3} {set c($d) [dcell $L $d $nl topc 0]}
-    foreach d {M2 M4 M5 M6} {set c($d) [dcell $L $d $pl botc 0 viagt 100]}
+    foreach d {M35 M38} {set c($d) [dcell $L $d $nl topc 0]}
+    foreach d {M5 M6} {set c($d) [dcell $L $d $pl botc 0 viagt 100]}
+
+    # share one cell and its middle strip between each T's two series switches, so that mp and
+    # mn stay a strip of diffusion and a short link each
+    foreach {d e} {M1 M33 M3 M36 M2 M34 M4 M37} {
+        foreach k {W L} {if {[size $L $d $k] != [size $L $e $k]} {error "$d and $e differ"}}
+    }
+    foreach d {M1 M3} {set c($d) [mkcell $nl w [size $L $d W] l [size $L $d L] nf 2 guard 1 topc 0]}
+    foreach d {M2 M4} {set c($d) [mkcell $pl w [size $L $d W] l [size $L $d L] nf 2 guard 1 botc 0 viagt 100]}
     foreach d {C1 C2 C3 C4 C5 C6} {set c($d) [mkcell sky130_fd_pr__cap_mim_m3_1 w [size $L $d W] l [size $L $d L]]}
     set c(R12) [rescell $L R1 R2]
     set c(R34) [rescell $L R3 R4]
@@ -779,30 +788,42 @@ proc draw_dcia {} {
     rise ch3 bp c6 auxp
     rise ch3 bn c6 auxn
 
-    # window and reset switches
-    set items [list [list m1 $c(M1) 0] [list m3 $c(M3) h]]
+    # window T switches with their vcm clamps beside the axis, then the reset switches
+    set items [list [list m133 $c(M1) 0] [list m35 $c(M35) 0] [list m38 $c(M38) h] [list m336 $c(M3) h]]
     row $items bot [expr {$y + 300}] 240
-    set y [channel c7 [expr {[rowtop {m1 m3}] + 100}] {{dp dn} {wp wn} win {sp sn} {auxp auxn}}]
-    sd m1 {dp wp} c7
-    sd m3 {wn dn} c7
-    set xo [expr {[ring m1 left] - 160}]
-    link win c7 $xo [gbar m1 {0} bot $xo]
-    set xo [expr {[ring m3 right] + 160}]
-    link win c7 $xo [gbar m3 {0} bot $xo]
-    set items [list [list m5 $c(M5) 0] [list m2 $c(M2) 0] [list m4 $c(M4) h] [list m6 $c(M6) h]]
+    set y [channel c7 [expr {[rowtop {m133 m35 m38 m336}] + 100}] {vcm {dp dn} {mp mn} {wp wn} win {sp sn} {auxp auxn}}]
+    sd m133 {dp mp wp} c7
+    sd m35 {mp vcm} c7
+    sd m38 {vcm mn} c7
+    sd m336 {wn mn dn} c7
+
+    # reach each T's outer finger from below and its inner one from above, on one link beside
+    # the switch, because the generator alternates the gate pads of short fingers
+    set xo [expr {[ring m133 left] - 160}]
+    link win c7 $xo [gbar m133 {0} bot $xo]
+    link win c7 $xo [gbar m133 {1} top $xo]
+    set xo [expr {[ring m336 right] + 160}]
+    link win c7 $xo [gbar m336 {1} bot $xo]
+    link win c7 $xo [gbar m336 {0} top $xo]
+    set items [list [list m5 $c(M5) 0] [list m234 $c(M2) 0] [list m437 $c(M4) h] [list m6 $c(M6) h]]
     row $items bot [expr {$y + 200}] 240
-    well {m5 m2 m4 m6}
+    well {m5 m234 m437 m6}
     sd m5 {auxp sp} c7
-    sd m2 {dp wp} c7
-    sd m4 {wn dn} c7
+    sd m234 {dp mp wp} c7
+    sd m437 {wn mn dn} c7
     sd m6 {sn auxn} c7
-    set y [channel c8 [expr {[rowtop {m5 m2 m4 m6}] + 100}] {winb rstb vdd}]
-    gates m2 winb top c8
-    gates m4 winb top c8
+    set y [channel c8 [expr {[rowtop {m5 m234 m437 m6}] + 100}] {winb rstb vdd}]
+    link winb c8 [sx m234 1] [gbar m234 {0 1} top [sx m234 1]]
+    link winb c8 [sx m437 1] [gbar m437 {0 1} top [sx m437 1]]
     gates m5 rstb top c8
     gates m6 rstb top c8
     foreach {i side} {m5 left m6 right} {ringtie $i top $side vdd c8}
-    set xj [expr {min([ring m1 left], [ring m5 left]) - 400}]
+
+    # join the clamp gates across the axis and take them up between the PMOS switches
+    lassign [gp m35 0 bot] x yb
+    bar $yb $x [lindex [gp m38 0 bot] 0]
+    link winb c8 0 $yb
+    set xj [expr {min([ring m133 left], [ring m5 left]) - 400}]
     foreach {l r} {dp dn sp sn auxp auxn} {
         jump $l $xj c6 c7
         jump $r [expr {-$xj}] c6 c7
@@ -862,13 +883,13 @@ proc draw_dcia {} {
     foreach i {ch2 ch3} {foreach r $::geo($i,risers) {set xl [expr {max($xl, abs([lindex $r 1]))}]}}
     set x [expr {$xl + 300}]
     # the latch inputs both on the left, so that their tracks below stop short of this leaf
-    foreach l {vss pren prep vss auxp vss op gp vss cmref vcn nb cmx ibd chop win winb rstb vdd} \
-        r {"" "" "" vss auxn vss on gn vss vcp cmy "" "" "" chopb win winb rstb vdd} {
+    foreach l {vss pren prep vss auxp vss op gp vss cmref vcn nb cmx ibd chop win winb rstb vdd vcm} \
+        r {"" "" "" vss auxn vss on gn vss vcp cmy "" "" "" chopb win winb rstb vdd ""} {
         if {$l ne ""} {riser $l -$x}
         if {$r ne ""} {riser $r $x}
         set x [expr {$x + 160}]
     }
-    leaf_end 0 $ytop {prep pren auxp auxn win winb chop chopb rstb ibd vdd vss} {}
+    leaf_end 0 $ytop {prep pren auxp auxn win winb chop chopb rstb ibd vcm vdd vss} {}
 }
 
 # Core: Gm1, Gm2, the latch and the DCIA on one channel below them, the three choppers over
@@ -899,7 +920,7 @@ proc draw_core {} {
     foreach n {prst prstb cmref ibg2 vdd vss} {drop gm2 $n tb}
     foreach {n as} {inp g1p inn g1n outp prep outn pren} {drop gm2 $n tb $as}
     foreach {n as} {inp prep inn pren clk latclk dec dec valid valid vdd vdd vss vss} {drop latch $n tb $as}
-    foreach n {prep pren auxp auxn win winb chop chopb rstb ibd vdd vss} {drop dcia $n tb}
+    foreach n {prep pren auxp auxn win winb chop chopb rstb ibd vcm vdd vss} {drop dcia $n tb}
 
     # choppers stacked on Gm1's axis, each over a channel of its own: folding nodes, top
     # sources, then the input chopper

@@ -156,9 +156,15 @@ matched for `cmp_core` (192 devices, 20 ports), `bias` and `vcm_gen`, and `core_
 at tt, ss and ff on the extracted core. The planted layout fault (a latch input whose source is drawn onto `vss`)
 failed LVS, as it must.
 
+The DCIA's window switches are now T switches, and a clamp holds each middle node at vcm while the window is
+closed. With them the run of `signoff run signoff/himmel_sar_core.toml` on 2026-12-26 ended SIGNOFF PASS. DRC
+was clean in both decks, LVS matched 198 devices and 20 ports of `cmp_core`, and `core_recovery` gave 0 wrong
+decisions at tt, ss and ff. The table gives that run's figures. The core's extra 48 fF of wiring is almost all
+on `vcm`, which now runs along the bottom channel to the DCIA.
+
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| `cmp_core` | 76,546 um2 (318.6 x 240.3 um) | 3,608 fF |
+| `cmp_core` | 77,363 um2 (320.2 x 241.6 um) | 3,656 fF |
 | `bias` | 2,116 um2 | 137 fF |
 | `vcm_gen` | 40,267 um2 | 3,140 fF |
 

@@ -245,8 +245,8 @@ against valid in the logic's flow").
 The comparator core (`cmp_core`: choppers, Gm1, Gm2, StrongARM and DCIA) is drawn in Magic with common-centroid
 input and aux pairs, mirrored second stage and latch, and interdigitated resistors, and is signed off with zero
 DRC errors in Magic and KLayout and an LVS match (CI run of commit 9168dbe). It measures 318.6 x 240.3 um
-(76,546 um2 in that run) with 3,608 fF of extracted wiring capacitance (Magic extraction of commit 7bb54a7, whose
-drawing the core still has).
+(76,546 um2 in that run) with 3,608 fF of extracted wiring capacitance (Magic extraction of commit 7bb54a7, the
+drawing of that run).
 
 ![Drawn comparator core](cmp_core.png)
 
