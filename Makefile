@@ -263,7 +263,7 @@ duty: build
 	exit $$failed
 
 # Block fits of the model at one corner outside signoff, on the schematic leaves (CORNER=tt|ss|ff)
-.PHONY: fit linearity sampler-record mismatch-figure
+.PHONY: fit linearity sampler-record converter-record mismatch-figure
 fit: build
 	$(PYTHON) -u model/fit.py --corner $(CORNER)
 
@@ -274,6 +274,12 @@ linearity: fit
 # A coherent clocked transistor record of the sampler against the model's sampler terms
 sampler-record: fit
 	$(PYTHON) -u model/records.py sampler-record $(CORNER)
+
+# A coherent sine record of the whole converter on transistors, with the drawn core extracted, against the
+# model fitted at the same corner. A finished fit in build/fit/$(CORNER) is reused.
+converter-record: build
+	signoff extract $(CONFIG) cmp_core
+	$(PYTHON) -u model/records.py converter-record $(CORNER)
 
 # The model's SNDR with the MIM mismatch of the kit's separate model file, from the fits of one corner's
 # model bench (MODEL_RUN=its spec/model folder, CORNER_NAME=the signoff corner)

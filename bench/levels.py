@@ -93,8 +93,11 @@ def converter_state(names, rows, slow):
     return start
 
 
-def converter_deck(environment, levels, start, dcia_reset_s=0.0, progress_steps=0):
-    """Whole converter from a logic reset, with the comparator started from its settled state."""
+def converter_deck(environment, levels, start, dcia_reset_s=0.0, progress_steps=0, sources=None,
+                   title="eight-level conversion"):
+    """Whole converter from a logic reset, with the comparator started from its settled state.
+
+    Input source lines given in sources replace the staircase of levels, which then sets only the count."""
     vdd = float(environment["SIGNOFF_VDD"])
     vref = float(environment["SIGNOFF_VREF"])
     count = len(levels)
@@ -110,7 +113,10 @@ def converter_deck(environment, levels, start, dcia_reset_s=0.0, progress_steps=
     positive = " ".join(f"{time:.6e} {vref / 2 + level / 2:.6f}" for time, level in points)
     negative = " ".join(f"{time:.6e} {vref / 2 - level / 2:.6f}" for time, level in points)
 
-    lines = [f"* eight-level conversion at {environment['SIGNOFF_CORNER']}"]
+    if sources is None:
+        sources = [f"vinp inp_src 0 pwl({positive})", f"vinn inn_src 0 pwl({negative})"]
+
+    lines = [f"* {title} at {environment['SIGNOFF_CORNER']}"]
     lines += benchdeck.include_lines(environment, ["spice/cdac.spice"] + benchdeck.core_levels(environment)
                                      + ["spice/himmel_sar.spice", "build/rtl/sar_ctrl.spice"])
     lines.append(f".include {CELL_LIBRARY}")
@@ -119,8 +125,7 @@ def converter_deck(environment, levels, start, dcia_reset_s=0.0, progress_steps=
         f"vref_src vref_ext 0 {vref}",
         "rref vref_ext vref_l 10",
         "lref vref_l vref 2n",
-        f"vinp inp_src 0 pwl({positive})",
-        f"vinn inn_src 0 pwl({negative})",
+        *sources,
         "rinp inp_src inp 100",
         "rinn inn_src inn 100",
         f"vclk clk_src 0 pulse(0 {vdd} {benchdeck.TCLK_START} 1n 1n {benchdeck.TCLK / 2 - 1e-9:.6e} {benchdeck.TCLK:.6e})",
@@ -165,22 +170,28 @@ def converter_deck(environment, levels, start, dcia_reset_s=0.0, progress_steps=
     return "\n".join(lines)
 
 
+def read_conversions(found, count, vdd, run_name):
+    """Code and chopper state of each conversion from a converter run's figures."""
+    codes = []
+    states = []
+    for index in range(count):
+        bits = []
+        for name in [f"code{index}_bit{bit}" for bit in range(10)] + [f"state{index}"]:
+            if name not in found:
+                raise RuntimeError(f"{run_name} printed no {name}")
+            bits.append(1 if found[name] > vdd / 2 else 0)
+        codes.append(sum(value << bit for bit, value in enumerate(bits[:10])))
+        states.append(bits[10])
+    return codes, states
+
+
 def convert(environment, group, levels, start, dcia_reset_s=0.0, progress_steps=0):
     folder = Path(environment["SIGNOFF_DIR"]) / f"levels{group}"
     deck = converter_deck(environment, levels, start, dcia_reset_s, progress_steps)
     log = spicerun.run(deck, folder, timeout_s=4 * 3600)
     found = spicerun.figures(log)
     vdd = float(environment["SIGNOFF_VDD"])
-    codes = []
-    states = []
-    for index in range(len(levels)):
-        bits = []
-        for name in [f"code{index}_bit{bit}" for bit in range(10)] + [f"state{index}"]:
-            if name not in found:
-                raise RuntimeError(f"run {group} printed no {name}")
-            bits.append(1 if found[name] > vdd / 2 else 0)
-        codes.append(sum(value << bit for bit, value in enumerate(bits[:10])))
-        states.append(bits[10])
+    codes, states = read_conversions(found, len(levels), vdd, f"run {group}")
     for name in ("supply_a", "reference_a"):
         if name not in found:
             raise RuntimeError(f"run {group} printed no {name}")

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Long model records and the sampler's transistor record"""
+"""Long model records and the transistor records of the sampler and the converter"""
 
 import argparse
 import csv
 import json
 import math
+import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy
@@ -13,10 +15,13 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "bench"))
 
 import benchdeck  # noqa: E402
 import fit  # noqa: E402
+import levels  # noqa: E402
 import linearity  # noqa: E402
+import reset_levels  # noqa: E402
 import run  # noqa: E402
 import spectrum  # noqa: E402
 import spicerun  # noqa: E402
@@ -29,6 +34,17 @@ HISTOGRAM_DBFS = 0.5
 # Sampler record: 15 cycles in 64 conversions
 RECORD_CONVERSIONS = 64
 RECORD_CYCLES = 15
+
+# Converter record: 3 cycles in 16 conversions, after the settling conversions of reset_levels
+CONVERTER_CONVERSIONS = 16
+CONVERTER_CYCLES = 3
+CONVERTER_SETTLE = reset_levels.ZERO_CONVERSIONS
+CONVERTER_RELEASE_S = reset_levels.RELEASE_S
+CONVERTER_PROGRESS_STEPS = 20
+CONVERTER_TIMEOUT_S = 4 * 3600
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "cmp_core.spice"
+DRAWN_CORE = ROOT / "build" / "layout" / "cmp_core.mag"
+MODEL_RUN = ROOT / "model" / "himmel_sar_run.sv"
 
 DATASHEET_MISMATCH_SCALE = 6.0
 
@@ -158,12 +174,213 @@ def sampler_record(corner):
     residual = difference - basis @ solution
     print(f"record_sndr_db = {measured['sndr_db']:.2f}")
     print(f"record_sfdr_db = {measured['sfdr_db']:.2f}")
+
+    # Quantise the same instants ideally, because 16 samples put the ideal figure well off 61 dB
+    ideal = spectrum.analyse(recorded(ideal_codes(vref)), signal_bin=CONVERTER_CYCLES, full_scale=full_scale)
+    print(f"ideal_record_sndr_db = {ideal['sndr_db']:.2f}")
     print(f"model_record_sndr_db = {modelled['sndr_db']:.2f}")
     print(f"model_record_sfdr_db = {modelled['sfdr_db']:.2f}")
     print(f"record_difference_rms_uv = {1e6 * numpy.std(difference):.1f}")
     print(f"record_delay_ns = {-1e9 * solution[1]:.3f}")
     print(f"record_residual_rms_uv = {1e6 * numpy.std(residual):.1f}")
     spicerun.print_usage("sampler-record", folder)
+
+
+def converter_hz():
+    return CONVERTER_CYCLES / CONVERTER_CONVERSIONS * fit.FS_HZ
+
+
+def record_indices():
+    """Positions of the recorded conversions in the run's list, which starts at conversion 1 after reset."""
+    return list(range(CONVERTER_SETTLE, CONVERTER_SETTLE + CONVERTER_CONVERSIONS))
+
+
+def recorded(values):
+    """The recorded conversions of a whole run, settling ones first."""
+    values = list(values)
+    if len(values) != CONVERTER_SETTLE + CONVERTER_CONVERSIONS:
+        raise ValueError(f"{len(values)} conversions, expected {CONVERTER_SETTLE} settling and "
+                         f"{CONVERTER_CONVERSIONS} recorded")
+    return [values[index] for index in record_indices()]
+
+
+def model_clock():
+    """Half period and reset release of the model's run, in seconds, as its testbench sets them."""
+    text = MODEL_RUN.read_text()
+    values = []
+    for name in ("HALF_PERIOD_NS", "RESET_NS"):
+        match = re.search(rf"^\s*localparam real {name} = ([0-9.]+);", text, re.MULTILINE)
+        if not match:
+            raise RuntimeError(f"{MODEL_RUN.name} sets no {name}")
+        values.append(float(match.group(1)) * 1e-9)
+    return values
+
+
+def model_edge_time(conversion, cycle):
+    """r(cycle) of a conversion on the model's clock, counted from 1 after its reset."""
+    half, reset = model_clock()
+    first = math.floor((reset / half - 1) / 2) + 1
+    return half * (2 * (first + benchdeck.CYCLES * (conversion - 1) + cycle) + 1)
+
+
+def model_tone_hz():
+    half, _ = model_clock()
+    return CONVERTER_CYCLES / (CONVERTER_CONVERSIONS * 2 * benchdeck.CYCLES * half)
+
+
+def converter_phase_deg():
+    """Phase of the transistor tone that puts the model's input on it at each sampling edge.
+
+    The model's clock starts at zero and its reset ends at 200 ns, so its conversions run 63 ns later than the
+    bench's. Match the two at the middle of the record, where the small drift of the clocks cancels."""
+    middle = CONVERTER_SETTLE + CONVERTER_CONVERSIONS // 2
+    cycles = (model_tone_hz() * model_edge_time(middle, 2)
+              - converter_hz() * benchdeck.edge_time(middle, 2))
+    return 360 * (cycles % 1)
+
+
+def converter_input(conversion, vref):
+    """Differential input of the transistor tone at a conversion's sampling edge."""
+    moment = sample_time(conversion)
+    phase = math.radians(converter_phase_deg())
+    return fit.tone_amplitude_v(vref) * math.sin(2 * math.pi * converter_hz() * moment + phase)
+
+
+def converter_sources(vref):
+    """The tone from time zero, half the differential peak on each side in antiphase."""
+    amplitude = fit.tone_amplitude_v(vref) / 2
+    phase = converter_phase_deg()
+    return [f"vinp inp_src 0 sin({vref / 2} {amplitude:.6f} {converter_hz():.6f} 0 0 {phase:.6f})",
+            f"vinn inn_src 0 sin({vref / 2} {-amplitude:.6f} {converter_hz():.6f} 0 0 {phase:.6f})"]
+
+
+def converter_deck(environment):
+    vref = float(environment["SIGNOFF_VREF"])
+    inputs = [converter_input(conversion, vref)
+              for conversion in range(1, CONVERTER_SETTLE + CONVERTER_CONVERSIONS + 1)]
+    return levels.converter_deck(environment, inputs, {}, CONVERTER_RELEASE_S, CONVERTER_PROGRESS_STEPS,
+                                 sources=converter_sources(vref), title="sine record")
+
+
+def extracted_environment(corner, folder):
+    """The corner's header and a cell netlist of the schematic leaves with the extracted cmp_core."""
+    if not EXTRACTED_CORE.is_file():
+        raise RuntimeError(f"no {EXTRACTED_CORE}; run signoff extract signoff/himmel_sar.toml cmp_core")
+    if DRAWN_CORE.is_file() and DRAWN_CORE.stat().st_mtime > EXTRACTED_CORE.stat().st_mtime:
+        raise RuntimeError(f"{EXTRACTED_CORE} is older than {DRAWN_CORE}; extract the core again")
+    core = EXTRACTED_CORE.read_text()
+    if not re.search(r"^\.subckt cmp_core\s", core, re.MULTILINE | re.IGNORECASE):
+        raise RuntimeError(f"{EXTRACTED_CORE} defines no cmp_core")
+    environment = fit.standalone(corner, folder)
+    cells = Path(environment["SIGNOFF_NETLIST"])
+    cells.write_text(cells.read_text() + core)
+    if benchdeck.core_levels(environment):
+        raise RuntimeError(f"{cells} holds no cmp_core")
+    return environment
+
+
+def corner_fit(corner):
+    """The block fits of a corner, as make fit writes them, run here when none is finished."""
+    folder = ROOT / "build" / "fit" / corner
+    path = folder / "fit.json"
+    if path.is_file():
+        parameters = json.loads(path.read_text())
+        if parameters.get("corner") != fit.SIGNOFF_NAMES[corner]:
+            raise RuntimeError(f"{path} holds a fit at {parameters.get('corner')}, not {fit.SIGNOFF_NAMES[corner]}")
+        log(f"reusing the fit in {path}, which took {parameters['fit_cpu_s']:.0f} s of ngspice CPU")
+        return parameters
+    log(f"block fits at {corner} on the schematic leaves, as make fit runs them")
+    parameters = fit.fit(fit.standalone(corner, folder), folder)
+    fit.write(parameters, path)
+    spicerun.print_usage("converter-record fits", folder)
+    return parameters
+
+
+def transistor_record(environment, folder):
+    """Codes and chopper states of every conversion of the sine record on transistors."""
+    run_folder = folder / "record"
+    (run_folder / "run.log").unlink(missing_ok=True)
+    finished = threading.Event()
+    watcher = threading.Thread(target=levels.report_progress, args=(run_folder / "run.log", finished))
+    watcher.start()
+    try:
+        found = spicerun.figures(spicerun.run(converter_deck(environment), run_folder,
+                                              timeout_s=CONVERTER_TIMEOUT_S))
+    finally:
+        finished.set()
+        watcher.join()
+    count = CONVERTER_SETTLE + CONVERTER_CONVERSIONS
+    return levels.read_conversions(found, count, float(environment["SIGNOFF_VDD"]), "the record")
+
+
+def ideal_codes(vref):
+    """An ideal 10-bit quantiser's codes of the transistor tone at each sampling edge."""
+    inputs = numpy.array([converter_input(conversion, vref)
+                          for conversion in range(1, CONVERTER_SETTLE + CONVERTER_CONVERSIONS + 1)])
+    return numpy.clip(numpy.floor((inputs + vref) / (2 * vref / 2 ** 10)), 0, 2 ** 10 - 1).astype(int).tolist()
+
+
+def code_difference(model_codes, codes):
+    """Largest and rms difference of two records, code by code, in LSB."""
+    if len(model_codes) != len(codes) or not codes:
+        raise ValueError(f"{len(model_codes)} model codes against {len(codes)} transistor codes")
+    difference = numpy.array(model_codes, dtype=float) - numpy.array(codes, dtype=float)
+    return float(numpy.max(numpy.abs(difference))), float(numpy.sqrt(numpy.mean(difference ** 2)))
+
+
+def converter_record(corner):
+    folder = ROOT / "build" / "converter_record" / corner
+    environment = extracted_environment(corner, folder)
+    vref = float(environment["SIGNOFF_VREF"])
+    parameters = corner_fit(corner)
+
+    # Convert the tone on the model, with its seeded noise and silent
+    model_runs = {}
+    for label, noise in (("model", True), ("silent_model", False)):
+        records = run.sine_records(parameters, folder / label, signal_bin=CONVERTER_CYCLES,
+                                   points=CONVERTER_CONVERSIONS, discard=CONVERTER_SETTLE, seed=1, noise=noise)
+        model_runs[label] = ([code for code, _, _ in records], [state for _, state, _ in records])
+    log(f"model: {CONVERTER_CONVERSIONS} conversions after {CONVERTER_SETTLE} from reset, "
+        "once with its seeded noise and once silent, as transient transistors are")
+
+    # Record the whole converter on transistors
+    log(f"whole converter at {environment['SIGNOFF_CORNER']} with the comparator core extracted from its layout "
+        f"({EXTRACTED_CORE.relative_to(ROOT)})")
+    log(f"rst_n and dcia_rst_n released at {1e9 * CONVERTER_RELEASE_S:.0f} ns, {CONVERTER_SETTLE} conversions "
+        f"to settle, then {CONVERTER_CONVERSIONS} of a {fit.AMPLITUDE_DBFS:+.0f} dBFS tone at "
+        f"{converter_hz():.1f} Hz, phase {converter_phase_deg():.3f} degrees")
+    codes, states = transistor_record(environment, folder)
+
+    # Print each conversion
+    for index, (code, state) in enumerate(zip(codes, states)):
+        part = "recorded" if index in record_indices() else "settling"
+        models = ", ".join(f"{label.replace('_', ' ')} {model_codes[index]} state {model_states[index]}"
+                           for label, (model_codes, model_states) in model_runs.items())
+        log(f"conversion {index + 1} ({part}) input {converter_input(index + 1, vref):+.4f} V: "
+            f"transistors code {code} chopper state {state}, {models}")
+    (folder / "codes.txt").write_text("".join(f"{code}\n" for code in recorded(codes)))
+
+    # Analyse the transistor record, then each model's
+    full_scale = 2 ** 10
+    measured = spectrum.analyse(recorded(codes), signal_bin=CONVERTER_CYCLES, full_scale=full_scale)
+    log(f"transistors: largest spur in bin {measured['spur_bin']}, fs/2 at {measured['nyquist_dbc']:.1f} dBc, "
+        f"signal at {measured['signal_dbfs']:.2f} dBFS")
+    print(f"record_sndr_db = {measured['sndr_db']:.2f}")
+    print(f"record_sfdr_db = {measured['sfdr_db']:.2f}")
+
+    # Quantise the same instants ideally, because 16 samples put the ideal figure well off 61 dB
+    ideal = spectrum.analyse(recorded(ideal_codes(vref)), signal_bin=CONVERTER_CYCLES, full_scale=full_scale)
+    print(f"ideal_record_sndr_db = {ideal['sndr_db']:.2f}")
+    for label, (model_codes, model_states) in model_runs.items():
+        modelled = spectrum.analyse(recorded(model_codes), signal_bin=CONVERTER_CYCLES, full_scale=full_scale)
+        largest, rms = code_difference(recorded(model_codes), recorded(codes))
+        mismatched = sum(model != state for model, state in zip(recorded(model_states), recorded(states)))
+        print(f"{label}_record_sndr_db = {modelled['sndr_db']:.2f}")
+        print(f"{label}_record_sfdr_db = {modelled['sfdr_db']:.2f}")
+        print(f"{label}_difference_max_lsb = {largest:.0f}")
+        print(f"{label}_difference_rms_lsb = {rms:.3f}")
+        print(f"{label}_chopper_state_mismatches = {mismatched}")
+    spicerun.print_usage("converter-record", folder)
 
 
 def mismatch_figure(folders):
@@ -187,7 +404,7 @@ def mismatch_figure(folders):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("linearity", "sampler-record"):
+    for name in ("linearity", "sampler-record", "converter-record"):
         command = commands.add_parser(name)
         command.add_argument("corner", choices=sorted(fit.CORNERS))
     command = commands.add_parser("mismatch")
@@ -198,6 +415,8 @@ def main():
             linearity_record(arguments.corner)
         elif arguments.command == "sampler-record":
             sampler_record(arguments.corner)
+        elif arguments.command == "converter-record":
+            converter_record(arguments.corner)
         else:
             mismatch_figure(arguments.folders)
     except (RuntimeError, ValueError, OSError) as error:

@@ -178,14 +178,21 @@ def run_model(parameters, folder, conversions, source, seed=1, mismatch_scale=1.
     return simulate(binary, parameter_path, conversions, source, seed, arguments, noise)
 
 
-def convert_sine(parameters, folder, signal_bin=509, points=2048, discard=32, amplitude_dbfs=-1.0, seed=1,
+def sine_records(parameters, folder, signal_bin=509, points=2048, discard=32, amplitude_dbfs=-1.0, seed=1,
                  mismatch_scale=1.0, noise=True):
-    """Codes of a coherent tone at signal_bin / points of the sample rate, after discarded conversions."""
+    """(code, chop_state, x) of every conversion of a coherent tone, the discarded ones first."""
     if "vref" not in parameters:
         raise ModelError("parameter vref is missing")
     amplitude = _number(parameters["vref"], "vref") * 10 ** (amplitude_dbfs / 20)
-    records = run_model(parameters, folder, discard + points, "sine", seed, mismatch_scale,
-                        [f"+signal_bin={signal_bin}", f"+points={points}", f"+amplitude_v={amplitude:.17g}"], noise)
+    return run_model(parameters, folder, discard + points, "sine", seed, mismatch_scale,
+                     [f"+signal_bin={signal_bin}", f"+points={points}", f"+amplitude_v={amplitude:.17g}"], noise)
+
+
+def convert_sine(parameters, folder, signal_bin=509, points=2048, discard=32, amplitude_dbfs=-1.0, seed=1,
+                 mismatch_scale=1.0, noise=True):
+    """Codes of a coherent tone at signal_bin / points of the sample rate, after discarded conversions."""
+    records = sine_records(parameters, folder, signal_bin, points, discard, amplitude_dbfs, seed, mismatch_scale,
+                           noise)
     return [code for code, _, _ in records[discard:]]
 
 
