@@ -232,7 +232,7 @@ def converter_phase_deg():
     """Phase of the transistor tone that puts the model's input on it at each sampling edge.
 
     The model's clock starts at zero and its reset ends at 200 ns, so its conversions run 63 ns later than the
-    bench's. Match the two at the middle of the record, where the small drift of the clocks cancels."""
+    bench's. Match the two at the middle of the record, which halves the 0.06 ns drift between the clocks."""
     middle = CONVERTER_SETTLE + CONVERTER_CONVERSIONS // 2
     cycles = (model_tone_hz() * model_edge_time(middle, 2)
               - converter_hz() * benchdeck.edge_time(middle, 2))
