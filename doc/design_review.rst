@@ -144,8 +144,8 @@ Findings of the review of the first cut
 ---------------------------------------
 
 The first cut met every transistor row on its schematic. The review of it found ten cases, CR1 to CR10, and
-closing them found three more, CR11 to CR13. "Extracted" means the benches simulated the drawn core
-(``cmp_core``, Magic extraction with wiring capacitance); "schematic" means they did not.
+closing them found three more, CR11 to CR13. A converter run from reset found CR14. "Extracted" means the benches
+simulated the drawn core (``cmp_core``, Magic extraction with wiring capacitance); "schematic" means they did not.
 
 .. list-table::
    :header-rows: 1
@@ -268,6 +268,12 @@ closing them found three more, CR11 to CR13. "Extracted" means the benches simul
      - Two differential current injections, one at each end of the forward path (note "Offset loop margin measured
        without a cut").
      - ``dcia_loop`` in CI.
+   * - CR14
+     - high
+     - At ff and 85 C an off window pfet leaked 0.26 uA from the saturated preamplifier into Cint, and codes
+       followed the chopper state (1.76 LSB).
+     - T window switches, middle node held at vcm.
+     - ``reset_levels`` at ff in CI.
 
 Findings of the review of the model plan
 ----------------------------------------
