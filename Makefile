@@ -276,7 +276,7 @@ sampler-record: fit
 	$(PYTHON) -u model/records.py sampler-record $(CORNER)
 
 # A coherent sine record of the whole converter on transistors, with the drawn core extracted, against the
-# model fitted at the same corner. A finished fit in build/fit/$(CORNER) is reused.
+# model fitted at the same corner on the same netlist. A finished fit in its folder is reused.
 converter-record: build
 	signoff extract $(CONFIG) cmp_core
 	$(PYTHON) -u model/records.py converter-record $(CORNER)

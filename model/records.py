@@ -35,10 +35,10 @@ HISTOGRAM_DBFS = 0.5
 RECORD_CONVERSIONS = 64
 RECORD_CYCLES = 15
 
-# Converter record: 3 cycles in 16 conversions, after the settling conversions of reset_levels
+# Converter record: 3 cycles in 16 conversions, after two from reset as in reset_levels
 CONVERTER_CONVERSIONS = 16
 CONVERTER_CYCLES = 3
-CONVERTER_SETTLE = reset_levels.ZERO_CONVERSIONS
+CONVERTER_SETTLE = 2
 CONVERTER_RELEASE_S = reset_levels.RELEASE_S
 CONVERTER_PROGRESS_STEPS = 20
 CONVERTER_TIMEOUT_S = 4 * 3600
@@ -279,18 +279,17 @@ def extracted_environment(corner, folder):
     return environment
 
 
-def corner_fit(corner):
-    """The block fits of a corner, as make fit writes them, run here when none is finished."""
-    folder = ROOT / "build" / "fit" / corner
+def corner_fit(environment, folder):
+    """The block fits on the same netlist as the record, as the model bench fits them; a finished fit is reused."""
     path = folder / "fit.json"
     if path.is_file():
         parameters = json.loads(path.read_text())
-        if parameters.get("corner") != fit.SIGNOFF_NAMES[corner]:
-            raise RuntimeError(f"{path} holds a fit at {parameters.get('corner')}, not {fit.SIGNOFF_NAMES[corner]}")
+        if parameters.get("corner") != environment["SIGNOFF_CORNER"]:
+            raise RuntimeError(f"{path} holds a fit at {parameters.get('corner')}, not {environment['SIGNOFF_CORNER']}")
         log(f"reusing the fit in {path}, which took {parameters['fit_cpu_s']:.0f} s of ngspice CPU")
         return parameters
-    log(f"block fits at {corner} on the schematic leaves, as make fit runs them")
-    parameters = fit.fit(fit.standalone(corner, folder), folder)
+    log(f"block fits at {environment['SIGNOFF_CORNER']} with the extracted core")
+    parameters = fit.fit(environment, folder)
     fit.write(parameters, path)
     spicerun.print_usage("converter-record fits", folder)
     return parameters
@@ -332,7 +331,7 @@ def converter_record(corner):
     folder = ROOT / "build" / "converter_record" / corner
     environment = extracted_environment(corner, folder)
     vref = float(environment["SIGNOFF_VREF"])
-    parameters = corner_fit(corner)
+    parameters = corner_fit(environment, folder / "fit")
 
     # Convert the tone on the model, with its seeded noise and silent
     model_runs = {}

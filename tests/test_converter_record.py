@@ -49,14 +49,14 @@ class RecordDeck(unittest.TestCase):
         self.assertNotIn("pwl", " ".join(line for line in deck.splitlines() if line.startswith("vin")))
 
     def test_reset_and_reads(self):
-        print("converter record: logic and DCIA released at 100 ns, 22 conversions read, extracted core only")
+        print("converter record: logic and DCIA released at 100 ns, 18 conversions read, extracted core only")
         with tempfile.TemporaryDirectory() as folder:
             deck = records.converter_deck(environment(folder))
         self.assertIn("vrst rst_n 0 pwl(0 0 100n 0 101n 1.98)", deck)
         self.assertIn("vdcia dcia_rst_n 0 pwl(0 0 1.000000e-07 0 1.010000e-07 1.98)", deck)
         self.assertIn(".option klu reltol=1e-4", deck)
-        self.assertIn("meas tran state21 find", deck)
-        self.assertNotIn("state22", deck)
+        self.assertIn("meas tran state17 find", deck)
+        self.assertNotIn("state18", deck)
         self.assertNotIn("comparator.spice", deck)
         self.assertNotIn(".ic", deck)
 
@@ -64,14 +64,14 @@ class RecordDeck(unittest.TestCase):
         print("converter record: the model's input at each sampling edge is the transistor tone's, within 0.02 LSB")
         amplitude = records.fit.tone_amplitude_v(1.2)
         self.assertAlmostEqual(records.model_edge_time(1, 0), 250e-9, delta=1e-12)
-        for conversion in range(1, 23):
+        for conversion in range(1, 19):
             model = amplitude * math.sin(2 * math.pi * records.model_tone_hz() * records.model_edge_time(conversion, 2))
             self.assertAlmostEqual(records.converter_input(conversion, 1.2), model, delta=0.02 * 2.4 / 1024)
 
     def test_ideal_model_codes(self):
         print("converter record: the silent ideal model gives the ideal quantiser's codes, conversion by conversion")
         with tempfile.TemporaryDirectory() as folder:
-            result = run.sine_records(run.ideal_parameters(), folder, signal_bin=3, points=16, discard=6, noise=False)
+            result = run.sine_records(run.ideal_parameters(), folder, signal_bin=3, points=16, discard=2, noise=False)
         self.assertEqual([code for code, _, _ in result], records.ideal_codes(1.2))
 
     def test_model_clock_missing(self):
@@ -86,13 +86,13 @@ class RecordDeck(unittest.TestCase):
 
 class RecordIndices(unittest.TestCase):
     def test_recorded_conversions(self):
-        print("converter record: conversions 7 to 22 of the run are recorded, after 6 to settle")
-        self.assertEqual(records.record_indices(), list(range(6, 22)))
-        self.assertEqual(records.recorded(range(22)), list(range(6, 22)))
+        print("converter record: conversions 3 to 18 of the run are recorded, after 2 to settle")
+        self.assertEqual(records.record_indices(), list(range(2, 18)))
+        self.assertEqual(records.recorded(range(18)), list(range(2, 18)))
 
     def test_wrong_count_fails(self):
-        print("converter record: a run of 21 or 23 conversions fails")
-        for count in (0, 16, 21, 23):
+        print("converter record: a run of 17 or 19 conversions fails")
+        for count in (0, 16, 17, 19):
             with self.assertRaises(ValueError):
                 records.recorded(range(count))
 
