@@ -125,6 +125,13 @@ the parts still to be compared with the converter's own charge.
 A fourth run took the top-plate sweep at 1 MHz instead of 100 kHz, to leave out any resistive path at 85 C. The
 parasitic changed by less than 0.1 fF at every grid point and the codes did not change.
 
+The difference was in the transistors, not the model. The DCIA's window switches leaked into the integrators at
+ff, so the transistor codes moved with the chopper state, and with the levels alternating in sign that read as a
+lower gain (note "DCIA window switches leaking into the integrators at ff"). With the window repaired, `levels`
+gave transistor codes of 44, 934, 341, 644, 200, 684, 445 and 756 at ff and a gain error of 4.220% against the
+model's 4.093%, 1 LSB apart (`signoff sim`, 2026-12-26, commit 7b036dd). The same bench on commit b66c43a kept
+1 LSB at tt and 0 at ss.
+
 ## CPU of the fits
 
 The fits take 65 to 114 CPU-seconds a sample, against the plan's one minute. Three levers were run with
