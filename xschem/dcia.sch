@@ -320,11 +320,11 @@ C {lab_pin.sym} 1000 -300 0 1 {name=l324 lab=vss}
 T {Each window switch is a T. While the window is closed
 the middle node is held at vcm, so the off-state
 leakage of M1 to M4 from a preamplifier output at a
-rail goes to vcm and M33, M34, M36 and M37 hold about
-0.4 V of reverse gate drive. A single gate leaked up
-to 0.2 uA through Rint into Cint at ff and 85 C. The
-second gates match the first, and M35 and M38 are the
-first gate's nfet, on with at least 1 V of drive.} 1040 -440 0 0 0.25 0.25 {}
+rail goes to vcm and M33, M34, M36 and M37 keep at
+least 0.6 V of reverse gate drive. A single gate would
+leak about 0.26 uA through Rint into Cint at ff and
+85 C. The second gates match the first, and M35 and
+M38 are the first gate's nfet, on with at least 1 V.} 1040 -440 0 0 0.25 0.25 {}
 T {Low-threshold gates avoid the dead band of a standard
 transmission gate near 0.9 V at ss. Rint (340 kohm) sets
 a loop factor of about 0.36 per window with the aux pair

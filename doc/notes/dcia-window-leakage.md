@@ -37,7 +37,7 @@ the chopper state. The extracted core gave the same picture (59 mV across Rint).
 
 Each window switch is now a T. The two series gates are the same lvt transmission gates as before, and an
 `nfet_01v8_lvt` clamp holds the middle node at `vcm` while the window is closed. The outer gate still leaks from a
-saturated output, but into `vcm`, and the inner gate has both terminals near mid-supply, with at least 0.4 V of
+saturated output, but into `vcm`, and the inner gate has both terminals near mid-supply, with at least 0.6 V of
 reverse gate drive. The same scratch bench with the T kept `auxp - auxn` within 0.09 mV over eight conversions.
 `dcia` has a `vcm` port, and the layout draws each T's two gates as one two-finger device with the middle strip
 shared, and the two clamps beside the axis.
