@@ -249,6 +249,12 @@ crossings: build
 	  CORNER=$$process RESCAP=$${run#*:} || failed=1; done; \
 	exit $$failed
 
+# The whole converter from a reset of the logic and the DCIA on the drawn core at ff, outside CI; runs go to
+# build/reset_levels/
+.PHONY: reset-levels
+reset-levels: build
+	signoff sim bench/reset_levels.toml reset_levels --corner ff_1v98_85c -j $(CROSSING_JOBS) --out build/reset_levels
+
 # The offset loop at the ends of the clock's duty range, outside CI: 55% at ss and 45% at ff
 duty: build
 	@mkdir -p build/duty

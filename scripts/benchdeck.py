@@ -152,8 +152,10 @@ def comparator_deck(environment, title, supply, inputs, dcia_release_s, end_s, c
     ]
     if decided:
         lines += step_cap_lines(decided)
+    # Device bypass skips the evaluation of devices whose terminals have not moved, which most of the fixture's are
+    # between clock edges (note 'CI past its time on a slower machine')
     lines += [
-        ".option klu",
+        ".option klu bypass=1",
         ".control",
         "save dec",
         f"tran {TRAN_STEP} {end_s:.6e}",
