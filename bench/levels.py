@@ -224,12 +224,20 @@ def code_error(model_codes, codes):
     return max(abs(model - code) for model, code in zip(model_codes, codes))
 
 
-def compare_model(environment, codes):
-    """Fit the blocks at this corner, convert the same levels on the model and print its agreement."""
+def fit_blocks(environment):
+    """The model's block fits at this corner."""
     folder = Path(environment["SIGNOFF_DIR"])
     print(f"levels: block fits for the model at {environment['SIGNOFF_CORNER']}", flush=True)
     parameters = fit.fit(environment, folder)
     fit.write(parameters, folder / "fit.json")
+    return parameters
+
+
+def compare_model(environment, codes, parameters=None):
+    """Convert the same levels on the model, fitted at this corner, and print its agreement."""
+    folder = Path(environment["SIGNOFF_DIR"])
+    if parameters is None:
+        parameters = fit_blocks(environment)
     model_codes = run.convert_levels(parameters, folder / "model", LEVELS_V)
     for level, code, model_code in zip(LEVELS_V, codes, model_codes):
         print(f"levels: {level:+.4f} V -> transistors {code}, model {model_code}")
@@ -284,6 +292,11 @@ def main():
     environment = benchdeck.signoff_environment()
     corner = environment["SIGNOFF_CORNER"]
 
+    # Fit the model's blocks beside the transistor runs, which they do not depend on, where a core is free for it
+    at_once = spicerun.workers(WORKERS + 1)
+    fitter = ThreadPoolExecutor(max_workers=1) if at_once > 1 else None
+    fitting = fitter.submit(fit_blocks, environment) if fitter else None
+
     # Settle the comparator bench at this corner and take its state
     print(f"levels: settling the comparator bench at {corner} over {SETTLE_CONVERSIONS} conversions")
     folder = Path(environment["SIGNOFF_DIR"]) / "settle"
@@ -299,9 +312,9 @@ def main():
 
     # Convert the levels, a few to a run
     groups = [LEVELS_V[index:index + LEVELS_PER_RUN] for index in range(0, len(LEVELS_V), LEVELS_PER_RUN)]
-    at_once = spicerun.workers(WORKERS)
-    print(f"levels: {len(LEVELS_V)} levels in {len(groups)} runs, {at_once} at once")
-    with ThreadPoolExecutor(max_workers=at_once) as pool:
+    converting = min(WORKERS, at_once - 1) if fitter else 1
+    print(f"levels: {len(LEVELS_V)} levels in {len(groups)} runs, {converting} at once")
+    with ThreadPoolExecutor(max_workers=converting) as pool:
         results = list(pool.map(lambda item: convert(environment, item[0], item[1], start), enumerate(groups)))
 
     # Compare each slow node at the first null window with the settled loop
@@ -332,7 +345,10 @@ def main():
     print(f"power_uw = {1e6 * sum(powers) / len(powers):.1f}")
 
     # Compare the model, fitted at this corner, on the same levels
-    compare_model(environment, codes)
+    parameters = fitting.result() if fitting else None
+    if fitter:
+        fitter.shutdown()
+    compare_model(environment, codes, parameters)
     spicerun.print_usage("levels", environment["SIGNOFF_DIR"], at_once)
     if worst > LIMIT_MV:
         sys.exit(f"levels: a slow node started {worst:.3f} mV from its settled value, more than {LIMIT_MV} mV")

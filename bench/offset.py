@@ -59,10 +59,11 @@ def deck(environment):
     # (note 'Wrong latch decision from a loose time step'); settling decides nothing.
     searched = (1, 2, 3 + SETTLE_CONVERSIONS, 4 + SETTLE_CONVERSIONS)
     lines += benchdeck.step_cap_lines(benchdeck.latch_edges(searched))
-    # Gear integration takes fewer points than trapezoidal here, for the same decisions
-    # (note 'Gear integration in the offset bench')
+    # Gear integration takes fewer points than trapezoidal here, for the same decisions (note 'Gear integration in
+    # the offset bench'). Device bypass takes about a quarter off and can move a threshold by one bisection step
+    # (note 'CI past its time on a slower machine').
     lines += [
-        ".option klu method=gear",
+        ".option klu method=gear bypass=1",
         ".control",
         "save dec v(xcore.auxp) v(xcore.auxn)",
         f"let vcm_in = {vref / 2}",
