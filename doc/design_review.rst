@@ -169,7 +169,9 @@ simulated the drawn core (``cmp_core``, Magic extraction with wiring capacitance
      - The CI run of 2026-12-25 on commit 4acd4a4: 45.6 minutes on 8 cores, 12.18 GB at the peak, 453
        analysis-minutes in the ngspice logs and 318 CPU-minutes of ``signoff run`` and its children by ``time``.
        With the model, the logic and the flow (CI run of commit 9168dbe): 51.6 minutes, 14.59 GB and 332
-       CPU-minutes. The budget of 240 is not met (note "CI above its CPU budget with the drawn core"; pending).
+       CPU-minutes. On the slower machine (CI run of commit 8a78dc4): 101 minutes, 13.64 GB and 745 CPU-minutes.
+       The budget of 240 is not met (notes "CI above its CPU budget with the drawn core" and "CI past its time on
+       a slower machine"; pending).
    * - CR2
      - high
      - ``strongarm-margin`` loaded ``dec`` and ``valid`` with one pin each; with the synthesised fan-out the slack
@@ -273,7 +275,7 @@ simulated the drawn core (``cmp_core``, Magic extraction with wiring capacitance
      - At ff and 85 C an off window pfet leaked 0.26 uA from the saturated preamplifier into Cint, and codes
        followed the chopper state (1.76 LSB).
      - T window switches, middle node held at vcm.
-     - ``reset_levels`` at ff in CI.
+     - ``make reset-levels`` at ff, outside CI (0.658 LSB, commit 281b925).
 
 Findings of the review of the model plan
 ----------------------------------------

@@ -22,12 +22,10 @@ user guide with every figure is the datasheet, `doc/datasheet.md`.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 on a fresh clone of commit 9168dbe (`.ci/run` with an empty
-HOME, exit 0; `signoff run signoff/himmel_sar.toml` SIGNOFF OPEN and `signoff run signoff/himmel_sar_core.toml`
-SIGNOFF PASS). CI ran again on a fresh clone of commit b90389e, which adds the datasheet, its scripts and two
-Makefile targets: exit 0 in 52.8 minutes, every figure of the sign-off table the same, the four faults caught, and
-333 CPU-minutes. The commits after b90389e change documents and the pending list only. Every bench
-uses fixed seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V,
+The figures below come from the CI run of 2026-12-26 on a fresh clone of commit 8a78dc4 (`.ci/run` with an empty
+HOME, exit 0 in 101 minutes; `signoff run signoff/himmel_sar.toml` SIGNOFF OPEN and `signoff run
+signoff/himmel_sar_core.toml` SIGNOFF PASS). The commits after 8a78dc4 change documents, plots and the pending
+list only. Every bench uses fixed seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V,
 85 C, low). Offsets are the worst of ten samples at each corner and SNDR the worst of four, with mismatch. The
 Source column says what made the figure: "extracted" is the drawn `cmp_core` with its wiring capacitance, beside
 the schematic `bias` and `vcm_gen`; "schematic" is every block from its schematic; "model" is the real-number model
@@ -38,19 +36,21 @@ run's tables by `scripts/datasheet.py`.
 
 | Figure | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Comparator offset after 32 conversions, worst sample (`offset`) | at most 1.0 mV | 0.594 mV | 0.656 mV | 0.531 mV | extracted | met; sample 10 at each corner |
-| Offset with the DCIA held in reset, worst sample (`offset_raw`) | reported | 3.84 mV | 3.97 mV | 3.78 mV | extracted | sample 2 at each corner |
+| Comparator offset after 32 conversions, worst sample (`offset`) | at most 1.0 mV | 0.469 mV | 0.781 mV | 0.406 mV | extracted | met; sample 1 at each corner |
+| Offset with the DCIA held in reset, worst sample (`offset_raw`) | reported | 10.16 mV | 10.47 mV | 9.84 mV | extracted | sample 5 at each corner |
 | Recovery, wrong decisions of 10 | 0 | 0 | 0 | 0 | extracted | met |
 | Supply square wave, wrong decisions of 320 over 16 edge phases | 0 | 0 | 0 | 0 | extracted | met |
-| Comparator input noise, estimate from `.noise` | at most 200 uV (stretch) | 99.4 uV | 102.7 uV | 102.8 uV | extracted | met |
-| Phase margin of the offset loop (`dcia_pm`) | at least 55 deg | 60.3 deg | 60.9 deg | 56.8 deg | extracted | met |
-| Worst margin of the DCIA amplifier and the CMFB loops (`loops_pm`) | at least 45 deg | 30.4 deg | 28.6 deg | 30.7 deg | extracted | unmet: the DCIA amplifier with the window open |
+| Comparator input noise, estimate from `.noise` | at most 200 uV (stretch) | 99.5 uV | 101.5 uV | 100.6 uV | extracted | met |
+| Phase margin of the offset loop (`dcia_pm`) | at least 55 deg | 60.0 deg | 59.7 deg | 56.6 deg | extracted | met |
+| Worst margin of the DCIA amplifier and the CMFB loops (`loops_pm`) | at least 45 deg | 30.5 deg | 29.3 deg | 30.8 deg | extracted | unmet: the DCIA amplifier with the window open |
 | Bias start-up after 1 us and 100 us supply ramps | at most 10 us | 0 us | 0 us | 0 us | schematic | met |
-| Eight levels from their fitted line (`conversion_tt` at tt, `levels` at every corner) | at most 1.5 LSB | 1.143 LSB | 0.708 LSB | 1.021 LSB | schematic | met |
-| Gain error of the eight-level fit | reported | +3.2% | +2.4% | +3.8% | schematic | |
-| Model against transistors on the eight codes (`model_agreement`) | at most 1 LSB | 1 LSB | 0 LSB | 2 LSB | model and schematic | unmet at ff |
+| Eight levels from their fitted line (`conversion_tt` at tt, `levels` at every corner) | at most 1.5 LSB | 1.143 LSB | 0.708 LSB | 0.740 LSB | schematic | met |
+| Gain error of the eight-level fit, comparator on its schematic | reported | +3.2% | +2.4% | +4.2% | schematic | |
+| Eight levels from a reset start, their fitted line (`levels_from_reset`, outside CI) | at most 1.5 LSB | | | 0.658 LSB | extracted | met in `make reset-levels` (commit 281b925) |
+| Gain error of the reset-start fit (outside CI) | reported | | | +6.37% | extracted | |
+| Model against transistors on the eight codes (`model_agreement`) | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and schematic | met |
 | Power from VDD and VREF over whole conversions | at most 800 uW at tt | 312 uW | | | schematic | met |
-| SNDR, -1 dBFS tone in bin 509 of 2048 (`sndr`) | at least 56 dB | 57.20 dB | 58.01 dB | 59.37 dB | model | met; 58 dB stretch missed at tt |
+| SNDR, -1 dBFS tone in bin 509 of 2048 (`sndr`) | at least 56 dB | 57.18 dB | 57.93 dB | 59.29 dB | model | met; 58 dB stretch missed at tt and ss |
 | Failures of the logic bench around the model (`logic_bench`) | 0 | 0 | | | RTL in Icarus | met |
 | Unknown outputs after reset in Icarus (`logic_reset`) | 0 | 0 | | | RTL in Icarus | met |
 | Router and DRC violations of the logic's flow (`flow_violations`) | 0 | 0 | | | routed logic | met |
@@ -58,24 +58,36 @@ run's tables by `scripts/datasheet.py`.
 
 `levels` runs the whole converter on the comparator's schematic. On the drawn core its start from the settled
 comparator bench misses the review's 2 mV by common mode alone (2.2 mV at tt and 3.3 mV at ff, with both sides of
-every pair within 0.16 mV of each other), so the bench would stop before it reports. The codes on the drawn core
-(first symmetric drawing, tt) were within 1.03 LSB of their line; the note "Converter start on the drawn core
-moves the DCIA's common mode" has the runs, and the item stays on the pending list. `startup` simulates `bias`
-alone.
+every pair within 0.16 mV of each other), so the bench would stop before it reports. The note "Converter start on
+the drawn core moves the DCIA's common mode" has the runs, and the item stays on the pending list. The drawn core
+does convert in `reset_levels`, which starts the whole converter from a release of `rst_n` and `dcia_rst_n`
+together, as the chip starts, at ff, where the DCIA's hold between null windows is weakest. In each of its two runs
+it converts 0 V twice, once in each chopper state, and then four levels, so that each chopper state converts
+levels of both signs. Its two runs cost about 90 CPU-minutes, which CI cannot hold within its time, so it runs
+outside CI (`make reset-levels`). In its run on commit 281b925 every 0 V code was 512 and the eight levels were
+0.658 LSB from their line, with a gain error of +6.37%. The gain error that `levels` reports is the
+schematic's. The drawn core's input wiring adds to the top-plate parasitic, so its gain error is larger (+6.37%
+against +4.2% at ff), and at tt and ss it is not measured yet. `startup` simulates `bias` alone.
 
-The margins of `stability` at tt, ss and ff were 53.0, 49.9 and 54.9 deg for the DCIA amplifier in hold, 30.4,
-28.6 and 30.7 deg with the window open, and at least 46.4 deg for the three CMFB loops. `noise` measured the
-loop factor a as 0.430, 0.332 and 0.529 and integrated from 34.2, 26.4 and 42.1 kHz. The window-open margin was
-hidden until the bench brought phases a turn away back into range (note "DCIA margin with the window open, hidden by a phase a turn away").
+The margins of `stability` at tt, ss and ff were 53.3, 50.2 and 55.2 deg for the DCIA amplifier in hold, 30.5,
+29.3 and 30.8 deg with the window open, and at least 46.4 deg for the three CMFB loops. `noise` measured the
+loop factor a as 0.431, 0.322 and 0.533 and integrated from 34.3, 25.6 and 42.4 kHz. The window-open margin was
+hidden until the bench brought phases a turn away back into range (note "DCIA margin with the window open, hidden
+by a phase a turn away").
 
-The settled offset of each sample is its unchopped half-sum: the loop nulls the half-difference to within 0.156,
-0.188 and 0.125 mV at tt, ss and ff. Sample 10 settles at -0.500, -0.562 and -0.469 mV of half-sum against -0.656
-mV raw, with the DCIA's own offset at -0.78, -0.82 and -0.76 mV; the note "DCIA offset in the unchopped offset"
-takes the half-sum apart into the DCIA's offset through the aux pair, the latch offset and a fixed remainder. The
-standard deviation of the twenty settled states is 0.249, 0.302 and 0.225 mV, so the 1.0 mV limit is 4.0, 3.3 and
-4.4 standard deviations. The review asked for four at every corner, and ss is short of it (pending). The standard
-deviation of `raw_difference_mv` is 2.37, 2.44 and 2.32 mV, against a DCIA reach of 21.6, 19.6 and 23.7 mV (below),
-or 9.1, 8.0 and 10.2 standard deviations. The search of `offset` covers +-32 mV, so no raw figure is clipped.
+The settled offset of each sample is its unchopped half-sum: the loop nulls the half-difference to within 0.281,
+0.313 and 0.219 mV at tt, ss and ff. Sample 1 settles at 0.406, 0.688 and 0.344 mV of half-sum against 0.531,
+0.844 and 0.469 mV raw, with the DCIA's own offset at 2.16, 2.13 and 2.18 mV; the note "DCIA offset in the
+unchopped offset" takes the half-sum apart into the DCIA's offset through the aux pair, the latch offset and a
+fixed remainder. The standard deviation of the twenty settled states is 0.245, 0.357 and 0.203 mV, so the 1.0 mV
+limit is 4.1, 2.8 and 4.9 standard deviations. The review asked for four at every corner, and ss is short of it
+(pending). The bench runs with device bypass, which moved 7 of the 120 thresholds of the 30 samples by one step
+of the search (0.0625 mV) against full evaluation in the CI run of commit af7f3d3, and the worst settled offset at
+tt from 0.531 to 0.469 mV (pending; note "CI past its time on a slower machine"). The standard deviation of `raw_difference_mv` is 4.68, 4.78 and 4.57 mV, against a DCIA reach of
+21.6, 19.6 and 23.7 mV (below), or 4.6, 4.1 and 5.2 standard deviations. The search of `offset` covers +-32 mV,
+so no raw figure is clipped. The ten samples of this run are other draws than those of the runs before the T window
+switches were added: the largest raw offset, sample 5's, is 10.47 mV at ss, where the ten samples before reached
+3.97 mV.
 
 ## Real-number model
 
@@ -95,13 +107,13 @@ gives the bench:
 
 Nothing is fitted from the codes that the model is compared with. The `model` bench converts a -1 dBFS tone in
 bin 509 of 2048 after 32 conversions from reset and prints `sndr_db`, `sfdr_db` and `enob` (`scripts/spectrum.py`:
-the tone's bin alone, DC excluded, fs/2 counted once). In the CI run it gave 57.20 to 57.58 dB at tt, 58.01 to
-58.35 dB at ss and 59.37 to 59.70 dB at ff. The third harmonic sets the figure, from the top-plate parasitic
+the tone's bin alone, DC excluded, fs/2 counted once). In the CI run it gave 57.18 to 57.53 dB at tt, 57.93 to
+58.25 dB at ss and 59.29 to 59.63 dB at ff, and 57.36 dB at tt with nominal devices (`sndr_typical`). The third harmonic sets the figure, from the top-plate parasitic
 falling from about 430 fF at 0 V to 270 fF at 0.7 V on the drawn core, which is above the plan's 3% of the array
 (note "Block fits of the model"). `levels` fits the model the same way and converts its eight levels: the codes
-agree at ss, differ by 1 LSB at tt and by 2 LSB at ff, where the model's gain error is 4.09% against the
-transistors' 3.77% (unmet; the note has the runs). The fits took 67 to 114 CPU-seconds a sample in the CI run, against the plan's
-one minute (pending).
+agree at ss and differ by at most 1 LSB at tt and ff, where the model's gain error is 4.09% against the
+transistors' 4.22%. The fits took 229 to 310 CPU-seconds a sample in the CI run, against the plan's one minute
+(pending; the machine is slower than the one of the earlier runs, note "CI past its time on a slower machine").
 
 Outside CI, at CORNER=tt|ss|ff:
 
@@ -110,6 +122,8 @@ Outside CI, at CORNER=tt|ss|ff:
 | `make linearity` | the model on a sine-histogram record of 2^18 conversions, INL and DNL by code | DNL within -0.060 and +0.077 LSB, INL within 0.81 LSB, no missing code (nominal fits, commit 61271d8) |
 | `make sampler-record` | a coherent clocked transistor record of the sampler, 64 conversions with 15 cycles, beside the model's sampler terms | held-value SNDR 81.8, 71.3 and 78.9 dB on transistors against 82.1, 72.5 and 80.4 dB in the model (commit 05a9505) |
 | `make mismatch-figure` | the model with each bit's deviation scaled by six, the kit's separate MIM model file against the simulated one | 55.89 to 58.25 dB on the four tt samples of commit 61271d8 |
+| `make converter-record` | the whole converter on transistors with the drawn core, a coherent -1 dBFS tone of 3 cycles in 16 conversions after two from reset, beside the model fitted at the same corner on the same netlist | at ff: 59.30 dB SNDR on transistors and 61.21 dB on the model, every code within 1 LSB (0.75 LSB rms); an ideal quantiser at the same 16 instants gives 64.72 dB (commit 7fa66b9) |
+| `make reset-levels` | at ff only: the whole converter with the drawn core from a release of `rst_n` and `dcia_rst_n`, two runs of 0 V twice and four levels, with the row `levels_from_reset` (at most 1.5 LSB) | 0.658 LSB from the line, gain error +6.37%, every 0 V code 512 in both chopper states (commit 281b925) |
 
 ## Logic and its flow
 
@@ -142,6 +156,7 @@ The procedures they share are in `layout/lib.tcl`, and `layout/png.py` draws the
 | res_high_po pairs (Rint, Rz, Gm2 CMFB) | ABBA segments with a dummy at each end |
 | integrating, window and output MIM capacitors | mirrored pairs |
 | choppers and zero switches | mirrored transmission gates, stacked on Gm1's axis |
+| DCIA window switches | each T's two gates one two-finger device on a shared middle strip, mirrored, the vcm clamps beside the axis |
 | differential routes | mirror-image tracks, each pair within 1.2 fF, clock couplings balanced within 0.3 fF |
 
 Each transistor and resistor cell carries the generator's guard ring. Every port is labelled on metal in the top cell. The drawing differs from the schematic only where the kit's
@@ -151,16 +166,14 @@ generators require it: long resistors are series segments of the kit's own lengt
 `signoff run signoff/himmel_sar_core.toml` checks the core alone: DRC in Magic and KLayout, LVS with netgen,
 capacitance extraction and `core_recovery` on the extracted netlist at the three corners.
 
-In the CI run of commit 4acd4a4 every check of that configuration passed: DRC with no error in either deck, LVS
-matched for `cmp_core` (192 devices, 20 ports), `bias` and `vcm_gen`, and `core_recovery` gave 0 wrong decisions
+In the CI run of commit 8a78dc4 every check of that configuration passed: DRC with no error in either deck, LVS
+matched for `cmp_core` (198 devices, 20 ports), `bias` and `vcm_gen`, and `core_recovery` gave 0 wrong decisions
 at tt, ss and ff on the extracted core. The planted layout fault (a latch input whose source is drawn onto `vss`)
 failed LVS, as it must.
 
-The DCIA's window switches are now T switches, and a clamp holds each middle node at vcm while the window is
-closed. With them the run of `signoff run signoff/himmel_sar_core.toml` on 2026-12-26 ended SIGNOFF PASS. DRC
-was clean in both decks, LVS matched 198 devices and 20 ports of `cmp_core`, and `core_recovery` gave 0 wrong
-decisions at tt, ss and ff. The table gives that run's figures. The core's extra 48 fF of wiring is almost all
-on `vcm`, which now runs along the bottom channel to the DCIA.
+Each DCIA window switch is a T whose middle node a clamp holds at `vcm` while the window is closed, so `vcm` runs
+along the core's bottom channel to the DCIA (note "DCIA window switches leaking into the integrators at ff"). The
+areas and wiring below are those of the Magic extraction of commit 8c00397.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
@@ -314,43 +327,48 @@ the source and are edited as schematics. The CDAC array is the one netlist still
 
 ## Verification
 
-CI (`.ci/run`) builds everything from source (netlists, CDAC, logic and layout), runs `make test`, and runs
-`signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The comparator benches
-(`offset`, `recovery`, `supply`, and the settling run of `levels`) take every control from the `sar_ctrl` RTL,
-run inside ngspice through Icarus, so the null loop is operated by the real logic. The `levels` bench runs the
-whole converter with the logic as the kit's transistor-level cells. The `model`, `logic` and `flow` benches are
-described above. Four faults are planted, each in a copy of the project:
+CI (`.ci/run`) builds everything from source (netlists, CDAC, logic and layout), runs `make test`, runs
+`signoff run` on both configurations in `signoff/` side by side, and prints `signoff/pending`. The comparator
+benches (`offset`, `recovery`, `supply`, and the settling run of `levels`) take every control from the `sar_ctrl`
+RTL, run inside ngspice through Icarus, so the null loop is operated by the real logic. `supply` steps the square
+wave's edge through 16 phases of the clock period in two runs, one for each edge polarity. In each run the loop
+settles for 8 conversions with the first phase's wave, and every phase is then followed for two conversions and
+tested in the next two, 20 decisions of +-2 mV. The `levels` bench runs the whole converter with the logic as the
+kit's transistor-level cells. The `model`, `logic` and `flow` benches are described above. Four faults are
+planted, each in a copy of the project:
 
-| Fault | Patch | Must fail | CI run of commit 9168dbe |
+| Fault | Patch | Must fail | CI run of commit 8a78dc4 |
 |---|---|---|---|
 | the bias start-up device feeds `nbias`, so the bias stalls at about 70 nA at ss | `tests/faults/bias_startup_stall.patch` | `startup` | failed: 160 us at ss |
-| two units of the MSB wired to bit 7's bottom plate on each side | `tests/faults/cdac_msb_units_on_bit7.patch` | `sndr` | failed on all 12 samples: 43.96 to 44.37 dB |
+| two units of the MSB wired to bit 7's bottom plate on each side | `tests/faults/cdac_msb_units_on_bit7.patch` | `sndr_typical`, the model fitted to nominal devices at tt | failed: 44.29 dB |
 | the LSB register takes bit 0's decision | `tests/faults/lsb_register_early.patch` | `logic_bench` | failed: 206 failures |
 | a latch input's source drawn onto `vss` | `tests/faults/latch_input_source_on_vss.patch` | LVS of `cmp_core` | failed LVS |
 
-`startup` counts a bias that ends below 2 uA as never settled, because a stalled bias also holds still.
+`startup` counts a bias that ends below 2 uA as never settled, because a stalled bias also holds still. The CDAC
+fault is tried on `sndr_typical`, one nominal model run, rather than on the twelve sampled runs of `sndr`, to keep
+CI within its time.
 
-CPU time and memory in that CI run, on an 8-core machine with nothing else running. The command benches record the
-CPU of each ngspice process they start, which is the figure below. ngspice's own "Total analysis time" counts
-elapsed time, and with three corners running side by side it read about twice as high (476 analysis-minutes for
-`himmel_sar`), so the decks are given by that figure and marked so.
+CPU time and memory in that CI run, on this 8-core machine at 2.0 GHz with nothing else running. The command
+benches record the CPU of each ngspice process they start, which is the figure below. The decks are given by
+ngspice's own "Total analysis time", which counts elapsed time and runs high while other runs share the cores.
 
 | Bench | ngspice runs a corner | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| `offset` | 10 (one a sample) | 2338 s | 2235 s | 2088 s | extracted |
-| `supply` | 16 (one an edge phase) | 1730 s | 2019 s | 1575 s | extracted |
-| `levels` | 3 runs and 6 fits | 1690 s | 1705 s | 1637 s | schematic |
-| `model` | 6 fits a sample, 4 samples | 419 s | 442 s | 304 s | extracted |
-| `recovery` (analysis time) | 1 | 81 s | 92 s | 98 s | extracted |
-| `stability`, `noise`, `dcia_loop`, `startup` (analysis time) | 1 each | 13, 11, 3, 3 s | 17, 11, 2, 3 s | 9, 11, 2, 3 s | extracted (`startup`: schematic) |
-| `core_recovery` (`himmel_sar_core`, analysis time) | 1 | 80 s | 96 s | 75 s | extracted |
+| `offset` (device bypass) | 10 (one a sample) | 6697 s | 6379 s | 5708 s | extracted |
+| `supply` (device bypass) | 2 (one an edge polarity) | 2523 s | 2938 s | 2328 s | extracted |
+| `levels` | 3 runs and 6 fits | 4683 s | 4014 s | 3753 s | schematic |
+| `model` | 6 fits a sample, 4 samples (tt: and the nominal run) | 1333 s | 1225 s | 955 s | extracted |
+| `recovery` (analysis time) | 1 | 307 s | 329 s | 245 s | extracted |
+| `stability`, `noise`, `dcia_loop`, `startup` (analysis time) | 1 each | 32, 21, 6, 4 s | 33, 15, 8, 3 s | 23, 12, 6, 3 s | extracted (`startup`: schematic) |
+| `core_recovery` (`himmel_sar_core`, analysis time) | 1 | 475 s | 523 s | 427 s | extracted |
 
-The planted model fault reran `model` at every corner (891 s), `flow` used 98 s and `logic` 0.9 s. The whole of
-`.ci/run` took 51.6 minutes with a peak of 14.59 GB, and `signoff run` with all its children used 327.3 and 4.9
-CPU-minutes by `time` for the two configurations, 332 in all. That is above the budget of 240 ngspice CPU-minutes
-and above the 318 of the previous CI run (pending): the model bench, its fits in `levels` and its planted fault
-added about 40 CPU-minutes. The levers tried and what sets the cost are in the note "CI above its CPU budget with
-the drawn core". A command bench starts no more ngspice runs at once than the cores it may use.
+`flow` used 225 s and `logic` 2.4 s, and the planted faults took 276 s after the main run. The whole of `.ci/run`
+took 101 minutes with a peak of 13.64 GB, and `signoff run` with all its children used 725.9 and 18.7 CPU-minutes
+by `time` for the two configurations, 745 in all, against the budget of 240 ngspice CPU-minutes (pending). The
+machine is slower than the one of the earlier CI runs, on which the benches of that time used about 330 CPU-minutes,
+and the run before this one did not finish within CI's 120 minutes. The note "CI past its time on a slower
+machine" has the changes that brought it back and the levers that changed figures or did not help. A command
+bench starts no more ngspice runs at once than the cores it may use.
 
 The short block benches are make targets outside CI, one corner a run: `make sampler-ron CORNER=ss`,
 `make strongarm-margin`, `make cdac-settle CORNER=tt` and `make dcia-range CORNER=ss`. `make crossings` and

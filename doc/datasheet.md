@@ -82,9 +82,13 @@ after a reset of `dcia_rst_n`. A reset of `rst_n` alone keeps the integrators' s
 
 ## Performance
 
+The gain error in the table below is that of the whole converter with the comparator on its schematic. The
+drawn core's input wiring adds to the top-plate parasitic, so its gain error is larger: +6.37% at ff from a reset
+start (Transfer and offset), and not yet measured at tt and ss.
+
 <!-- tables written by scripts/datasheet.py: begin -->
 
-Written by `scripts/datasheet.py` from sign-off's `spec/table.md` and `spec/values.csv` of the CI run of commit 9168dbe (2026-12-25, fresh clone, empty HOME).
+Written by `scripts/datasheet.py` from sign-off's `spec/table.md` and `spec/values.csv` of the CI run of commit 8a78dc4.
 Each figure is the worst of its corner, over every mismatch sample where the row takes samples.
 The logic and flow rows have one figure, shown under tt; the flow's own figure is the worst of its slow
 and fast libraries.
@@ -93,21 +97,21 @@ Configuration `himmel_sar`:
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
-| Comparator offset after 32 conversions of DCIA settling, worst chopper state | `offset` | at most 1 mV | 0.5938 | 0.6562 | 0.5312 | extracted cmp_core (bias, vcm_gen schematic) | met |
-| Comparator offset with the DCIA held in reset, worst chopper state | `offset_raw` | reported (stretch) | 3.844 | 3.969 | 3.781 | extracted cmp_core (bias, vcm_gen schematic) | measured (stretch) |
+| Comparator offset after 32 conversions of DCIA settling, worst chopper state | `offset` | at most 1 mV | 0.4688 | 0.7812 | 0.4062 | extracted cmp_core (bias, vcm_gen schematic) | met |
+| Comparator offset with the DCIA held in reset, worst chopper state | `offset_raw` | reported (stretch) | 10.16 | 10.47 | 9.844 | extracted cmp_core (bias, vcm_gen schematic) | measured (stretch) |
 | Wrong decisions on +-1 mV applied 100 ns before the latch edge after an opposite full-scale input | `recovery` | at most 0 | 0 | 0 | 0 | extracted cmp_core (bias, vcm_gen schematic) | met |
 | Wrong decisions on +-2 mV inputs with a 50 mVpp, 3 MHz square wave of 2 ns edges on the supply | `supply_square` | at most 0 | 0 | 0 | 0 | extracted cmp_core (bias, vcm_gen schematic) | met |
-| Comparator input-referred noise, estimated from .noise | `noise` | at most 200 uV (stretch) | 99.43 | 102.7 | 102.8 | extracted cmp_core (bias, vcm_gen schematic) | met (stretch) |
-| Phase margin of the DCIA offset loop | `dcia_pm` | at least 55 deg | 60.34 | 60.88 | 56.76 | extracted cmp_core (bias, vcm_gen schematic) | met |
-| Least phase margin of the other feedback amplifiers (CMFB loops, DCIA integrator amplifier) | `loops_pm` | at least 45 deg | 30.37 | 28.64 | 30.74 | extracted cmp_core (bias, vcm_gen schematic) | missed (pending) |
+| Comparator input-referred noise, estimated from .noise | `noise` | at most 200 uV (stretch) | 99.53 | 101.5 | 100.6 | extracted cmp_core (bias, vcm_gen schematic) | met (stretch) |
+| Phase margin of the DCIA offset loop | `dcia_pm` | at least 55 deg | 59.99 | 59.7 | 56.57 | extracted cmp_core (bias, vcm_gen schematic) | met |
+| Least phase margin of the other feedback amplifiers (CMFB loops, DCIA integrator amplifier) | `loops_pm` | at least 45 deg | 30.52 | 29.28 | 30.85 | extracted cmp_core (bias, vcm_gen schematic) | missed (pending) |
 | Bias currents within 5% of final after the supply ramps, 1 us and 100 us ramps | `startup` | at most 10 us | 0 | 0 | 0 | schematic | met |
 | Eight DC levels within 1.5 LSB of their fitted line, typical | `conversion_tt` | at most 1.5 LSB | 1.143 |  |  | schematic | met |
-| Eight DC levels within +-90% of full scale, worst distance from their fitted line | `levels` | at most 1.5 LSB | 1.143 | 0.708 | 1.021 | schematic | met |
-| Gain error of the eight-level fit | `gain_error` | reported (stretch) | 3.215 | 2.43 | 3.768 | schematic | measured (stretch) |
-| Model against transistors on the eight codes | `model_agreement` | at most 1 LSB | 1 | 0 | 2 | model against schematic | missed (pending) |
+| Eight DC levels within +-90% of full scale, worst distance from their fitted line | `levels` | at most 1.5 LSB | 1.143 | 0.708 | 0.74 | schematic | met |
+| Gain error of the eight-level fit | `gain_error` | reported (stretch) | 3.215 | 2.43 | 4.22 | schematic | measured (stretch) |
+| Model against transistors on the eight codes | `model_agreement` | at most 1 LSB | 1 | 0 | 1 | model against schematic | met |
 | Average power from VDD and VREF over whole conversions | `power` | at most 800 uW | 311.9 |  |  | schematic | met |
-| SNDR of a -1 dBFS coherent tone in bin 509 of 2048 on the model | `sndr` | at least 56 dB | 57.2 | 58.01 | 59.37 | model | met |
-| SNDR stretch on the model | `sndr_stretch` | at least 58 dB (stretch) | 57.2 | 58.01 | 59.37 | model | missed (stretch) |
+| SNDR of a -1 dBFS coherent tone in bin 509 of 2048 on the model | `sndr` | at least 56 dB | 57.18 | 57.93 | 59.29 | model | met |
+| SNDR stretch on the model | `sndr_stretch` | at least 58 dB (stretch) | 57.18 | 57.93 | 59.29 | model | missed (stretch) |
 | Failures of the self-checking bench around the model | `logic_bench` | at most 0 | 0 |  |  | RTL in Icarus | met |
 | Unknown outputs after reset in Icarus | `logic_reset` | at most 0 | 0 |  |  | RTL in Icarus | met |
 | Router and DRC violations of the logic's stock flow | `flow_violations` | at most 0 | 0 |  |  | routed logic | met |
@@ -132,16 +136,16 @@ offset, the offset loop's factor and the comparator's noise from `.noise`. Nothi
 record starts 32 conversions after reset, the tone is -1 dBFS in bin 509 of 2048 (124.3 kHz), and the signal is
 that bin alone.
 
-In the CI run of commit 9168dbe the model bench gave, over four mismatch samples at each corner:
+In the CI run of commit 8a78dc4 the model bench gave, over four mismatch samples at each corner:
 
 | Corner | SNDR | SFDR | ENOB | Loop factor | Comparator noise (`.noise` estimate) |
 |---|---|---|---|---|---|
-| tt | 57.20 to 57.58 dB | 59.93 to 60.38 dB | 9.21 to 9.27 | 0.40 to 0.46 | 94.6 to 104.7 uV |
-| ss | 58.01 to 58.35 dB | 62.10 to 62.65 dB | 9.34 to 9.40 | 0.29 to 0.38 | 95.9 to 107.4 uV |
-| ff | 59.37 to 59.70 dB | 65.01 to 65.53 dB | 9.57 to 9.62 | 0.52 to 0.55 | 98.1 to 106.9 uV |
+| tt | 57.18 to 57.53 dB | 59.79 to 60.28 dB | 9.21 to 9.26 | 0.40 to 0.46 | 93.7 to 105.0 uV |
+| ss | 57.93 to 58.25 dB | 62.10 to 62.62 dB | 9.33 to 9.38 | 0.27 to 0.39 | 97.2 to 108.7 uV |
+| ff | 59.29 to 59.63 dB | 64.62 to 65.29 dB | 9.56 to 9.61 | 0.53 to 0.56 | 96.2 to 105.1 uV |
 
 The worst corner is tt, where sample 1 gives 57.2 dB against the 56 dB limit. The 58 dB stretch figure is missed
-at tt. The spectrum below is that record.
+at tt and, by 0.07 dB on one sample, at ss. The spectrum below is that record.
 
 ![Model spectrum at the worst corner](spectrum.png)
 
@@ -149,6 +153,14 @@ The third harmonic sets the SNDR. It comes from the top-plate parasitic of the s
 its wiring, which falls from about 430 fF at 0 V to about 270 fF at 0.7 V on the drawn core. With the same
 parasitic held flat the model gives 61.3 dB at tt (model bench runs of commit 61271d8, note "Block fits of the
 model").
+
+The model is checked against the transistors on a record short enough to simulate whole. `make converter-record`
+runs the whole converter with the drawn core from a reset, two conversions and then 16 of a coherent -1 dBFS tone
+with 3 cycles, beside the model fitted at the same corner on the same netlist. At ff it gave 59.30 dB SNDR and
+61.30 dB SFDR on the transistors against 61.21 and 64.54 dB on the model, with every code within 1 LSB of the
+model's (0.75 LSB rms) and both in the same chopper state in every conversion (commit 7fa66b9). With 16 points the
+figure depends on the sampling instants: an ideal 10-bit quantiser at the same instants gives 64.72 dB. Take the
+record as a comparison of the two, and the 2048-point model figures above as the converter's SNDR.
 
 The simulated MIM models give a 2.4 um unit about 0.2% of mismatch, and the kit's separate MIM model file about
 1.2%. With each bit's deviation scaled by six on the four tt samples of a model bench run of commit 61271d8, the
@@ -180,24 +192,36 @@ transistors' 0.1 to 0.6 ns later sampling instant is taken out (commit 05a9505).
 `levels` converts eight DC levels through the whole converter on transistors (the comparator on its schematic)
 and fits a line through the codes. The real-number model, fitted the same way, converts the same levels.
 
-In the CI run of commit 9168dbe the codes were:
+In the CI run of commit 8a78dc4 the codes were:
 
 | Input | tt, transistors | tt, model | ss, transistors | ss, model | ff, transistors | ff, model |
 |---|---|---|---|---|---|---|
-| -1.05 V | 48 | 49 | 52 | 52 | 46 | 45 |
-| -0.70 V | 203 | 204 | 206 | 206 | 201 | 201 |
-| -0.3846 V | 343 | 343 | 344 | 344 | 342 | 341 |
+| -1.05 V | 48 | 49 | 52 | 52 | 44 | 45 |
+| -0.70 V | 203 | 204 | 206 | 206 | 200 | 201 |
+| -0.3846 V | 343 | 343 | 344 | 344 | 341 | 341 |
 | -0.15 V | 446 | 446 | 446 | 446 | 445 | 445 |
 | +0.30 V | 643 | 643 | 642 | 642 | 644 | 644 |
 | +0.3896 V | 682 | 682 | 681 | 681 | 684 | 684 |
-| +0.55 V | 753 | 753 | 752 | 752 | 754 | 756 |
-| +0.95 V | 930 | 930 | 927 | 927 | 932 | 934 |
-| Distance from the line | 1.143 LSB | | 0.708 LSB | | 1.021 LSB | |
-| Gain error | +3.215% | +3.089% | +2.430% | +2.430% | +3.768% | +4.093% |
+| +0.55 V | 753 | 753 | 752 | 752 | 756 | 756 |
+| +0.95 V | 930 | 930 | 927 | 927 | 934 | 934 |
+| Distance from the line | 1.143 LSB | | 0.708 LSB | | 0.740 LSB | |
+| Gain error | +3.215% | +3.089% | +2.430% | +2.430% | +4.220% | +4.093% |
 
 The gain error comes from the top-plate parasitic, which attenuates every DAC step against the held input. Correct
-it in the back end if you need absolute gain. The model agrees with the transistors within 1 LSB at tt and ss and
-differs by 2 LSB at ff, which misses the specification's 1 LSB (open, note "Block fits of the model").
+it in the back end if you need absolute gain. These gain errors are on the comparator's schematic. The drawn
+core's input wiring adds to the parasitic, and its gain error at ff is larger (below). The model agrees with the
+transistors within 1 LSB at every corner.
+
+`reset_levels` converts eight levels through the whole converter with the drawn and extracted core, from a release
+of `rst_n` and `dcia_rst_n` together, at ff. Each of its two runs converts 0 V twice, once in each chopper state,
+and then four levels. It runs outside CI (`make reset-levels`). Its run on commit 281b925 gave:
+
+| Chopper state | 0 V codes | Levels and their codes |
+|---|---|---|
+| 1 | 512, 512 | -1.0512 V: 34, +0.4589 V: 720, -0.7461 V: 173, +0.1627 V: 585 |
+| 0 | 512, 512 | -0.4433 V: 311, +1.0491 V: 988, -0.1387 V: 449, +0.7604 V: 856 |
+
+The eight levels lie within 0.658 LSB of their line, and the gain error is +6.368%.
 
 ![Eight levels against their line](levels.png)
 
@@ -206,15 +230,17 @@ settle for 32 conversions from reset, and searches again, on the drawn and extra
 samples at every corner. The settled offset is the half-sum of the two states, because the loop nulls their
 difference.
 
-The plot shows the DCIA's output difference after each null window from reset for sample 10 at ss, the worst
-sample of the CI run of commit 9168dbe. The output reaches its settled pair of values, one for each chopper state,
-within three windows. That sample's offset was 1.84 mV raw and 0.656 mV settled in the worse chopper state.
+The plot shows the DCIA's output difference after each null window from reset for sample 1 at ss, the worst
+sample of the CI run of commit 8a78dc4. The output takes one value in each chopper state, about 7 mV apart, and
+both values creep towards their last ones: within 0.9 mV after eight windows and within 0.2 mV after twenty. That
+sample's offset was 1.34 mV raw and 0.781 mV settled in the worse chopper state. The offset bench runs with device
+bypass, which can move a threshold by one step of its search (0.0625 mV).
 
 | Corner | Worst settled offset | Worst raw offset |
 |---|---|---|
-| tt | 0.594 mV | 3.84 mV |
-| ss | 0.656 mV | 3.97 mV |
-| ff | 0.531 mV | 3.78 mV |
+| tt | 0.469 mV | 10.16 mV |
+| ss | 0.781 mV | 10.47 mV |
+| ff | 0.406 mV | 9.84 mV |
 
 ![DCIA output after each null window](settling.png)
 
@@ -244,9 +270,9 @@ against valid in the logic's flow").
 
 The comparator core (`cmp_core`: choppers, Gm1, Gm2, StrongARM and DCIA) is drawn in Magic with common-centroid
 input and aux pairs, mirrored second stage and latch, and interdigitated resistors, and is signed off with zero
-DRC errors in Magic and KLayout and an LVS match (CI run of commit 9168dbe). It measures 318.6 x 240.3 um
-(76,546 um2 in that run) with 3,608 fF of extracted wiring capacitance (Magic extraction of commit 7bb54a7, the
-drawing of that run).
+DRC errors in Magic and KLayout and an LVS match of 198 devices (CI run of commit 8a78dc4). It measures 320.2 x
+241.6 um (77,363 um2) with 3,656 fF of extracted wiring capacitance (Magic extraction of commit 8c00397, whose
+drawing is the one that run signed off).
 
 ![Drawn comparator core](cmp_core.png)
 
@@ -256,14 +282,16 @@ These items stand on the project's pending list, which CI prints, with their bes
 
 | Item | Best figure | Limit |
 |---|---|---|
-| `loops_pm`, the DCIA amplifier with the window open | 28.6 deg at ss, extracted | at least 45 deg |
-| `model_agreement` | 2 LSB at ff | at most 1 LSB |
+| `loops_pm`, the DCIA amplifier with the window open | 29.3 deg at ss, extracted | at least 45 deg |
 | `dcia_pm` at the ff crossings (1.62 V at -20 C and 85 C, 1.98 V at -20 C) | 49.6 deg | at least 55 deg |
 | `levels` on the drawn core | start 2.2 mV (tt) and 3.3 mV (ff) from the settled loop | 2 mV |
-| settled offset spread at ss | 3.3 standard deviations inside 1.0 mV | four |
+| settled offset spread at ss | 2.8 standard deviations inside 1.0 mV | four |
 | `dec` path with the slow library at -40 C | -0.201 ns | 0 ns |
-| block fits of the model | 67 to 114 CPU-seconds a sample | one CPU-minute |
-| CI's CPU | 332 CPU-minutes by `time` | 240 ngspice CPU-minutes |
+| block fits of the model | 229 to 310 CPU-seconds a sample in the CI run of commit 8a78dc4 | one CPU-minute |
+| CI's CPU | 745 CPU-minutes by `time`, 101 minutes on 8 cores (CI run of commit 8a78dc4) | 240 ngspice CPU-minutes |
+| `offset` with full device evaluation | device bypass moves 7 of 120 thresholds by 0.0625 mV | the same figures |
+| `reset_levels` in CI | 0.658 LSB at ff, met outside CI (`make reset-levels`) | in CI |
+| the comparator benches with the converter's 100 pF decap | sample 1's offset at ss moves by millivolts with it | not yet explained |
 
 `loops_pm` and the ff crossings were each tried with three compensation families, and no change keeps 1 pF
 integrators and meets both loops (note "DCIA margin with the window open, hidden by a phase a turn away").

@@ -59,3 +59,21 @@ The `reset_levels` run was made on commit 281b925 and took 5397 CPU-seconds in i
 commit 7b036dd, the AC runs on commit 8c00397. On the schematic the T costs the offset loop 0.4, 1.4 and 0.3
 degrees at tt, ss and ff, and the drawing adds nothing to that. The core's sign-off on commit 8c00397 passed DRC in
 both decks, LVS with 198 devices and `core_recovery` at the three corners.
+
+## Sine record at ff
+
+`make converter-record CORNER=ff` runs the whole converter with the drawn core from a reset, with a coherent -1 dBFS
+tone of 3 cycles in 16 conversions, beside the model. With the first window switches (commit 5479225, six
+conversions from reset, the model fitted on the schematic leaves) the transistors gave 54.66 dB SNDR and 56.80 dB
+SFDR. With the T switches (commit 7fa66b9, two conversions from reset, the model fitted on the same extracted
+netlist) they gave 59.30 and 61.30 dB, against 61.21 and 64.54 dB on the model, with every code within 1 LSB of
+the model's (0.75 LSB rms) and the same chopper state in every conversion. The two records sample the tone at the
+same phases, and their codes differ by up to 2 LSB. An ideal 10-bit quantiser at the same sixteen instants gives
+64.72 dB, so a 16-point figure is a comparison between the two, not an SNDR of the converter. The record took 7862
+CPU-seconds and its fits 277.
+
+## Where the bench runs
+
+Sign-off starts `reset_levels` after the locked rows, and its two runs of about 45 minutes each helped push CI
+past its time on the slower machine, so it now runs outside CI as `make reset-levels` (note 'CI past its time on
+a slower machine').
