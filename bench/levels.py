@@ -292,9 +292,10 @@ def main():
     environment = benchdeck.signoff_environment()
     corner = environment["SIGNOFF_CORNER"]
 
-    # Fit the model's blocks beside the transistor runs, which they do not depend on, where a core is free for it
+    # Fit the model's blocks beside the transistor runs, which they do not depend on, where a core is left for it
     at_once = spicerun.workers(WORKERS + 1)
-    fitter = ThreadPoolExecutor(max_workers=1) if at_once > 1 else None
+    converting = min(WORKERS, at_once)
+    fitter = ThreadPoolExecutor(max_workers=1) if at_once > converting else None
     fitting = fitter.submit(fit_blocks, environment) if fitter else None
 
     # Settle the comparator bench at this corner and take its state
@@ -312,7 +313,6 @@ def main():
 
     # Convert the levels, a few to a run
     groups = [LEVELS_V[index:index + LEVELS_PER_RUN] for index in range(0, len(LEVELS_V), LEVELS_PER_RUN)]
-    converting = min(WORKERS, at_once - 1) if fitter else 1
     print(f"levels: {len(LEVELS_V)} levels in {len(groups)} runs, {converting} at once")
     with ThreadPoolExecutor(max_workers=converting) as pool:
         results = list(pool.map(lambda item: convert(environment, item[0], item[1], start), enumerate(groups)))
