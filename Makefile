@@ -249,6 +249,26 @@ crossings: build
 	  CORNER=$$process RESCAP=$${run#*:} || failed=1; done; \
 	exit $$failed
 
+# Recovery at the crossings of tt, ss and ff with 1.62 and 1.98 V and -20 and 85 C, outside CI, each run on one
+# core and at most CROSSING_JOBS at once; runs go to build/recovery_crossings/
+RECOVERY_CROSSINGS ?= tt:1.62:-20 tt:1.62:85 tt:1.98:-20 tt:1.98:85 ss:1.62:-20 ss:1.62:85 ss:1.98:-20 ss:1.98:85 \
+	ff:1.62:-20 ff:1.62:85 ff:1.98:-20 ff:1.98:85
+
+.PHONY: recovery-crossings
+recovery-crossings: build
+	@mkdir -p build/recovery_crossings
+	@for run in $(RECOVERY_CROSSINGS); do echo $$run; done | xargs -P $(CROSSING_JOBS) -I RUN sh -c ' \
+	  run=RUN; process=$${run%%:*}; rest=$${run#*:}; supply=$${rest%%:*}; temp=$${rest#*:}; \
+	  case $$process in tt) corner=tt ;; ss) corner=ss_1v62_m20c ;; ff) corner=ff_1v98_85c ;; esac; \
+	  name=$$process\_$$supply\_$$temp; \
+	  signoff sim $(CONFIG) recovery --corner $$corner --at vdd=$$supply --at temp=$$temp --samples 0 -j 1 \
+	    --out build/recovery_crossings/$$name > build/recovery_crossings/$$name.log 2>&1; \
+	  echo "$$name: $$(grep -E "^row " build/recovery_crossings/$$name.log || echo no row printed)"'
+	@failed=0; for run in $(RECOVERY_CROSSINGS); do \
+	  name=$$(echo $$run | sed 's/:/_/g'); \
+	  grep -q '^row recovery, met ' build/recovery_crossings/$$name.log 2>/dev/null || { echo "$$name: not met"; failed=1; }; \
+	done; exit $$failed
+
 # The whole converter from a reset of the logic and the DCIA on the drawn core at ff, outside CI; runs go to
 # build/reset_levels/
 .PHONY: reset-levels

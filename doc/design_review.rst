@@ -232,7 +232,8 @@ simulated the drawn core (``cmp_core``, Magic extraction with wiring capacitance
    * - CR8
      - low
      - ``recovery.sp`` held typed times for one clock.
-     - ``bench/recovery_deck.py`` writes the deck from the clock and settling parameters.
+     - ``bench/recovery.py`` writes its runs from the clock and settling parameters and the latch delay that its
+       timing run measures.
      - ``recovery`` in CI.
    * - CR9
      - medium
@@ -276,6 +277,12 @@ simulated the drawn core (``cmp_core``, Magic extraction with wiring capacitance
        followed the chopper state (1.76 LSB).
      - T window switches, middle node held at vcm.
      - ``make reset-levels`` at ff, outside CI (0.658 LSB, commit 281b925).
+   * - CR15
+     - high
+     - With the cells' timing at ss, full scale left a Gm1 fold node at the supply through the reset; 10 of 20
+       decisions wrong.
+     - M40 joins the fold nodes while ``prst`` is high.
+     - ``recovery`` in CI; ``make recovery-crossings``.
 
 Findings of the review of the model plan
 ----------------------------------------

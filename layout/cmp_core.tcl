@@ -30,7 +30,7 @@ set sizes {
         M25 {W 4 L 0.5 nf 2} M26 {W 4 L 0.5 nf 2} M27 {W 1.5 L 8 nf 2} M28 {W 1.5 L 8 nf 2} M29 {W 9.6 L 1 nf 2}
         M30 {W 2 L 0.5} M31 {W 2 L 0.5} M32 {W 2 L 0.5} M33 {W 2 L 0.5}
         M34 {W 1.6 L 1} M35 {W 1.6 L 1} M36 {W 0.78 L 2.25} M37 {W 0.78 L 2.25}
-        M38 {W 1 L 0.15} M39 {W 2 L 0.35}
+        M38 {W 1 L 0.15} M39 {W 2 L 0.35} M40 {W 1 L 0.15}
     }
     dcia {
         M101 {W 1 L 0.15} M103 {W 1 L 0.15} M105 {W 1 L 0.15} M107 {W 1 L 0.15}
@@ -482,6 +482,7 @@ proc draw_gm1 {} {
     set c(M25) [mkcell sky130_fd_pr__nfet_01v8 w [expr {[size $L M25 W] / 2.0}] l [size $L M25 L] nf 1 guard 1 topc 0]
     set c(M21) [mkcell sky130_fd_pr__pfet_01v8_lvt w [expr {[size $L M21 W] / 2.0}] l [size $L M21 L] nf 1 guard 1 botc 0 viagt 100]
     set c(38) [dcell $L M38 sky130_fd_pr__nfet_01v8_lvt topc 0]
+    set c(40) [mkcell sky130_fd_pr__nfet_01v8_lvt w [expr {[size $L M40 W] / 2.0}] l [size $L M40 L] nf 1 guard 1 topc 0]
     set c(39) [dcell $L M39 sky130_fd_pr__pfet_01v8_lvt botc 0 viagt 100]
     foreach d {M12 M13 M15 M18 M34 M35} {set c($d) [pfet $L $d topc 0 viagt 100]}
     set p1920 [pairrow $L M19 M20 sky130_fd_pr__pfet_01v8 m1920 topc 0 viagt 100]
@@ -538,19 +539,24 @@ proc draw_gm1 {} {
     jump cmfb [expr {([ring m37 right] + [ring m36 left]) / 2}] c2 c3
     jump cma $xcma c2 c3
 
-    # NMOS cascodes, ABBA as single fingers, with the reset switch between the B halves
-    set items [list [list m25a $c(M25) 0] [list m26a $c(M25) 0] [list m38 $c(38) 0] \
-        [list m26b $c(M25) h] [list m25b $c(M25) h]]
+    # NMOS cascodes, ABBA as single fingers, with the output reset switch between the B halves and
+    # the halves of the fold reset switch on either side of it
+    set items [list [list m25a $c(M25) 0] [list m26a $c(M25) 0] [list m40a $c(40) 0] [list m38 $c(38) 0] \
+        [list m40b $c(40) h] [list m26b $c(M25) h] [list m25b $c(M25) h]]
     set ytop [expr {$y + 200 + [rowheight $items]}]
     row $items top $ytop 240
     set y [channel c4 [expr {$ytop + 100}] {=vss _ fbp _ fbn _ =vss outn _ outp =vss _ tbp _ tbn _ =vss}]
     sd m25a {fbp outn} c4
     sd m26a {fbn outp} c4
+    sd m40a {fbp fbn} c4
     sd m38 {outn outp} c4
+    sd m40b {fbn fbp} c4
     sd m26b {outp fbn} c4
     sd m25b {outn fbp} c4
     foreach i {m25a m26a m26b m25b} {gates $i vbnc bot c3}
     gates m38 prst bot c3
+    gates m40a prst bot c3
+    gates m40b prst bot c3
 
     # PMOS cascodes the same way
     set p1 {m21a m22a m39 m22b m21b}

@@ -613,8 +613,11 @@ C {lab_pin.sym} 1580 420 0 1 {name=l145 lab=cmfb}
 C {lab_pin.sym} 1540 450 0 0 {name=l146 lab=cmfb}
 C {lab_pin.sym} 1580 480 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1580 450 0 1 {name=l148 lab=vss}
-T {Reset: lvt gate conducts at 0.65 V
-with 1.62 V drive.} 1800 -420 0 0 0.25 0.25 {}
+T {Reset: lvt gates conduct at 0.65 V
+with 1.62 V drive. M40 holds the cascode
+sources together while prst is high, so a
+full-scale input cannot leave a fold node
+at the supply for the next decision.} 1800 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 -320 0 0 {name=M38
 L=0.15
 W=1
@@ -645,3 +648,18 @@ C {lab_pin.sym} 1840 -180 0 1 {name=l153 lab=outn}
 C {lab_pin.sym} 1800 -210 0 0 {name=l154 lab=prstb}
 C {lab_pin.sym} 1840 -240 0 1 {name=l155 lab=outp}
 C {lab_pin.sym} 1840 -210 0 1 {name=l156 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 -100 0 0 {name=M40
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1840 -130 0 1 {name=l157 lab=fbp}
+C {lab_pin.sym} 1800 -100 0 0 {name=l158 lab=prst}
+C {lab_pin.sym} 1840 -70 0 1 {name=l159 lab=fbn}
+C {lab_pin.sym} 1840 -100 0 1 {name=l160 lab=vss}

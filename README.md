@@ -328,9 +328,14 @@ the source and are edited as schematics. The CDAC array is the one netlist still
 ## Verification
 
 CI (`.ci/run`) builds everything from source (netlists, CDAC, logic and layout), runs `make test`, runs
-`signoff run` on both configurations in `signoff/` side by side, and prints `signoff/pending`. The comparator
-benches (`offset`, `recovery`, `supply`, and the settling run of `levels`) take every control from the `sar_ctrl`
-RTL, run inside ngspice through Icarus, so the null loop is operated by the real logic. `supply` steps the square
+`signoff run` on both configurations in `signoff/` side by side, and prints `signoff/pending`. `offset`, `supply`
+and the settling run of `levels` take every control from the `sar_ctrl` RTL, run inside ngspice through Icarus,
+so the null loop is operated by the real logic. `recovery` runs the synthesised `sar_ctrl` on the kit's cells
+behind the converter's `clkbuf_4`, with the 100 pF decap and each top plate driven through 150 ohm into 7.7 pF, as
+fast as the sampler and CDAC move it at ss. A short first run times `latclk` at the comparator, and the main run
+puts each +-1 mV input 100 ns before that edge, after full scale of the other sign, five pairs a conversion over
+conversions 2 to 5 with the DCIA running from the logic's reset (note "Fold node left at the supply by a full-scale
+input, under the logic's own timing"). `supply` steps the square
 wave's edge through 16 phases of the clock period in two runs, one for each edge polarity. In each run the loop
 settles for 8 conversions with the first phase's wave, and every phase is then followed for two conversions and
 tested in the next two, 20 decisions of +-2 mV. The `levels` bench runs the whole converter with the logic as the

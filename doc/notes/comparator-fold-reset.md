@@ -1,0 +1,64 @@
+# Fold node left at the supply by a full-scale input, under the logic's own timing
+
+At ss_1v62_m20c the drawn comparator decided the wrong sign of 1 mV after a full-scale input of the other sign
+when its controls came from the synthesised `sar_ctrl` on the kit's cells. The earlier `recovery` bench had given
+0 wrong decisions of 10, because its logic ran as RTL behind mixed-signal bridges, its top plates were driven
+through 100 ohm and it counted the 100 ns to the falling clock at its pin. Its reset therefore ended, and its latch
+fired, at other instants than the cells give.
+
+## The bench
+
+`recovery` now runs the synthesised netlist on the kit's cells behind the converter's `clkbuf_4`, with the
+100 pF decap, the clock from 50 ohm with 0.5 ns edges, and each top plate driven through 150 ohm into its 7.7 pF
+(a 1.1 ns tail, as fast as the sampler and the CDAC move the plates at ss). A first short run times the controls at
+the comparator: at ss `latclk` rises 4.05 ns after the clock source starts to fall (3.80 ns after the pin crosses
+half the supply) and `prst` falls 6.77 ns after the rising edge starts. The main run puts each +-1 mV input 100 ns
+before that `latclk` edge, after full scale of the other sign decided at the edge before, five pairs a conversion
+over conversions 2 to 5 with the DCIA running from the logic's reset, and checks every lead in the run. The local
+step cap starts 0.3 ns before `latclk` rises, as in the other comparator benches.
+
+`signoff sim signoff/himmel_sar.toml recovery` at the locked corners on commit 5d578fa with this bench and
+the earlier circuit (2026-12-26, six runs sharing the machine) gave 0 wrong at tt and ff, with the preamplifier 1 ns
+before each latch edge at least 35.3 and 44.0 mV on the input's side. At ss it gave 10 of 20 wrong, all in the
+conversions with the chopper high: there the preamplifier stood at -10.6 to -11.8 mV for +1 mV and +16.1 to
++16.3 mV for -1 mV, the signs of the full scale before, while with the chopper low it had the input's sign by only
+4.3 to 6.0 mV.
+
+## Cause
+
+A copy of the ss deck that saved Gm1's nodes (the same bench with eight conversions of settling first, on
+commit 5d578fa) showed it. At full scale the input pair steers its whole 18 uA tail into one fold node, whose sink
+carries 15 uA. That side's cascode turns off, and the node rises with the pair's source until the tail source runs
+out of headroom: `fap - fan` was -1.28 V, and the tail node stood at 1.55 V. The `valid`-driven reset shorted only the two stages' outputs, so the
+fold node began to fall only when the input stepped to 1 mV, about 20 ns before `prst` fell at ss. At the release
+`fap - fan` was still 127 to 155 mV, and Gm1's output began the amplify phase with the sign of the earlier full
+scale, by 0.7 to 2.5 mV. In one chopper state the preamplifier output 1 ns before the latch edge still had that
+sign, by 10 to 16 mV; in the other it had the input's sign by only 5 mV. (That copy's step cap began 2 ns after
+the latch edge, so its decisions are not quoted.)
+
+## Fix
+
+M40, an lvt NMOS of W = 1 um and L = 0.15 um like the output reset M38, joins the cascode sources `fbp` and `fbn`
+while `prst` is high. The choppers connect those nodes to `fap` and `fan`, so during the reset the fold nodes stay
+together even under full scale, and the step to 1 mV finds them at their operating point. A scratch copy of the
+same ss deck with the switch added to the extracted netlist held `fap - fan` within 30 mV under full scale and within
+1.4 mV at the release, and gave preamplifier outputs of 27 to 31 mV with the input's sign in both chopper states,
+0 wrong of 20.
+
+M40 is off while the preamplifier amplifies and while the DCIA's window is open, so it adds no noise and leaves the
+loops as they were but for its junctions. It is drawn as two halves of W = 0.5 um on either side of M38 in the NMOS
+cascode row, `fbp` on their outer strips and `fbn` on the inner ones, on tracks the row already had; the wiring of
+`fbp` and `fbn` grew from 30.5 and 30.3 fF to 32.1 and 32.0 fF, and the core kept its area. Its charge at the
+release lands on the fold nodes, after the fold chopper, so any mismatch of it is unchopped; about 0.7 fC a side,
+against Gm1's 125 uS over the 80 ns amplify phase, is 0.07 mV at the input if all of it were mismatch.
+
+## Runs after the fix
+
+`signoff sim signoff/himmel_sar.toml recovery` on the working tree with M40 drawn (2026-12-26, beside the runs
+above) gave 0 wrong of 20 at each locked corner. The weakest preamplifier output on the input's side was 35.8 mV
+at tt, 27.7 mV at ss and 44.7 mV at ff; at ss every output was 27.7 to 31.0 mV in both chopper states. DRC in
+both decks, LVS and extraction of the core passed (`signoff run signoff/himmel_sar_core.toml --only drc,lvs,pex`).
+Each corner took about 1,050 CPU-seconds, 80 to 87 of them in the timing run.
+
+`make recovery-crossings` runs the bench at tt, ss and ff with 1.62 and 1.98 V and -20 and 85 C. On the same
+working tree the four tt crossings gave 0 wrong of 20.
