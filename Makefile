@@ -214,9 +214,10 @@ doc/bias.png doc/vcm_gen.png: doc/%.png: build/layout/bias.gds layout/png.py
 
 # Crossings the locked corners leave out, outside CI: each process at the other supply and temperature,
 # and the passives against the transistors. Mismatch only on offset, two samples; results go to build/crossings/.
+# recovery has its own target, recovery-crossings, which this one also runs.
 CROSSINGS ?= ss:1.98:-20 ss:1.62:85 ss:1.98:85 ff:1.62:-20 ff:1.62:85 ff:1.98:-20
 PASSIVE_CROSSINGS ?= ss_rc_low ff_rc_high
-CROSSING_BENCHES := recovery supply noise dcia_loop stability startup
+CROSSING_BENCHES := supply noise dcia_loop stability startup
 CROSSING_JOBS ?= $(shell nproc)
 
 .PHONY: crossings duty
@@ -245,6 +246,7 @@ crossings: build
 	  grep -hE '^row ' build/crossings/$$corner.log build/crossings/$$corner-offset.log; \
 	done; \
 	$(MAKE) --no-print-directory strongarm-margin || failed=1; \
+	$(MAKE) --no-print-directory recovery-crossings || failed=1; \
 	for run in ss:low ff:high; do process=$${run%%:*}; $(MAKE) --no-print-directory sampler-ron cdac-settle \
 	  CORNER=$$process RESCAP=$${run#*:} || failed=1; done; \
 	exit $$failed

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import benchdeck  # noqa: E402
 import spicerun  # noqa: E402
 
-# The offset loop runs from the logic's reset on; conversion 1 settles it, conversions 2 to 5 are counted
+# The offset loop runs from the logic's reset on; conversion 1 is not counted, conversions 2 to 5 are
 SETTLE_CONVERSIONS = 1
 TESTED_CONVERSIONS = 4
 FULL_SCALE_V = 1.2
@@ -45,7 +45,8 @@ def test_slots(settle=SETTLE_CONVERSIONS, tested=TESTED_CONVERSIONS):
 
 
 def latch_edge(conversion, cycle, delay_s):
-    """Where latclk rises at the comparator: the pin's falling edge plus the cells' delay."""
+    """Where latclk rises at the comparator: the start of the clock source's falling edge plus the delay that
+    the timing run measured through the clock buffer and the logic's cells."""
     return benchdeck.edge_time(conversion, cycle, falling=True) + delay_s
 
 

@@ -169,7 +169,8 @@ simulated the drawn core (``cmp_core``, Magic extraction with wiring capacitance
      - The CI run of 2026-12-25 on commit 4acd4a4: 45.6 minutes on 8 cores, 12.18 GB at the peak, 453
        analysis-minutes in the ngspice logs and 318 CPU-minutes of ``signoff run`` and its children by ``time``.
        With the model, the logic and the flow (CI run of commit 9168dbe): 51.6 minutes, 14.59 GB and 332
-       CPU-minutes. On the slower machine (CI run of commit 8a78dc4): 101 minutes, 13.64 GB and 745 CPU-minutes.
+       CPU-minutes. On the slower machine (CI run of commit 8a78dc4): 101 minutes, 13.64 GB and 745 CPU-minutes;
+       with the recovery bench on the kit's cells (CI run of commit 01c5263): 101 minutes, 14.23 GB and 742.
        The budget of 240 is not met (notes "CI above its CPU budget with the drawn core" and "CI past its time on
        a slower machine"; pending).
    * - CR2
@@ -354,8 +355,8 @@ answered in ``model/himmel_sar.sv``, ``model/fit.py`` and the benches that run t
        drawn core (about 120 fF more than on the schematic, from the core's input wiring), 4 to 6.4% of the array
        against the plan's 3%. Its fall with voltage gives a third harmonic of -59.9 dBc at tt, which sets the
        SNDR.
-     - None in this round. The SNDR row holds with 1.2 dB to spare at the worst corner, and the cost is the
-       58 dB stretch figure at tt. A shorter input route on the drawn core or a smaller comparator input pair
-       would reduce it.
-     - The ``model`` bench: 57.20 to 57.58 dB at tt, 61.3 dB with the parasitic held flat (note "Block fits of
-       the model").
+     - None aimed at it. The fold reset of CR15 holds the comparator's input in its reset state, where the
+       parasitic is about 240 fF a side below 0.4 V and rises to about 370 fF at 1.2 V. A shorter input route or a
+       smaller comparator input pair would reduce it further.
+     - The ``model`` bench: 57.20 to 57.58 dB at tt before CR15 (note "Block fits of the model"); 59.53 dB at
+       worst, at ss, in the CI run of commit 01c5263.

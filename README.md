@@ -22,10 +22,10 @@ user guide with every figure is the datasheet, `doc/datasheet.md`.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 on a fresh clone of commit 8a78dc4 (`.ci/run` with an empty
+The figures below come from the CI run of 2026-12-27 on a fresh clone of commit 01c5263 (`.ci/run` with an empty
 HOME, exit 0 in 101 minutes; `signoff run signoff/himmel_sar.toml` SIGNOFF OPEN and `signoff run
-signoff/himmel_sar_core.toml` SIGNOFF PASS). The commits after 8a78dc4 change documents, plots and the pending
-list only. Every bench uses fixed seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V,
+signoff/himmel_sar_core.toml` SIGNOFF PASS). The commit after 01c5263 changes documents, plots, comments, the
+pending list and the Makefile's targets outside CI only. Every bench uses fixed seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V,
 85 C, low). Offsets are the worst of ten samples at each corner and SNDR the worst of four, with mismatch. The
 Source column says what made the figure: "extracted" is the drawn `cmp_core` with its wiring capacitance, beside
 the schematic `bias` and `vcm_gen`; "schematic" is every block from its schematic; "model" is the real-number model
@@ -36,21 +36,21 @@ run's tables by `scripts/datasheet.py`.
 
 | Figure | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Comparator offset after 32 conversions, worst sample (`offset`) | at most 1.0 mV | 0.469 mV | 0.781 mV | 0.406 mV | extracted | met; sample 1 at each corner |
-| Offset with the DCIA held in reset, worst sample (`offset_raw`) | reported | 10.16 mV | 10.47 mV | 9.84 mV | extracted | sample 5 at each corner |
-| Recovery, wrong decisions of 10 | 0 | 0 | 0 | 0 | extracted | met |
+| Comparator offset after 32 conversions, worst sample (`offset`) | at most 1.0 mV | 0.719 mV | 0.969 mV | 0.656 mV | extracted | met; sample 1 at each corner |
+| Offset with the DCIA held in reset, worst sample (`offset_raw`) | reported | 8.03 mV | 8.16 mV | 8.03 mV | extracted | sample 7 at each corner |
+| Recovery, wrong decisions of 20, logic on the kit's cells | 0 | 0 | 0 | 0 | extracted | met |
 | Supply square wave, wrong decisions of 320 over 16 edge phases | 0 | 0 | 0 | 0 | extracted | met |
 | Comparator input noise, estimate from `.noise` | at most 200 uV (stretch) | 99.5 uV | 101.5 uV | 100.6 uV | extracted | met |
 | Phase margin of the offset loop (`dcia_pm`) | at least 55 deg | 60.0 deg | 59.7 deg | 56.6 deg | extracted | met |
 | Worst margin of the DCIA amplifier and the CMFB loops (`loops_pm`) | at least 45 deg | 30.5 deg | 29.3 deg | 30.8 deg | extracted | unmet: the DCIA amplifier with the window open |
 | Bias start-up after 1 us and 100 us supply ramps | at most 10 us | 0 us | 0 us | 0 us | schematic | met |
-| Eight levels from their fitted line (`conversion_tt` at tt, `levels` at every corner) | at most 1.5 LSB | 1.143 LSB | 0.708 LSB | 0.740 LSB | schematic | met |
-| Gain error of the eight-level fit, comparator on its schematic | reported | +3.2% | +2.4% | +4.2% | schematic | |
-| Eight levels from a reset start, their fitted line (`levels_from_reset`, outside CI) | at most 1.5 LSB | | | 0.658 LSB | extracted | met in `make reset-levels` (commit 281b925) |
-| Gain error of the reset-start fit (outside CI) | reported | | | +6.37% | extracted | |
-| Model against transistors on the eight codes (`model_agreement`) | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and schematic | met |
-| Power from VDD and VREF over whole conversions | at most 800 uW at tt | 312 uW | | | schematic | met |
-| SNDR, -1 dBFS tone in bin 509 of 2048 (`sndr`) | at least 56 dB | 57.18 dB | 57.93 dB | 59.29 dB | model | met; 58 dB stretch missed at tt and ss |
+| Eight levels from their fitted line (`conversion_tt` at tt, `levels` at every corner) | at most 1.5 LSB | 0.277 LSB | 0.358 LSB | 0.427 LSB | schematic | met |
+| Gain error of the eight-level fit, comparator on its schematic | reported | +2.6% | +2.0% | +3.4% | schematic | |
+| Eight levels from a reset start, their fitted line (`levels_from_reset`, outside CI) | at most 1.5 LSB | | | 0.658 LSB | extracted | met in `make reset-levels` (commit 281b925, before the fold reset) |
+| Gain error of the reset-start fit (outside CI) | reported | | | +6.37% | extracted | commit 281b925, before the fold reset |
+| Model against transistors on the eight codes (`model_agreement`) | at most 1 LSB | 0 LSB | 1 LSB | 1 LSB | model and schematic | met |
+| Power from VDD and VREF over whole conversions | at most 800 uW at tt | 313 uW | | | schematic | met |
+| SNDR, -1 dBFS tone in bin 509 of 2048 (`sndr`) | at least 56 dB | 60.72 dB | 59.53 dB | 61.00 dB | model | met; 58 dB stretch met |
 | Failures of the logic bench around the model (`logic_bench`) | 0 | 0 | | | RTL in Icarus | met |
 | Unknown outputs after reset in Icarus (`logic_reset`) | 0 | 0 | | | RTL in Icarus | met |
 | Router and DRC violations of the logic's flow (`flow_violations`) | 0 | 0 | | | routed logic | met |
@@ -65,9 +65,9 @@ together, as the chip starts, at ff, where the DCIA's hold between null windows 
 it converts 0 V twice, once in each chopper state, and then four levels, so that each chopper state converts
 levels of both signs. Its two runs cost about 90 CPU-minutes, which CI cannot hold within its time, so it runs
 outside CI (`make reset-levels`). In its run on commit 281b925 every 0 V code was 512 and the eight levels were
-0.658 LSB from their line, with a gain error of +6.37%. The gain error that `levels` reports is the
-schematic's. The drawn core's input wiring adds to the top-plate parasitic, so its gain error is larger (+6.37%
-against +4.2% at ff), and at tt and ss it is not measured yet. `startup` simulates `bias` alone.
+0.658 LSB from their line, with a gain error of +6.37%. That run predates the fold reset, which lowered the
+top-plate parasitic that sets the gain error, and it has not been repeated. The gain error that `levels` reports
+is the schematic's; on the present drawn core it is not measured. `startup` simulates `bias` alone.
 
 The margins of `stability` at tt, ss and ff were 53.3, 50.2 and 55.2 deg for the DCIA amplifier in hold, 30.5,
 29.3 and 30.8 deg with the window open, and at least 46.4 deg for the three CMFB loops. `noise` measured the
@@ -75,19 +75,22 @@ loop factor a as 0.431, 0.322 and 0.533 and integrated from 34.3, 25.6 and 42.4 
 hidden until the bench brought phases a turn away back into range (note "DCIA margin with the window open, hidden
 by a phase a turn away").
 
-The settled offset of each sample is its unchopped half-sum: the loop nulls the half-difference to within 0.281,
-0.313 and 0.219 mV at tt, ss and ff. Sample 1 settles at 0.406, 0.688 and 0.344 mV of half-sum against 0.531,
-0.844 and 0.469 mV raw, with the DCIA's own offset at 2.16, 2.13 and 2.18 mV; the note "DCIA offset in the
+The settled offset of each sample is its unchopped half-sum: the loop nulls the half-difference to within 0.250,
+0.375 and 0.156 mV at tt, ss and ff. Sample 1 settles at -0.625, -0.844 and -0.594 mV of half-sum against -0.844,
+-1.031 and -0.813 mV raw, with the DCIA's own offset at 2.24, 2.24 and 2.25 mV; the note "DCIA offset in the
 unchopped offset" takes the half-sum apart into the DCIA's offset through the aux pair, the latch offset and a
-fixed remainder. The standard deviation of the twenty settled states is 0.245, 0.357 and 0.203 mV, so the 1.0 mV
-limit is 4.1, 2.8 and 4.9 standard deviations. The review asked for four at every corner, and ss is short of it
-(pending). The bench runs with device bypass, which moved 7 of the 120 thresholds of the 30 samples by one step
-of the search (0.0625 mV) against full evaluation in the CI run of commit af7f3d3, and the worst settled offset at
-tt from 0.531 to 0.469 mV (pending; note "CI past its time on a slower machine"). The standard deviation of `raw_difference_mv` is 4.68, 4.78 and 4.57 mV, against a DCIA reach of
-21.6, 19.6 and 23.7 mV (below), or 4.6, 4.1 and 5.2 standard deviations. The search of `offset` covers +-32 mV,
-so no raw figure is clipped. The ten samples of this run are other draws than those of the runs before the T window
-switches were added: the largest raw offset, sample 5's, is 10.47 mV at ss, where the ten samples before reached
-3.97 mV.
+fixed remainder. The standard deviation of the twenty settled states is 0.315, 0.448 and 0.269 mV, so the 1.0 mV
+limit is 3.2, 2.2 and 3.7 standard deviations. The review asked for four at every corner, and every corner is
+short of it (pending). Part of this is the fold reset M40: on the same draw at ss, with only M40's gate held at
+`vss`, sample 1 settled at 0.781 mV instead of 0.969 mV and sample 5 at 0.719 mV instead of 0.906 mV (note "Fold
+node left at the supply by a full-scale input, under the logic's own timing"). The bench runs with device bypass,
+which moved 7 of the 120 thresholds of the 30 samples by one step of the search (0.0625 mV) against full
+evaluation in the CI run of commit af7f3d3 (pending; note "CI past its time on a slower machine"). The standard
+deviation of `raw_difference_mv` is 4.72, 4.81 and 4.68 mV, against a DCIA reach of 21.6, 19.6 and 23.7 mV
+(below), or 4.6, 4.1 and 5.1 standard deviations. The search of `offset` covers +-32 mV, so no raw figure is
+clipped. The kit draws each device's mismatch in netlist order, so adding M40 made the ten samples of this run
+other draws than those of the runs before it: the largest raw offset is 8.16 mV at ss (sample 7), where the draw
+before reached 10.47 mV.
 
 ## Real-number model
 
@@ -107,12 +110,15 @@ gives the bench:
 
 Nothing is fitted from the codes that the model is compared with. The `model` bench converts a -1 dBFS tone in
 bin 509 of 2048 after 32 conversions from reset and prints `sndr_db`, `sfdr_db` and `enob` (`scripts/spectrum.py`:
-the tone's bin alone, DC excluded, fs/2 counted once). In the CI run it gave 57.18 to 57.53 dB at tt, 57.93 to
-58.25 dB at ss and 59.29 to 59.63 dB at ff, and 57.36 dB at tt with nominal devices (`sndr_typical`). The third harmonic sets the figure, from the top-plate parasitic
-falling from about 430 fF at 0 V to 270 fF at 0.7 V on the drawn core, which is above the plan's 3% of the array
-(note "Block fits of the model"). `levels` fits the model the same way and converts its eight levels: the codes
-agree at ss and differ by at most 1 LSB at tt and ff, where the model's gain error is 4.09% against the
-transistors' 4.22%. The fits took 229 to 310 CPU-seconds a sample in the CI run, against the plan's one minute
+the tone's bin alone, DC excluded, fs/2 counted once). In the CI run it gave 60.72 to 60.92 dB at tt, 59.53 to
+59.81 dB at ss and 61.00 to 61.24 dB at ff, and 60.79 dB at tt with nominal devices (`sndr_typical`). The
+top-plate parasitic that the model's AC fit measures with the comparator in reset is about 240 fF a side from 0 to
+0.4 V on the drawn core and rises to about 370 fF at 1.2 V at tt and ss, still above the plan's 3% of the array;
+before the fold reset it fell from about 430 fF at 0 V to 290 fF at 0.6 V, and its third harmonic set the SNDR at
+57.2 to 59.6 dB (CI run of commit 8a78dc4). What sets the SNDR now has not been taken apart. `levels` fits the
+model the same way and converts its eight levels: the codes agree at tt and differ by at most 1 LSB at ss and ff,
+where the model's gain error is 1.97% and 3.38% against the transistors' 2.05% and 3.45%. The fits took 163 to
+270 CPU-seconds a sample in the CI run, against the plan's one minute
 (pending; the machine is slower than the one of the earlier runs, note "CI past its time on a slower machine").
 
 Outside CI, at CORNER=tt|ss|ff:
@@ -166,39 +172,40 @@ generators require it: long resistors are series segments of the kit's own lengt
 `signoff run signoff/himmel_sar_core.toml` checks the core alone: DRC in Magic and KLayout, LVS with netgen,
 capacitance extraction and `core_recovery` on the extracted netlist at the three corners.
 
-In the CI run of commit 8a78dc4 every check of that configuration passed: DRC with no error in either deck, LVS
-matched for `cmp_core` (198 devices, 20 ports), `bias` and `vcm_gen`, and `core_recovery` gave 0 wrong decisions
+In the CI run of commit 01c5263 every check of that configuration passed: DRC with no error in either deck, LVS
+matched for `cmp_core` (199 devices, 20 ports), `bias` and `vcm_gen`, and `core_recovery` gave 0 wrong decisions
 at tt, ss and ff on the extracted core. The planted layout fault (a latch input whose source is drawn onto `vss`)
 failed LVS, as it must.
 
 Each DCIA window switch is a T whose middle node a clamp holds at `vcm` while the window is closed, so `vcm` runs
 along the core's bottom channel to the DCIA (note "DCIA window switches leaking into the integrators at ff"). The
-areas and wiring below are those of the Magic extraction of commit 8c00397.
+areas and wiring below are those of the Magic extraction of commit 01c5263.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| `cmp_core` | 77,363 um2 (320.2 x 241.6 um) | 3,656 fF |
+| `cmp_core` | 77,363 um2 (320.2 x 241.6 um) | 3,661 fF |
 | `bias` | 2,116 um2 | 137 fF |
 | `vcm_gen` | 40,267 um2 | 3,140 fF |
 
-The drawing was brought to its present state in three steps, each with a note. The first drawing at the repaired
+The drawing was brought to its present state in four steps, each with a note. The first drawing at the repaired
 sizes gave 3 wrong decisions at ss, from a systematic offset of unequal routes ("Unequal wiring on the comparator
 core's differential pairs"). The first mirror-image routes lengthened the fold nodes, which then recovered too
 slowly ("Slow full-scale recovery from long fold-node routes"). The extracted benches then showed 52 deg of
 offset-loop margin, which C5 and C6 of 72 fF and shields between the halves of the aux pair restored ("Offset
-loop and Gm1 CMFB margins lost on the drawn core").
+loop and Gm1 CMFB margins lost on the drawn core"). With the logic on the kit's cells a full-scale input still left
+a fold node at the supply through the reset, and the fold reset M40 now stands beside the output reset in Gm1's
+cascode row ("Fold node left at the supply by a full-scale input, under the logic's own timing").
 
 ## Crossings and clock duty
 
 The locked corners pair slow devices with a low supply and cold, and fast devices with a high supply and heat.
 `make crossings` runs each process at the three other combinations of 1.62 or 1.98 V and -20 or 85 C (six
 crossings besides the locked two), with the comparator benches on the extracted core and without mismatch, except
-`offset`, which takes two samples. The runs below were made on commit 4f7a65b (2026-12-25), whose circuits and
-drawing are those of the CI run.
+`offset`, which takes two samples. The runs below were made on commit 4f7a65b (2026-12-25), before the fold reset
+M40 was added, and have not been repeated since; `recovery`'s crossings are in the table after them.
 
 | Figure (worst of the run) | ss_1.98_-20 | ss_1.62_85 | ss_1.98_85 | ff_1.62_-20 | ff_1.62_85 | ff_1.98_-20 |
 |---|---|---|---|---|---|---|
-| recovery | 0 | 0 | 0 | 0 | 0 | 0 |
 | supply_square | 0 | 0 | 0 | 0 | 0 | 0 |
 | noise | 91.79 uV | 118.6 uV | 107.4 uV | 91.71 uV | 106.4 uV | 85.83 uV |
 | dcia_pm | 67.71 deg | 62.77 deg | 68.47 deg | 49.57 deg (missed) | 50.79 deg (missed) | 54.14 deg (missed) |
@@ -212,11 +219,22 @@ drawing are those of the CI run.
 Two rows miss at crossings. `loops_pm` misses everywhere, as at the locked corners, on the DCIA amplifier's
 window-open margin (pending). `dcia_pm` misses at all three ff crossings, 49.6 deg at 1.62 V and -20 C, where the
 loop factor is highest; it has 56.8 deg at the locked ff corner. Both stay on the pending list with these figures.
-Everything else holds at every crossing: no wrong decision in `recovery` or `supply`, offsets within 0.28 mV, and
+Everything else holds at every crossing: no wrong decision in `supply`, offsets within 0.28 mV, and
 the sampler and CDAC well inside their limits. With the passives crossed against the devices (ss with resistors
 and capacitors low, ff with them high), `make sampler-ron cdac-settle RESCAP=low|high` gave a spread of 2.19 ns
 and 7.7 ns of settling at ss, and 0.27 ns and 5.6 ns at ff (working tree on commit 4acd4a4); the comparator benches
 were not run at those two corners.
+
+`make recovery-crossings` runs `recovery`, with the logic on the kit's cells, at tt, ss and ff with 1.62 and 1.98 V
+and -20 and 85 C. On commit 01c5263 (the tt crossings on its working tree before the commit, same circuit and
+bench) every crossing gave 0 wrong of 20. The weakest preamplifier output on the input's side 1 ns before the
+latch edge, in mV:
+
+| Process | 1.62 V, -20 C | 1.62 V, 85 C | 1.98 V, -20 C | 1.98 V, 85 C |
+|---|---|---|---|---|
+| tt | 34.5 | 33.8 | 37.3 | 36.5 |
+| ss | 27.7 | 27.9 | 31.5 | 30.5 |
+| ff | 42.5 | 41.2 | 45.4 | 44.7 |
 
 `make duty` runs `offset` with ten samples at ss with 55% clock duty and at ff with 45%.
 
@@ -342,10 +360,10 @@ tested in the next two, 20 decisions of +-2 mV. The `levels` bench runs the whol
 kit's transistor-level cells. The `model`, `logic` and `flow` benches are described above. Four faults are
 planted, each in a copy of the project:
 
-| Fault | Patch | Must fail | CI run of commit 8a78dc4 |
+| Fault | Patch | Must fail | CI run of commit 01c5263 |
 |---|---|---|---|
 | the bias start-up device feeds `nbias`, so the bias stalls at about 70 nA at ss | `tests/faults/bias_startup_stall.patch` | `startup` | failed: 160 us at ss |
-| two units of the MSB wired to bit 7's bottom plate on each side | `tests/faults/cdac_msb_units_on_bit7.patch` | `sndr_typical`, the model fitted to nominal devices at tt | failed: 44.29 dB |
+| two units of the MSB wired to bit 7's bottom plate on each side | `tests/faults/cdac_msb_units_on_bit7.patch` | `sndr_typical`, the model fitted to nominal devices at tt | failed: 43.42 dB |
 | the LSB register takes bit 0's decision | `tests/faults/lsb_register_early.patch` | `logic_bench` | failed: 206 failures |
 | a latch input's source drawn onto `vss` | `tests/faults/latch_input_source_on_vss.patch` | LVS of `cmp_core` | failed LVS |
 
@@ -353,23 +371,25 @@ planted, each in a copy of the project:
 fault is tried on `sndr_typical`, one nominal model run, rather than on the twelve sampled runs of `sndr`, to keep
 CI within its time.
 
-CPU time and memory in that CI run, on this 8-core machine at 2.0 GHz with nothing else running. The command
+CPU time and memory in that CI run, on this 8-core machine at 2.0 GHz; for about its last 40 minutes three scratch `offset` runs shared the machine at the lowest priority (nice 19). The command
 benches record the CPU of each ngspice process they start, which is the figure below. The decks are given by
 ngspice's own "Total analysis time", which counts elapsed time and runs high while other runs share the cores.
 
 | Bench | ngspice runs a corner | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| `offset` (device bypass) | 10 (one a sample) | 6697 s | 6379 s | 5708 s | extracted |
-| `supply` (device bypass) | 2 (one an edge polarity) | 2523 s | 2938 s | 2328 s | extracted |
-| `levels` | 3 runs and 6 fits | 4683 s | 4014 s | 3753 s | schematic |
-| `model` | 6 fits a sample, 4 samples (tt: and the nominal run) | 1333 s | 1225 s | 955 s | extracted |
-| `recovery` (analysis time) | 1 | 307 s | 329 s | 245 s | extracted |
-| `stability`, `noise`, `dcia_loop`, `startup` (analysis time) | 1 each | 32, 21, 6, 4 s | 33, 15, 8, 3 s | 23, 12, 6, 3 s | extracted (`startup`: schematic) |
-| `core_recovery` (`himmel_sar_core`, analysis time) | 1 | 475 s | 523 s | 427 s | extracted |
+| `offset` (device bypass) | 10 (one a sample) | 6324 s | 6162 s | 5358 s | extracted |
+| `supply` (device bypass) | 2 (one an edge polarity) | 2145 s | 2495 s | 1987 s | extracted |
+| `levels` | 3 runs and 6 fits | 4165 s | 3483 s | 3106 s | schematic |
+| `model` | 6 fits a sample, 4 samples (tt: and the nominal run) | 1190 s | 973 s | 727 s | extracted |
+| `recovery` | 2 (timing and main run), logic on the kit's cells | 999 s | 1068 s | 990 s | extracted |
+| `stability`, `noise`, `dcia_loop`, `startup` (analysis time) | 1 each | 16, 16, 5, 3 s | 30, 11, 5, 2 s | 11, 15, 2, 4 s | extracted (`startup`: schematic) |
+| `core_recovery` (`himmel_sar_core`) | 2, as `recovery` | 1059 s | 1135 s | 1048 s | extracted |
 
-`flow` used 225 s and `logic` 2.4 s, and the planted faults took 276 s after the main run. The whole of `.ci/run`
-took 101 minutes with a peak of 13.64 GB, and `signoff run` with all its children used 725.9 and 18.7 CPU-minutes
-by `time` for the two configurations, 745 in all, against the budget of 240 ngspice CPU-minutes (pending). The
+`flow` used 168 s and `logic` 1.4 s, and the planted faults took 205 s after the main run. The whole of `.ci/run`
+took 101 minutes with a peak of 14.23 GB, and `signoff run` with all its children used 686.2 and 55.8 CPU-minutes
+by `time` for the two configurations, 742 in all, against the budget of 240 ngspice CPU-minutes (pending). The
+recovery bench with the logic on the kit's cells costs about 1,050 CPU-seconds a corner in each configuration,
+against about 300 for the earlier bench with the logic in Icarus. The
 machine is slower than the one of the earlier CI runs, on which the benches of that time used about 330 CPU-minutes,
 and the run before this one did not finish within CI's 120 minutes. The note "CI past its time on a slower
 machine" has the changes that brought it back and the levers that changed figures or did not help. A command

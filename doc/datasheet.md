@@ -82,13 +82,13 @@ after a reset of `dcia_rst_n`. A reset of `rst_n` alone keeps the integrators' s
 
 ## Performance
 
-The gain error in the table below is that of the whole converter with the comparator on its schematic. The
-drawn core's input wiring adds to the top-plate parasitic, so its gain error is larger: +6.37% at ff from a reset
-start (Transfer and offset), and not yet measured at tt and ss.
+The gain error in the table below is that of the whole converter with the comparator on its schematic. On the
+drawn core it was measured once, from a reset start at ff before the fold reset was added: +6.37% (Transfer and
+offset, run of commit 281b925); it has not been measured on the present core.
 
 <!-- tables written by scripts/datasheet.py: begin -->
 
-Written by `scripts/datasheet.py` from sign-off's `spec/table.md` and `spec/values.csv` of the CI run of commit 8a78dc4.
+Written by `scripts/datasheet.py` from sign-off's `spec/table.md` and `spec/values.csv` of the CI run of commit 01c5263.
 Each figure is the worst of its corner, over every mismatch sample where the row takes samples.
 The logic and flow rows have one figure, shown under tt; the flow's own figure is the worst of its slow
 and fast libraries.
@@ -97,21 +97,21 @@ Configuration `himmel_sar`:
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
-| Comparator offset after 32 conversions of DCIA settling, worst chopper state | `offset` | at most 1 mV | 0.4688 | 0.7812 | 0.4062 | extracted cmp_core (bias, vcm_gen schematic) | met |
-| Comparator offset with the DCIA held in reset, worst chopper state | `offset_raw` | reported (stretch) | 10.16 | 10.47 | 9.844 | extracted cmp_core (bias, vcm_gen schematic) | measured (stretch) |
-| Wrong decisions on +-1 mV applied 100 ns before the latch edge after an opposite full-scale input | `recovery` | at most 0 | 0 | 0 | 0 | extracted cmp_core (bias, vcm_gen schematic) | met |
+| Comparator offset after 32 conversions of DCIA settling, worst chopper state | `offset` | at most 1 mV | 0.7188 | 0.9688 | 0.6562 | extracted cmp_core (bias, vcm_gen schematic) | met |
+| Comparator offset with the DCIA held in reset, worst chopper state | `offset_raw` | reported (stretch) | 8.031 | 8.156 | 8.031 | extracted cmp_core (bias, vcm_gen schematic) | measured (stretch) |
+| Wrong decisions on +-1 mV applied 100 ns before the latch edge after an opposite full-scale input | `recovery` | at most 0 | 0 | 0 | 0 | extracted cmp_core (bias, decap, vcm_gen schematic) | met |
 | Wrong decisions on +-2 mV inputs with a 50 mVpp, 3 MHz square wave of 2 ns edges on the supply | `supply_square` | at most 0 | 0 | 0 | 0 | extracted cmp_core (bias, vcm_gen schematic) | met |
 | Comparator input-referred noise, estimated from .noise | `noise` | at most 200 uV (stretch) | 99.53 | 101.5 | 100.6 | extracted cmp_core (bias, vcm_gen schematic) | met (stretch) |
-| Phase margin of the DCIA offset loop | `dcia_pm` | at least 55 deg | 59.99 | 59.7 | 56.57 | extracted cmp_core (bias, vcm_gen schematic) | met |
+| Phase margin of the DCIA offset loop | `dcia_pm` | at least 55 deg | 59.99 | 59.69 | 56.57 | extracted cmp_core (bias, vcm_gen schematic) | met |
 | Least phase margin of the other feedback amplifiers (CMFB loops, DCIA integrator amplifier) | `loops_pm` | at least 45 deg | 30.52 | 29.28 | 30.85 | extracted cmp_core (bias, vcm_gen schematic) | missed (pending) |
 | Bias currents within 5% of final after the supply ramps, 1 us and 100 us ramps | `startup` | at most 10 us | 0 | 0 | 0 | schematic | met |
-| Eight DC levels within 1.5 LSB of their fitted line, typical | `conversion_tt` | at most 1.5 LSB | 1.143 |  |  | schematic | met |
-| Eight DC levels within +-90% of full scale, worst distance from their fitted line | `levels` | at most 1.5 LSB | 1.143 | 0.708 | 0.74 | schematic | met |
-| Gain error of the eight-level fit | `gain_error` | reported (stretch) | 3.215 | 2.43 | 4.22 | schematic | measured (stretch) |
-| Model against transistors on the eight codes | `model_agreement` | at most 1 LSB | 1 | 0 | 1 | model against schematic | met |
-| Average power from VDD and VREF over whole conversions | `power` | at most 800 uW | 311.9 |  |  | schematic | met |
-| SNDR of a -1 dBFS coherent tone in bin 509 of 2048 on the model | `sndr` | at least 56 dB | 57.18 | 57.93 | 59.29 | model | met |
-| SNDR stretch on the model | `sndr_stretch` | at least 58 dB (stretch) | 57.18 | 57.93 | 59.29 | model | missed (stretch) |
+| Eight DC levels within 1.5 LSB of their fitted line, typical | `conversion_tt` | at most 1.5 LSB | 0.277 |  |  | schematic | met |
+| Eight DC levels within +-90% of full scale, worst distance from their fitted line | `levels` | at most 1.5 LSB | 0.277 | 0.358 | 0.427 | schematic | met |
+| Gain error of the eight-level fit | `gain_error` | reported (stretch) | 2.56 | 2.046 | 3.445 | schematic | measured (stretch) |
+| Model against transistors on the eight codes | `model_agreement` | at most 1 LSB | 0 | 1 | 1 | model against schematic | met |
+| Average power from VDD and VREF over whole conversions | `power` | at most 800 uW | 312.8 |  |  | schematic | met |
+| SNDR of a -1 dBFS coherent tone in bin 509 of 2048 on the model | `sndr` | at least 56 dB | 60.72 | 59.53 | 61 | model | met |
+| SNDR stretch on the model | `sndr_stretch` | at least 58 dB (stretch) | 60.72 | 59.53 | 61 | model | met (stretch) |
 | Failures of the self-checking bench around the model | `logic_bench` | at most 0 | 0 |  |  | RTL in Icarus | met |
 | Unknown outputs after reset in Icarus | `logic_reset` | at most 0 | 0 |  |  | RTL in Icarus | met |
 | Router and DRC violations of the logic's stock flow | `flow_violations` | at most 0 | 0 |  |  | routed logic | met |
@@ -136,23 +136,25 @@ offset, the offset loop's factor and the comparator's noise from `.noise`. Nothi
 record starts 32 conversions after reset, the tone is -1 dBFS in bin 509 of 2048 (124.3 kHz), and the signal is
 that bin alone.
 
-In the CI run of commit 8a78dc4 the model bench gave, over four mismatch samples at each corner:
+In the CI run of commit 01c5263 the model bench gave, over four mismatch samples at each corner:
 
 | Corner | SNDR | SFDR | ENOB | Loop factor | Comparator noise (`.noise` estimate) |
 |---|---|---|---|---|---|
-| tt | 57.18 to 57.53 dB | 59.79 to 60.28 dB | 9.21 to 9.26 | 0.40 to 0.46 | 93.7 to 105.0 uV |
-| ss | 57.93 to 58.25 dB | 62.10 to 62.62 dB | 9.33 to 9.38 | 0.27 to 0.39 | 97.2 to 108.7 uV |
-| ff | 59.29 to 59.63 dB | 64.62 to 65.29 dB | 9.56 to 9.61 | 0.53 to 0.56 | 96.2 to 105.1 uV |
+| tt | 60.72 to 60.92 dB | 69.92 to 71.86 dB | 9.79 to 9.83 | 0.41 to 0.45 | 92.6 to 103.1 uV |
+| ss | 59.53 to 59.81 dB | 65.21 to 66.05 dB | 9.60 to 9.64 | 0.28 to 0.38 | 94.3 to 106.7 uV |
+| ff | 61.00 to 61.24 dB | 71.98 to 75.24 dB | 9.84 to 9.88 | 0.51 to 0.53 | 95.5 to 105.9 uV |
 
-The worst corner is tt, where sample 1 gives 57.2 dB against the 56 dB limit. The 58 dB stretch figure is missed
-at tt and, by 0.07 dB on one sample, at ss. The spectrum below is that record.
+The worst corner is ss, where sample 1 gives 59.5 dB against the 56 dB limit and the 58 dB stretch figure. The
+spectrum below is that record.
 
 ![Model spectrum at the worst corner](spectrum.png)
 
-The third harmonic sets the SNDR. It comes from the top-plate parasitic of the sampler, the comparator input and
-its wiring, which falls from about 430 fF at 0 V to about 270 fF at 0.7 V on the drawn core. With the same
-parasitic held flat the model gives 61.3 dB at tt (model bench runs of commit 61271d8, note "Block fits of the
-model").
+The top-plate parasitic of the sampler, the comparator input and its wiring, which the model's AC fit measures with
+the comparator held in reset, is about 240 fF a side from 0 to 0.4 V on the drawn core and rises to about 370 fF
+at 1.2 V at tt and ss (CI run of commit 01c5263). Before Gm1's fold nodes were held together during the reset it
+fell from about 430 fF at 0 V to 290 fF at 0.6 V, and its third harmonic set the SNDR at 57.2 to 59.6 dB (CI run
+of commit 8a78dc4; note "Fold node left at the supply by a full-scale input, under the logic's own timing"). What
+sets the SNDR now has not been taken apart.
 
 The model is checked against the transistors on a record short enough to simulate whole. `make converter-record`
 runs the whole converter with the drawn core from a reset, two conversions and then 16 of a coherent -1 dBFS tone
@@ -192,29 +194,30 @@ transistors' 0.1 to 0.6 ns later sampling instant is taken out (commit 05a9505).
 `levels` converts eight DC levels through the whole converter on transistors (the comparator on its schematic)
 and fits a line through the codes. The real-number model, fitted the same way, converts the same levels.
 
-In the CI run of commit 8a78dc4 the codes were:
+In the CI run of commit 01c5263 the codes were:
 
 | Input | tt, transistors | tt, model | ss, transistors | ss, model | ff, transistors | ff, model |
 |---|---|---|---|---|---|---|
-| -1.05 V | 48 | 49 | 52 | 52 | 44 | 45 |
-| -0.70 V | 203 | 204 | 206 | 206 | 200 | 201 |
-| -0.3846 V | 343 | 343 | 344 | 344 | 341 | 341 |
+| -1.05 V | 52 | 52 | 54 | 55 | 48 | 48 |
+| -0.70 V | 205 | 205 | 207 | 207 | 203 | 203 |
+| -0.3846 V | 343 | 343 | 344 | 344 | 342 | 342 |
 | -0.15 V | 446 | 446 | 446 | 446 | 445 | 445 |
 | +0.30 V | 643 | 643 | 642 | 642 | 644 | 644 |
 | +0.3896 V | 682 | 682 | 681 | 681 | 684 | 684 |
-| +0.55 V | 753 | 753 | 752 | 752 | 756 | 756 |
-| +0.95 V | 930 | 930 | 927 | 927 | 934 | 934 |
-| Distance from the line | 1.143 LSB | | 0.708 LSB | | 0.740 LSB | |
-| Gain error | +3.215% | +3.089% | +2.430% | +2.430% | +4.220% | +4.093% |
+| +0.55 V | 752 | 752 | 751 | 751 | 754 | 754 |
+| +0.95 V | 927 | 927 | 925 | 925 | 931 | 930 |
+| Distance from the line | 0.277 LSB |  | 0.358 LSB |  | 0.427 LSB | |
+| Gain error | +2.560% | +2.560% | +2.046% | +1.971% | +3.445% | +3.375% |
 
 The gain error comes from the top-plate parasitic, which attenuates every DAC step against the held input. Correct
 it in the back end if you need absolute gain. These gain errors are on the comparator's schematic. The drawn
-core's input wiring adds to the parasitic, and its gain error at ff is larger (below). The model agrees with the
-transistors within 1 LSB at every corner.
+core's reset-start run below predates the fold reset, so its gain error is not that of the present core. The model
+agrees with the transistors within 1 LSB at every corner.
 
 `reset_levels` converts eight levels through the whole converter with the drawn and extracted core, from a release
 of `rst_n` and `dcia_rst_n` together, at ff. Each of its two runs converts 0 V twice, once in each chopper state,
-and then four levels. It runs outside CI (`make reset-levels`). Its run on commit 281b925 gave:
+and then four levels. It runs outside CI (`make reset-levels`). Its run on commit 281b925, before the fold reset,
+gave:
 
 | Chopper state | 0 V codes | Levels and their codes |
 |---|---|---|
@@ -231,16 +234,16 @@ samples at every corner. The settled offset is the half-sum of the two states, b
 difference.
 
 The plot shows the DCIA's output difference after each null window from reset for sample 1 at ss, the worst
-sample of the CI run of commit 8a78dc4. The output takes one value in each chopper state, about 7 mV apart, and
-both values creep towards their last ones: within 0.9 mV after eight windows and within 0.2 mV after twenty. That
-sample's offset was 1.34 mV raw and 0.781 mV settled in the worse chopper state. The offset bench runs with device
+sample of the CI run of commit 01c5263. The output takes one value in each chopper state, about 16 mV apart, and
+both values creep towards their last ones: within 0.08 mV after eight windows and within 0.02 mV after twenty. That
+sample's offset was 2.34 mV raw and 0.969 mV settled in the worse chopper state. The offset bench runs with device
 bypass, which can move a threshold by one step of its search (0.0625 mV).
 
 | Corner | Worst settled offset | Worst raw offset |
 |---|---|---|
-| tt | 0.469 mV | 10.16 mV |
-| ss | 0.781 mV | 10.47 mV |
-| ff | 0.406 mV | 9.84 mV |
+| tt | 0.719 mV | 8.03 mV |
+| ss | 0.969 mV | 8.16 mV |
+| ff | 0.656 mV | 8.03 mV |
 
 ![DCIA output after each null window](settling.png)
 
@@ -270,8 +273,8 @@ against valid in the logic's flow").
 
 The comparator core (`cmp_core`: choppers, Gm1, Gm2, StrongARM and DCIA) is drawn in Magic with common-centroid
 input and aux pairs, mirrored second stage and latch, and interdigitated resistors, and is signed off with zero
-DRC errors in Magic and KLayout and an LVS match of 198 devices (CI run of commit 8a78dc4). It measures 320.2 x
-241.6 um (77,363 um2) with 3,656 fF of extracted wiring capacitance (Magic extraction of commit 8c00397, whose
+DRC errors in Magic and KLayout and an LVS match of 199 devices (CI run of commit 01c5263). It measures 320.2 x
+241.6 um (77,363 um2) with 3,661 fF of extracted wiring capacitance (Magic extraction of commit 01c5263, whose
 drawing is the one that run signed off).
 
 ![Drawn comparator core](cmp_core.png)
@@ -287,8 +290,8 @@ These items stand on the project's pending list, which CI prints, with their bes
 | `levels` on the drawn core | start 2.2 mV (tt) and 3.3 mV (ff) from the settled loop | 2 mV |
 | settled offset spread at ss | 2.8 standard deviations inside 1.0 mV | four |
 | `dec` path with the slow library at -40 C | -0.201 ns | 0 ns |
-| block fits of the model | 229 to 310 CPU-seconds a sample in the CI run of commit 8a78dc4 | one CPU-minute |
-| CI's CPU | 745 CPU-minutes by `time`, 101 minutes on 8 cores (CI run of commit 8a78dc4) | 240 ngspice CPU-minutes |
+| block fits of the model | 163 to 270 CPU-seconds a sample in the CI run of commit 01c5263 | one CPU-minute |
+| CI's CPU | 742 CPU-minutes by `time`, 101 minutes on 8 cores (CI run of commit 01c5263) | 240 ngspice CPU-minutes |
 | `offset` with full device evaluation | device bypass moves 7 of 120 thresholds by 0.0625 mV | the same figures |
 | `reset_levels` in CI | 0.658 LSB at ff, met outside CI (`make reset-levels`) | in CI |
 | the comparator benches with the converter's 100 pF decap | sample 1's offset at ss moves by millivolts with it | not yet explained |

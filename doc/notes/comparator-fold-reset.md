@@ -60,5 +60,43 @@ at tt, 27.7 mV at ss and 44.7 mV at ff; at ss every output was 27.7 to 31.0 mV i
 both decks, LVS and extraction of the core passed (`signoff run signoff/himmel_sar_core.toml --only drc,lvs,pex`).
 Each corner took about 1,050 CPU-seconds, 80 to 87 of them in the timing run.
 
-`make recovery-crossings` runs the bench at tt, ss and ff with 1.62 and 1.98 V and -20 and 85 C. On the same
-working tree the four tt crossings gave 0 wrong of 20.
+The CI run of commit 01c5263 gave 0 wrong at every corner in both configurations; in `himmel_sar_core`, with
+`bias` and `vcm_gen` extracted too, the weakest outputs were 35.7, 26.8 and 45.3 mV.
+
+`make recovery-crossings` runs the bench at tt, ss and ff with 1.62 and 1.98 V and -20 and 85 C. On commit
+01c5263 (the four tt crossings on its working tree before the commit, with the same circuit and bench) every
+crossing gave 0 wrong of 20. The weakest preamplifier outputs, in mV:
+
+| Process | 1.62 V, -20 C | 1.62 V, 85 C | 1.98 V, -20 C | 1.98 V, 85 C |
+|---|---|---|---|---|
+| tt | 34.5 | 33.8 | 37.3 | 36.5 |
+| ss | 27.7 | 27.9 | 31.5 | 30.5 |
+| ff | 42.5 | 41.2 | 45.4 | 44.7 |
+
+The bench keeps the default tolerance with the local step cap. Copies of the three locked-corner decks of the runs
+above at reltol = 1e-4 (2026-12-27) gave the same 20 decisions at each corner, with the preamplifier outputs within
+0.09 mV of the bench's, in 2,440 to 2,575 s of analysis time against 975 to 1,051 CPU-seconds. Device bypass is not
+used: on a first cut of the ss deck (eight conversions of settling, before the fix, and the step cap beginning
+2 ns after the latch edge) it gave 13 of 20 wrong where the same deck without it gave 10, and about 1.2 times the
+speed.
+
+## What else moved
+
+The kit draws each device's mismatch in netlist order, so a new device gives every later device another draw:
+the ten `offset` samples of the CI run of commit 01c5263 are other draws than those of commit 8a78dc4, and their
+figures cannot be compared sample by sample. To see M40's own part, sample 1 and sample 5 at ss were run again on
+that run's netlist with only M40's two gates moved from `prst` to `vss` (`bench/offset.py` outside signoff on
+the run's header and cell netlist, 2026-12-27). Sample 1 settled at -0.781 and -0.531 mV in the two chopper
+states against -0.969 and -0.719 mV with M40 working, and sample 5 at +0.156 and +0.719 mV against +0.281 and
++0.906 mV; the same sample 1 with the netlist unchanged gave -0.969 and -0.719 mV again. So M40 moves each
+settled state by 0.12 to 0.19 mV, away from zero in both samples, which is more than the 0.07 mV that all of its
+channel charge would give. The mechanism is not found. The worst settled offset is 0.969 mV at ss, within the
+1.0 mV limit, and the standard deviation of the settled states is 0.448 mV there (pending row offset_margin).
+Putting the switch before the fold chopper, on `fap` and `fan`, would make its share chopped; that is not built.
+
+The model's AC fit of the top-plate parasitic holds the comparator in reset. There the fold nodes no longer
+swing with the input, and the parasitic went from about 430 fF a side at 0 V falling to 290 fF at 0.6 V (CI run
+of commit 8a78dc4) to about 240 fF from 0 to 0.4 V, rising to about 370 fF at 1.2 V (tt, sample 1, CI run of
+commit 01c5263). With it the model's SNDR went from 57.18 to 59.29 dB at worst to 59.53 to 61.00 dB, and the
+schematic converter of `levels` from 1.143, 0.708 and 0.740 LSB with gain errors of +3.2, +2.4 and +4.2% to
+0.277, 0.358 and 0.427 LSB with +2.6, +2.0 and +3.4%.
