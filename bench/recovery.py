@@ -78,29 +78,15 @@ def levels(environment):
 
 def deck(environment, title, points, dcia_release_s, end_s, control, decided=()):
     """The cell fixture with a differential input given as PWL points, and the given control lines."""
-    vdd = float(environment["SIGNOFF_VDD"])
-    vref = float(environment["SIGNOFF_VREF"])
-    positive = " ".join(f"{time:.6e} {vref / 2 + level / 2:.6f}" for time, level in points)
-    negative = " ".join(f"{time:.6e} {vref / 2 - level / 2:.6f}" for time, level in points)
     lines = [f"* {title} at {environment['SIGNOFF_CORNER']}"]
     lines += benchdeck.include_lines(environment, levels(environment))
     lines.append(f".include {CELL_LIBRARY}")
-    lines += benchdeck.supply_lines(vdd)
-    lines += [
-        benchdeck.fixture("cmp_cells_fixture.spice"),
-        f"vinp inp_src 0 pwl({positive})",
-        f"vinn inn_src 0 pwl({negative})",
-        f"vdcia_rst dcia_rst_n 0 pwl(0 0 {dcia_release_s:.6e} 0 {dcia_release_s + 1e-9:.6e} {vdd})",
-    ]
+    lines += benchdeck.supply_lines(float(environment["SIGNOFF_VDD"]))
+    lines.append(benchdeck.fixture("cmp_cells_fixture.spice"))
+    lines += benchdeck.input_lines(environment, points, dcia_release_s)
     if decided:
         lines += benchdeck.step_cap_lines(decided)
-    lines += [
-        ".option klu",
-        ".control",
-        "save dec latclk clk prst chop xcore.prep xcore.pren",
-        f"tran {benchdeck.TRAN_STEP} {end_s:.6e}",
-    ]
-    lines += control + ["rusage", ".endc", ".end", ""]
+    lines += benchdeck.run_lines(".option klu", "dec latclk clk prst chop xcore.prep xcore.pren", end_s, control)
     return "\n".join(lines)
 
 

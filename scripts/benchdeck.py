@@ -132,35 +132,41 @@ def standalone_environment(folder, corner="tt", vdd=1.8, temp=27, vref=1.2, resc
             "SIGNOFF_TEMP": str(temp), "SIGNOFF_SEED": "0"}
 
 
+def input_lines(environment, inputs, dcia_release_s):
+    """The differential input as PWL points about vref / 2, and the DCIA's reset released at the given time."""
+    vdd = float(environment["SIGNOFF_VDD"])
+    vref = float(environment["SIGNOFF_VREF"])
+    positive = " ".join(f"{time:.6e} {vref / 2 + level / 2:.6f}" for time, level in inputs)
+    negative = " ".join(f"{time:.6e} {vref / 2 - level / 2:.6f}" for time, level in inputs)
+    return [
+        f"vinp inp_src 0 pwl({positive})",
+        f"vinn inn_src 0 pwl({negative})",
+        f"vdcia_rst dcia_rst_n 0 pwl(0 0 {dcia_release_s:.6e} 0 {dcia_release_s + 1e-9:.6e} {vdd})",
+    ]
+
+
+def run_lines(option, saved, end_s, control):
+    """The option line, then a control block that saves the given nodes, runs the transient and the control
+    lines, and prints the CPU time."""
+    return [option, ".control", f"save {saved}", f"tran {TRAN_STEP} {end_s:.6e}"] + control + [
+        "rusage", ".endc", ".end", ""]
+
+
 def comparator_deck(environment, title, supply, inputs, dcia_release_s, end_s, control, decided=()):
     """The comparator fixture with the given supply lines, differential input points and control lines.
 
     The latch edges in decided get the local step cap; the rest of the run keeps the default tolerance.
     """
-    vdd = float(environment["SIGNOFF_VDD"])
-    vref = float(environment["SIGNOFF_VREF"])
-    positive = " ".join(f"{time:.6e} {vref / 2 + level / 2:.6f}" for time, level in inputs)
-    negative = " ".join(f"{time:.6e} {vref / 2 - level / 2:.6f}" for time, level in inputs)
     lines = [f"* {title} at {environment['SIGNOFF_CORNER']}"]
     lines += include_lines(environment, core_levels(environment))
     lines += supply
-    lines += [
-        fixture("cmp_fixture.spice"),
-        f"vinp inp_src 0 pwl({positive})",
-        f"vinn inn_src 0 pwl({negative})",
-        f"vdcia_rst dcia_rst_n 0 pwl(0 0 {dcia_release_s:.6e} 0 {dcia_release_s + 1e-9:.6e} {vdd})",
-    ]
+    lines.append(fixture("cmp_fixture.spice"))
+    lines += input_lines(environment, inputs, dcia_release_s)
     if decided:
         lines += step_cap_lines(decided)
     # Device bypass skips the evaluation of devices whose terminals have not moved, which most of the fixture's are
     # between clock edges (note 'CI past its time on a slower machine')
-    lines += [
-        ".option klu bypass=1",
-        ".control",
-        "save dec",
-        f"tran {TRAN_STEP} {end_s:.6e}",
-    ]
-    lines += control + ["rusage", ".endc", ".end", ""]
+    lines += run_lines(".option klu bypass=1", "dec", end_s, control)
     return "\n".join(lines)
 
 
