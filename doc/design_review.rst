@@ -233,8 +233,8 @@ simulated the drawn core (``cmp_core``, Magic extraction with wiring capacitance
    * - CR8
      - low
      - ``recovery.sp`` held typed times for one clock.
-     - ``bench/recovery.py`` writes its runs from the clock and settling parameters and the latch delay that its
-       timing run measures.
+     - ``bench/recovery.py`` writes its runs from the clock and settling parameters and the control delays that
+       its timing runs, on the kit's cells and in Icarus, measure.
      - ``recovery`` in CI.
    * - CR9
      - medium

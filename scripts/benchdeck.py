@@ -165,8 +165,9 @@ def comparator_deck(environment, title, supply, inputs, dcia_release_s, end_s, c
     if decided:
         lines += step_cap_lines(decided)
     # Device bypass skips the evaluation of devices whose terminals have not moved, which most of the fixture's are
-    # between clock edges (note 'CI past its time on a slower machine')
-    lines += run_lines(".option klu bypass=1", "dec", end_s, control)
+    # between clock edges (note 'CI past its time on a slower machine'); Gear integration takes about a fifth fewer
+    # CPU-seconds here for the same decisions (note 'Recovery with the logic timed from its cells')
+    lines += run_lines(".option klu method=gear bypass=1", "dec", end_s, control)
     return "\n".join(lines)
 
 

@@ -1,4 +1,4 @@
-"""Tests of the recovery bench's input staircase and decision slots"""
+"""Tests of the recovery bench's input staircase, decision slots and control delays"""
 
 import sys
 import unittest
@@ -54,6 +54,36 @@ class RecoveryTest(unittest.TestCase):
         steps = recovery.input_steps(DELAY_S)
         zeros = [time for time, level in steps[1:] if level == 0.0]
         self.assertEqual(len(zeros), 4)
+
+
+    def timings(self, cell_s, icarus_s):
+        """Delays from their triggers of every timed control edge, all cell_s on the cells and icarus_s in Icarus."""
+        keys = {(net, rising) for net, rising, _, _ in recovery.timed_edges()}
+        return {key: [cell_s] for key in keys}, {key: [icarus_s] for key in keys}
+
+    def test_every_control_edge_is_timed(self):
+        print("recovery: both edges of every control are timed, and the reset after both decision signs")
+        keys = {(net, rising) for net, rising, _, _ in recovery.timed_edges()}
+        self.assertEqual(keys, {(net, rising) for net in recovery.CONTROLS for rising in (True, False)})
+        resets = [start for net, rising, _, start in recovery.timed_edges() if (net, rising) == ("prst", False)]
+        self.assertEqual(len(resets), len(recovery.TIMED_CYCLES))
+        self.assertGreaterEqual(len(recovery.TIMED_CYCLES), 2)
+
+    def test_added_delays(self):
+        print("recovery: each edge gets the cells' delay less the Icarus run's, plus the picosecond it had, and "
+              "prst's fall after the reset is not given latclk's falling delay a second time")
+        cells, icarus = self.timings(3e-9, 1e-9)
+        cells[("latclk", False)] = [1.5e-9]
+        delays = recovery.added_delays(cells, icarus)
+        expected = {("latclk", True): 2e-9, ("prst", True): 2e-9, ("latclk", False): 0.5e-9, ("prst", False): 1.5e-9}
+        for key, added in expected.items():
+            self.assertAlmostEqual(delays[key], added + recovery.MIN_DELAY_S, delta=1e-18)
+
+    def test_later_in_icarus_fails(self):
+        print("recovery: an edge that Icarus puts later than the cells do is refused")
+        cells, icarus = self.timings(1e-9, 2e-9)
+        with self.assertRaises(RuntimeError):
+            recovery.added_delays(cells, icarus)
 
 
 if __name__ == "__main__":

@@ -38,7 +38,7 @@ run's tables by `scripts/datasheet.py`.
 |---|---|---|---|---|---|---|
 | Comparator offset after 32 conversions, worst sample (`offset`) | at most 1.0 mV | 0.719 mV | 0.969 mV | 0.656 mV | extracted | met; sample 1 at each corner |
 | Offset with the DCIA held in reset, worst sample (`offset_raw`) | reported | 8.03 mV | 8.16 mV | 8.03 mV | extracted | sample 7 at each corner |
-| Recovery, wrong decisions of 20, logic on the kit's cells | 0 | 0 | 0 | 0 | extracted | met |
+| Recovery, wrong decisions of 20, controls timed by the logic on the kit's cells | 0 | 0 | 0 | 0 | extracted | met |
 | Supply square wave, wrong decisions of 320 over 16 edge phases | 0 | 0 | 0 | 0 | extracted | met |
 | Comparator input noise, estimate from `.noise` | at most 200 uV (stretch) | 99.5 uV | 101.5 uV | 100.6 uV | extracted | met |
 | Phase margin of the offset loop (`dcia_pm`) | at least 55 deg | 60.0 deg | 59.7 deg | 56.6 deg | extracted | met |
@@ -348,12 +348,14 @@ the source and are edited as schematics. The CDAC array is the one netlist still
 CI (`.ci/run`) builds everything from source (netlists, CDAC, logic and layout), runs `make test`, runs
 `signoff run` on both configurations in `signoff/` side by side, and prints `signoff/pending`. `offset`, `supply`
 and the settling run of `levels` take every control from the `sar_ctrl` RTL, run inside ngspice through Icarus,
-so the null loop is operated by the real logic. `recovery` runs the synthesised `sar_ctrl` on the kit's cells
-behind the converter's `clkbuf_4`, with the 100 pF decap and each top plate driven through 150 ohm into 7.7 pF, as
-fast as the sampler and CDAC move it at ss. A short first run times `latclk` at the comparator, and the main run
-puts each +-1 mV input 100 ns before that edge, after full scale of the other sign, five pairs a conversion over
-conversions 2 to 5 with the DCIA running from the logic's reset (note "Fold node left at the supply by a full-scale
-input, under the logic's own timing"). `supply` steps the square
+so the null loop is operated by the real logic. `recovery` times the comparator's controls on the synthesised
+`sar_ctrl` on the kit's cells behind the converter's `clkbuf_4`, with the 100 pF decap and each top plate driven
+through 150 ohm into 7.7 pF, as fast as the sampler and CDAC move it at ss. Two short runs time every control edge
+at the comparator, on the cells and in Icarus; the main run takes the logic in Icarus with each edge delayed to
+where the cells put it, checks every `latclk` edge and the mean of `prst`'s falls against them, and puts each
++-1 mV input 100 ns before `latclk` rises, after full scale of the other sign, five pairs a conversion over
+conversions 2 to 5 with the DCIA running from the logic's reset (notes "Fold node left at the supply by a
+full-scale input, under the logic's own timing" and "Recovery with the logic timed from its cells"). `supply` steps the square
 wave's edge through 16 phases of the clock period in two runs, one for each edge polarity. In each run the loop
 settles for 8 conversions with the first phase's wave, and every phase is then followed for two conversions and
 tested in the next two, 20 decisions of +-2 mV. The `levels` bench runs the whole converter with the logic as the

@@ -8,14 +8,16 @@ fired, at other instants than the cells give.
 
 ## The bench
 
-`recovery` now runs the synthesised netlist on the kit's cells behind the converter's `clkbuf_4`, with the
+For this fault `recovery` ran the synthesised netlist on the kit's cells behind the converter's `clkbuf_4`, with the
 100 pF decap, the clock from 50 ohm with 0.5 ns edges, and each top plate driven through 150 ohm into its 7.7 pF
-(a 1.1 ns tail, as fast as the sampler and the CDAC move the plates at ss). A first short run times the controls at
+(a 1.1 ns tail, as fast as the sampler and the CDAC move the plates at ss). A first short run timed the controls at
 the comparator: at ss `latclk` rises 4.05 ns after the clock source starts to fall (3.80 ns after the pin crosses
-half the supply) and `prst` falls 6.77 ns after the rising edge starts. The main run puts each +-1 mV input 100 ns
+half the supply) and `prst` falls 6.77 ns after the rising edge starts. The main run put each +-1 mV input 100 ns
 before that `latclk` edge, after full scale of the other sign decided at the edge before, five pairs a conversion
-over conversions 2 to 5 with the DCIA running from the logic's reset, and checks every lead in the run. The local
-step cap starts 0.3 ns before `latclk` rises, as in the other comparator benches.
+over conversions 2 to 5 with the DCIA running from the logic's reset, and checked every lead in the run. The local
+step cap started 0.3 ns before `latclk` rises, as in the other comparator benches. The main run now takes the logic
+in Icarus with each control edge delayed to where the cells put it, which the same runs on commit 5d578fa and on
+the fix repeat (note 'Recovery with the logic timed from its cells').
 
 `signoff sim signoff/himmel_sar.toml recovery` at the locked corners on commit 5d578fa with this bench and
 the earlier circuit (2026-12-26, six runs sharing the machine) gave 0 wrong at tt and ff, with the preamplifier 1 ns
