@@ -170,7 +170,9 @@ simulated the drawn core (``cmp_core``, Magic extraction with wiring capacitance
        analysis-minutes in the ngspice logs and 318 CPU-minutes of ``signoff run`` and its children by ``time``.
        With the model, the logic and the flow (CI run of commit 9168dbe): 51.6 minutes, 14.59 GB and 332
        CPU-minutes. On the slower machine (CI run of commit 8a78dc4): 101 minutes, 13.64 GB and 745 CPU-minutes;
-       with the recovery bench on the kit's cells (CI run of commit 01c5263): 101 minutes, 14.23 GB and 742.
+       with the recovery bench on the kit's cells (CI run of commit 01c5263): 101 minutes, 14.23 GB and 742,
+       and more than 120 minutes on the CI machine for commit 6c7b844, whose benches are the same; with recovery's main run in Icarus timed from the cells and
+       ``supply`` on Gear (CI run of commit c40f9df): 104 minutes, 14.14 GB and 770 on a slower day.
        The budget of 240 is not met (notes "CI above its CPU budget with the drawn core" and "CI past its time on
        a slower machine"; pending).
    * - CR2

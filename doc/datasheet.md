@@ -88,7 +88,7 @@ offset, run of commit 281b925); it has not been measured on the present core.
 
 <!-- tables written by scripts/datasheet.py: begin -->
 
-Written by `scripts/datasheet.py` from sign-off's `spec/table.md` and `spec/values.csv` of the CI run of commit 01c5263.
+Written by `scripts/datasheet.py` from sign-off's `spec/table.md` and `spec/values.csv` of the CI run of commit c40f9df.
 Each figure is the worst of its corner, over every mismatch sample where the row takes samples.
 The logic and flow rows have one figure, shown under tt; the flow's own figure is the worst of its slow
 and fast libraries.
@@ -291,7 +291,7 @@ These items stand on the project's pending list, which CI prints, with their bes
 | settled offset spread at ss | 2.8 standard deviations inside 1.0 mV | four |
 | `dec` path with the slow library at -40 C | -0.201 ns | 0 ns |
 | block fits of the model | 163 to 270 CPU-seconds a sample in the CI run of commit 01c5263 | one CPU-minute |
-| CI's CPU | 742 CPU-minutes by `time`, 101 minutes on 8 cores (CI run of commit 01c5263) | 240 ngspice CPU-minutes |
+| CI's CPU and time | 770 CPU-minutes by `time`, 104 minutes on 8 cores (CI run of commit c40f9df); about 119 minutes expected on the CI machine | 240 ngspice CPU-minutes; 120 minutes |
 | `offset` with full device evaluation | device bypass moves 7 of 120 thresholds by 0.0625 mV | the same figures |
 | `reset_levels` in CI | 0.658 LSB at ff, met outside CI (`make reset-levels`) | in CI |
 | the comparator benches with the converter's 100 pF decap | sample 1's offset at ss moves by millivolts with it | not yet explained |
