@@ -25,8 +25,8 @@ LEAD_TOLERANCE_S = 0.1e-9
 
 # The mean of prst's falls after the full-scale decisions may stand this far from the cells' before the run counts as
 # unmeasured. It catches an error of the size of the first cut's (0.5 ns early, note 'Recovery with the logic timed
-# from its cells'), where the mean stood 0.03 to 0.08 ns early in the runs with the present timing, and 0.25 ns is
-# about 1% of the 20 ns between the small input's step and the release at ss.
+# from its cells'), where with the present timing the mean stood within 0.13 ns of the cells', early at some corners
+# and late at others, and 0.25 ns is about 1% of the 20 ns between the small input's step and the release at ss.
 RESET_TOLERANCE_S = 0.25e-9
 
 # Latch edges of conversion 1 that time the cells. They decide full scale of alternate signs, as the main run's
