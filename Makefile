@@ -277,6 +277,18 @@ recovery-crossings: build
 reset-levels: build
 	signoff sim bench/reset_levels.toml reset_levels --corner ff_1v98_85c -j $(CROSSING_JOBS) --out build/reset_levels
 
+# The settled offset over thirty samples at ss with the converter's decap, then the worst three again with the
+# fold reset's prst gates at vss, outside CI; runs go to build/offset_spread/
+.PHONY: offset-spread
+offset-spread: build
+	@mkdir -p build/offset_spread
+	@failed=0; \
+	signoff sim bench/offset_spread.toml offset_spread --corner ss_1v62_m20c --samples 30 -j $(CROSSING_JOBS) \
+	  --out build/offset_spread/run > build/offset_spread/run.log 2>&1 || failed=1; \
+	grep -E '^row ' build/offset_spread/run.log || { echo "offset-spread: no row printed"; failed=1; }; \
+	$(PYTHON) -u bench/offset_reset_share.py build/offset_spread/run --decap --worst 3 -j $(CROSSING_JOBS) || failed=1; \
+	exit $$failed
+
 # The offset loop at the ends of the clock's duty range, outside CI: 55% at ss and 45% at ff
 duty: build
 	@mkdir -p build/duty

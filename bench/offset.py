@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Comparator offset before and after the DCIA settles"""
 
+import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -13,6 +15,9 @@ SETTLE_CONVERSIONS = 32
 STEPS = 10
 SEARCH_V = 32e-3
 READ_DELAY = 30e-9
+
+# The fold reset's prst devices: NMOS whose gate is prst, between a fold node and a middle node of its stacks
+FOLD_RESET = re.compile(r"^(X\S*\s+)(\S*f(?:[ab][pn]|m[12]))\s+prst\s+(\S*f(?:[ab][pn]|m[12]))\s", re.MULTILINE)
 
 
 def bisection(conversion, label):
@@ -39,7 +44,19 @@ def bisection(conversion, label):
     return lines
 
 
-def deck(environment):
+def hold_fold_reset(environment):
+    """A copy of the cell netlist with the fold reset's prst gates at vss, to show its share of the offset."""
+    text = Path(environment["SIGNOFF_NETLIST"]).read_text()
+    held, count = FOLD_RESET.subn(lambda found: f"{found.group(1)}{found.group(2)} vss {found.group(3)} ", text)
+    if count == 0:
+        sys.exit("offset: the cell netlist has no fold reset (a prst device on a fold node)")
+    copy = Path(environment["SIGNOFF_DIR"]) / "cells_fold_reset_off.spice"
+    copy.write_text(held)
+    print(f"offset: the fold reset's prst gates held at vss on {count} devices")
+    return {**environment, "SIGNOFF_NETLIST": str(copy)}
+
+
+def deck(environment, decap=False):
     vdd = float(environment["SIGNOFF_VDD"])
     vref = float(environment["SIGNOFF_VREF"])
     release = benchdeck.edge_time(3, 0) - 20e-9
@@ -59,6 +76,10 @@ def deck(environment):
     # (note 'Wrong latch decision from a loose time step'); settling decides nothing.
     searched = (1, 2, 3 + SETTLE_CONVERSIONS, 4 + SETTLE_CONVERSIONS)
     lines += benchdeck.step_cap_lines(benchdeck.latch_edges(searched))
+
+    # Place the converter's decap after every other device, so that they keep their mismatch draws
+    if decap:
+        lines += ["xdecap vdd 0 decap"]
     # Gear integration takes fewer points than trapezoidal here, for the same decisions (note 'Gear integration in
     # the offset bench'). Device bypass takes about a quarter off and can move a threshold by one bisection step
     # (note 'CI past its time on a slower machine').
@@ -116,9 +137,20 @@ def write_settling(found, folder):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Comparator offset before and after the DCIA settles")
+    parser.add_argument("--decap", action="store_true", help="the converter's 100 pF decap on the supply")
+    parser.add_argument("--fold-reset-off", action="store_true",
+                        help="the fold reset's prst gates held at vss, on a copy of the cell netlist")
+    arguments = parser.parse_args()
     environment = benchdeck.signoff_environment()
-    print(f"offset: corner {environment['SIGNOFF_CORNER']}, raw search, {SETTLE_CONVERSIONS} conversions of settling, settled search")
-    log = spicerun.run(deck(environment), Path(environment["SIGNOFF_DIR"]) / "offset", timeout_s=3 * 3600)
+    print(f"offset: corner {environment['SIGNOFF_CORNER']}, raw search, {SETTLE_CONVERSIONS} conversions of settling, settled search"
+          + (", 100 pF decap on the supply" if arguments.decap else ""))
+    if arguments.decap and "decap" not in benchdeck.defined_subcircuits(environment):
+        sys.exit("offset: the cell netlist has no decap")
+    if arguments.fold_reset_off:
+        environment = hold_fold_reset(environment)
+    log = spicerun.run(deck(environment, arguments.decap), Path(environment["SIGNOFF_DIR"]) / "offset",
+                       timeout_s=3 * 3600)
     found = spicerun.figures(log)
     names = ("raw_chop1_mv", "raw_chop0_mv", "settled_chop1_mv", "settled_chop0_mv")
     missing = [name for name in names if name not in found]

@@ -30,7 +30,8 @@ set sizes {
         M25 {W 4 L 0.5 nf 2} M26 {W 4 L 0.5 nf 2} M27 {W 1.5 L 8 nf 2} M28 {W 1.5 L 8 nf 2} M29 {W 9.6 L 1 nf 2}
         M30 {W 2 L 0.5} M31 {W 2 L 0.5} M32 {W 2 L 0.5} M33 {W 2 L 0.5}
         M34 {W 1.6 L 1} M35 {W 1.6 L 1} M36 {W 0.78 L 2.25} M37 {W 0.78 L 2.25}
-        M38 {W 1 L 0.15} M39 {W 2 L 0.35} M40 {W 1 L 0.15}
+        M38 {W 1 L 0.15} M39 {W 2 L 0.35}
+        M40 {W 0.5 L 0.15} M41 {W 0.5 L 0.15} M42 {W 0.5 L 0.15} M43 {W 0.5 L 0.15}
     }
     dcia {
         M101 {W 1 L 0.15} M103 {W 1 L 0.15} M105 {W 1 L 0.15} M107 {W 1 L 0.15}
@@ -465,7 +466,7 @@ proc draw_gm1 {} {
         {gp inp zero zerob vcm vss vdd} {gn inn zero zerob vcm vss vdd} {inp inn vcm zero zerob gp gn vdd vss}
     save gm1_zero
     leaf_begin gm1
-    pairs mirror {inp inn gp gn auxp auxn fap fan fbp fbn tap tan tbp tbn outp outn}
+    pairs mirror {inp inn gp gn auxp auxn fap fan fbp fbn tap tan tbp tbn outp outn fm1 fm2}
 
     # fold and top nodes on minimum-width met1, because their capacitance sets the recovery
     # from a full-scale input
@@ -482,7 +483,10 @@ proc draw_gm1 {} {
     set c(M25) [mkcell sky130_fd_pr__nfet_01v8 w [expr {[size $L M25 W] / 2.0}] l [size $L M25 L] nf 1 guard 1 topc 0]
     set c(M21) [mkcell sky130_fd_pr__pfet_01v8_lvt w [expr {[size $L M21 W] / 2.0}] l [size $L M21 L] nf 1 guard 1 botc 0 viagt 100]
     set c(38) [dcell $L M38 sky130_fd_pr__nfet_01v8_lvt topc 0]
-    set c(40) [mkcell sky130_fd_pr__nfet_01v8_lvt w [expr {[size $L M40 W] / 2.0}] l [size $L M40 L] nf 1 guard 1 topc 0]
+    foreach d {M41 M42 M43} {
+        foreach k {W L} {if {[size $L $d $k] != [size $L M40 $k]} {error "M40 and $d differ"}}
+    }
+    set c(40) [mkcell sky130_fd_pr__nfet_01v8_lvt w [size $L M40 W] l [size $L M40 L] nf 1 guard 1 botc 0 viagb 100]
     set c(39) [dcell $L M39 sky130_fd_pr__pfet_01v8_lvt botc 0 viagt 100]
     foreach d {M12 M13 M15 M18 M34 M35} {set c($d) [pfet $L $d topc 0 viagt 100]}
     set p1920 [pairrow $L M19 M20 sky130_fd_pr__pfet_01v8 m1920 topc 0 viagt 100]
@@ -511,13 +515,14 @@ proc draw_gm1 {} {
     dtie na 3 top
     dtie nb 0 bot
     dtie nb 3 bot
-    set y [channel c2 [expr {[ring nb top] + 100}] {=vss _ tap _ tan _ =vss auxs vbpc vbn vbnc cmfb cma =vss _ fap _ fan _ =vss}]
+    set y [channel c2 [expr {[ring nb top] + 100}] {=vss _ tap _ tan _ =vss auxs vbpc vbn vbnc cmfb cma fm1 fm2 =vss _ fap _ fan _ =vss}]
     sd nb {tan tan auxs tap tap} c2
     jump auxs [expr {[ring na right] + 200}] c0 c2
 
-    # bias mirror, sinks and CMFB loads
+    # bias mirror, sinks and CMFB loads, with the fold reset's two stacks mirrored on either side of the sinks
     set items [concat [list [list m29 $c(M29) 0] [list m17 $c(M17) 0] [list m14 $c(M14) 0]] \
-        $p2324 [list [list m37 $c(M37) 0] [list m36 $c(M36) 0] [list m16 $c(16) 0]]]
+        [list [list m40 $c(40) 0] [list m41 $c(40) 0]] $p2324 [list [list m43 $c(40) h] [list m42 $c(40) h]] \
+        [list [list m37 $c(M37) 0] [list m36 $c(M36) 0] [list m16 $c(16) 0]]]
     row $items bot [expr {$y + 200}] 240 [lmap i $p2324 {lindex $i 0}]
     set n1 [lmap i $items {lindex $i 0}]
     rail vss [ring m29 bot] [ring m29 left] [ring m16 right] n1rail
@@ -527,36 +532,37 @@ proc draw_gm1 {} {
     sd m37 {cmfb vss:n1rail} c2
     sd m36 {vss:n1rail cma} c2
     sd m16 {vbnc vss:n1rail} c2
-    set y [channel c3 [expr {[rowtop $n1] + 100}] {cmfb vbn cma vbnc prst}]
+    sd m40 {fap fm1} c2
+    sd m41 {fm1 fan} c2
+    sd m43 {fap fm2} c2
+    sd m42 {fm2 fan} c2
+    set y [channel c3 [expr {[rowtop $n1] + 100}] {cmfb vbn cma vbnc prst latclk}]
     foreach i {m29 m17 m14} {link vbn c3 [sx $i 1] [gbar $i {0 1} top [sx $i 1]]}
     pairwire $L M23 m2324 vss:n1rail fap fan cmfb cmfb top c2 c3
     gates m37 cmfb top c3
     gates m36 cma top c3
     gates m16 vbnc top c3
+    foreach i {m40 m42} {gates $i prst top c3}
+    foreach i {m41 m43} {gates $i latclk top c3}
 
     # CMFB load nodes up through the gaps beside M36
     set xcma [expr {([ring m36 right] + [ring m16 left]) / 2}]
     jump cmfb [expr {([ring m37 right] + [ring m36 left]) / 2}] c2 c3
     jump cma $xcma c2 c3
 
-    # NMOS cascodes, ABBA as single fingers, with the output reset switch between the B halves and
-    # the halves of the fold reset switch on either side of it
-    set items [list [list m25a $c(M25) 0] [list m26a $c(M25) 0] [list m40a $c(40) 0] [list m38 $c(38) 0] \
-        [list m40b $c(40) h] [list m26b $c(M25) h] [list m25b $c(M25) h]]
+    # NMOS cascodes, ABBA as single fingers, with the output reset switch between the B halves
+    set items [list [list m25a $c(M25) 0] [list m26a $c(M25) 0] [list m38 $c(38) 0] \
+        [list m26b $c(M25) h] [list m25b $c(M25) h]]
     set ytop [expr {$y + 200 + [rowheight $items]}]
     row $items top $ytop 240
     set y [channel c4 [expr {$ytop + 100}] {=vss _ fbp _ fbn _ =vss outn _ outp =vss _ tbp _ tbn _ =vss}]
     sd m25a {fbp outn} c4
     sd m26a {fbn outp} c4
-    sd m40a {fbp fbn} c4
     sd m38 {outn outp} c4
-    sd m40b {fbn fbp} c4
     sd m26b {outp fbn} c4
     sd m25b {outn fbp} c4
     foreach i {m25a m26a m26b m25b} {gates $i vbnc bot c3}
     gates m38 prst bot c3
-    gates m40a prst bot c3
-    gates m40b prst bot c3
 
     # PMOS cascodes the same way
     set p1 {m21a m22a m39 m22b m21b}
@@ -638,12 +644,12 @@ proc draw_gm1 {} {
     set x [expr {$xl + 300}]
     # pairs inside, a risers' pitch and a half apart
     foreach l {inp auxp fap tap fbp tbp vss outn vss vcm zero prst vbn vbpc ibg1 vdd} \
-        r {inn auxn fan tan fbn tbn vss outp vss cmref zerob prstb vbnc "" "" vdd} {
+        r {inn auxn fan tan fbn tbn vss outp vss cmref zerob prstb vbnc latclk "" vdd} {
         if {$l ne ""} {riser $l -$x}
         if {$r ne ""} {riser $r $x}
         set x [expr {$x + ($l eq "vss" || [partner $l] eq "" ? 160 : 240)}]
     }
-    leaf_end 0 $ytop {inp inn vcm zero zerob prst prstb auxp auxn cmref outp outn fap fan fbp fbn tap tan tbp tbn ibg1 vdd vss} \
+    leaf_end 0 $ytop {inp inn vcm zero zerob prst prstb auxp auxn cmref latclk outp outn fap fan fbp fbn tap tan tbp tbn ibg1 vdd vss} \
         {inp inn fap fan fbp fbn tap tan tbp tbn}
 }
 
@@ -920,7 +926,7 @@ proc draw_core {} {
         placecell $inst $cell $x $ybase
         set x [expr {$x + $b + 400}]
     }
-    foreach n {vcm zero zerob prst prstb auxp auxn cmref ibg1 vdd vss} {drop gm1 $n tb}
+    foreach n {vcm zero zerob prst prstb latclk auxp auxn cmref ibg1 vdd vss} {drop gm1 $n tb}
     drop gm1 outp tb g1p
     drop gm1 outn tb g1n
     foreach n {prst prstb cmref ibg2 vdd vss} {drop gm2 $n tb}

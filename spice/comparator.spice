@@ -7,7 +7,7 @@
 xchin inp inn gip gin chop chopb vdd vss chopper
 
 * first stage with its two output choppers
-xgm1 gip gin vcm zero zerob prst prstb auxp auxn cmref g1p g1n fap fan fbp fbn tap tan tbp tbn
+xgm1 gip gin vcm zero zerob prst prstb auxp auxn cmref latclk g1p g1n fap fan fbp fbn tap tan tbp tbn
 + ibg1 vdd vss gm1
 xchfold fap fan fbp fbn chop chopb vdd vss chopper
 xchtop tap tan tbp tbn chop chopb vdd vss chopper

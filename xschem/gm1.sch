@@ -16,6 +16,7 @@ C {ipin.sym} -220 -200 0 0 {name=p7 lab=prstb}
 C {ipin.sym} -220 -170 0 0 {name=p8 lab=auxp}
 C {ipin.sym} -220 -140 0 0 {name=p9 lab=auxn}
 C {ipin.sym} -220 -110 0 0 {name=p10 lab=cmref}
+C {ipin.sym} -220 -80 0 0 {name=p24 lab=latclk}
 C {opin.sym} -160 -80 0 0 {name=p11 lab=outp}
 C {opin.sym} -160 -50 0 0 {name=p12 lab=outn}
 C {iopin.sym} -220 -20 0 1 {name=p13 lab=fap}
@@ -614,10 +615,12 @@ C {lab_pin.sym} 1540 450 0 0 {name=l146 lab=cmfb}
 C {lab_pin.sym} 1580 480 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1580 450 0 1 {name=l148 lab=vss}
 T {Reset: lvt gates conduct at 0.65 V
-with 1.62 V drive. M40 holds the cascode
-sources together while prst is high, so a
-full-scale input cannot leave a fold node
-at the supply for the next decision.} 1800 -470 0 0 0.25 0.25 {}
+with 1.62 V drive. M40 to M43, two stacks
+of minimum 0.5 um devices, join the fold
+nodes from the decision until latclk falls,
+so a full-scale input cannot leave one at
+the supply. They open before prst, so the
+fold nodes settle before the outputs move.} 1800 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 -320 0 0 {name=M38
 L=0.15
 W=1
@@ -650,16 +653,61 @@ C {lab_pin.sym} 1840 -240 0 1 {name=l155 lab=outp}
 C {lab_pin.sym} 1840 -210 0 1 {name=l156 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 -100 0 0 {name=M40
 L=0.15
-W=1
+W=0.5
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.145 as=0.145 pd=1.58 ps=1.58
+nrd=0.58 nrs=0.58
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 -130 0 1 {name=l157 lab=fbp}
-C {lab_pin.sym} 1800 -100 0 0 {name=l158 lab=prst}
-C {lab_pin.sym} 1840 -70 0 1 {name=l159 lab=fbn}
-C {lab_pin.sym} 1840 -100 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 1840 -130 0 1 {name=l40d lab=fap}
+C {lab_pin.sym} 1800 -100 0 0 {name=l40g lab=prst}
+C {lab_pin.sym} 1840 -70 0 1 {name=l40s lab=fm1}
+C {lab_pin.sym} 1840 -100 0 1 {name=l40b lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 10 0 0 {name=M41
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad=0.145 as=0.145 pd=1.58 ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1840 -20 0 1 {name=l41d lab=fm1}
+C {lab_pin.sym} 1800 10 0 0 {name=l41g lab=latclk}
+C {lab_pin.sym} 1840 40 0 1 {name=l41s lab=fan}
+C {lab_pin.sym} 1840 10 0 1 {name=l41b lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 120 0 0 {name=M42
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad=0.145 as=0.145 pd=1.58 ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1840 90 0 1 {name=l42d lab=fan}
+C {lab_pin.sym} 1800 120 0 0 {name=l42g lab=prst}
+C {lab_pin.sym} 1840 150 0 1 {name=l42s lab=fm2}
+C {lab_pin.sym} 1840 120 0 1 {name=l42b lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 230 0 0 {name=M43
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad=0.145 as=0.145 pd=1.58 ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1840 200 0 1 {name=l43d lab=fm2}
+C {lab_pin.sym} 1800 230 0 0 {name=l43g lab=latclk}
+C {lab_pin.sym} 1840 260 0 1 {name=l43s lab=fap}
+C {lab_pin.sym} 1840 230 0 1 {name=l43b lab=vss}

@@ -21,6 +21,7 @@ L 4 -100 0 -80 0 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
+L 4 -100 80 -80 80 {}
 L 4 80 -120 100 -120 {}
 L 4 80 -100 100 -100 {}
 L 4 80 -80 100 -80 {}
@@ -44,6 +45,7 @@ B 5 -102.5 -2.5 -97.5 2.5 {name=prstb dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=auxp dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=auxn dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=cmref dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=latclk dir=in}
 B 5 97.5 -122.5 102.5 -117.5 {name=outp dir=out}
 B 5 97.5 -102.5 102.5 -97.5 {name=outn dir=out}
 B 5 97.5 -82.5 102.5 -77.5 {name=fap dir=inout}
@@ -69,6 +71,7 @@ T {prstb} -75 -5 0 0 0.2 0.2 {}
 T {auxp} -75 15 0 0 0.2 0.2 {}
 T {auxn} -75 35 0 0 0.2 0.2 {}
 T {cmref} -75 55 0 0 0.2 0.2 {}
+T {latclk} -75 75 0 0 0.2 0.2 {}
 T {outp} 75 -125 0 1 0.2 0.2 {}
 T {outn} 75 -105 0 1 0.2 0.2 {}
 T {fap} 75 -85 0 1 0.2 0.2 {}
