@@ -284,8 +284,14 @@ simulated the drawn core (``cmp_core``, Magic extraction with wiring capacitance
      - high
      - With the cells' timing at ss, full scale left a Gm1 fold node at the supply through the reset; 10 of 20
        decisions wrong.
-     - M40 joins the fold nodes while ``prst`` is high.
+     - A fold reset joins the fold nodes from the decision until ``latclk`` falls.
      - ``recovery`` in CI; ``make recovery-crossings``.
+   * - CR16
+     - high
+     - The first fold reset opened with the outputs and enlarged the unchopped offset by about a third; 1.344 mV at
+       ss in thirty samples.
+     - Two stacks on ``prst`` and ``latclk`` before the fold chopper.
+     - ``make offset-spread``, outside CI.
 
 Findings of the review of the model plan
 ----------------------------------------

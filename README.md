@@ -22,11 +22,10 @@ user guide with every figure is the datasheet, `doc/datasheet.md`.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-27 on a fresh clone of commit c40f9df (`.ci/run` with an empty
-HOME, exit 0 in 104 minutes; `signoff run signoff/himmel_sar.toml` SIGNOFF OPEN and `signoff run
-signoff/himmel_sar_core.toml` SIGNOFF PASS). Every figure that its benches printed, but `recovery`'s timing and
-preamplifier outputs and the CPU times, is the same as in the CI run of commit 01c5263. The commit after c40f9df
-changes documents, a comment in `signoff/himmel_sar.toml` and the pending list only. Every bench uses fixed seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V,
+The figures below come from the CI run of 2026-12-27 on a fresh clone of commit 473fd15 (`.ci/run` with an empty
+HOME, exit 0 in 128 minutes, sharing the machine for its first hour with `make offset-spread` and `make
+recovery-crossings`; `signoff run signoff/himmel_sar.toml` SIGNOFF OPEN and `signoff run
+signoff/himmel_sar_core.toml` SIGNOFF PASS). The commit after 473fd15 changes documents and the pending list only. Every bench uses fixed seeds. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V,
 85 C, low). Offsets are the worst of ten samples at each corner and SNDR the worst of four, with mismatch. The
 Source column says what made the figure: "extracted" is the drawn `cmp_core` with its wiring capacitance, beside
 the schematic `bias` and `vcm_gen`; "schematic" is every block from its schematic; "model" is the real-number model
@@ -37,21 +36,22 @@ run's tables by `scripts/datasheet.py`.
 
 | Figure | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Comparator offset after 32 conversions, worst sample (`offset`) | at most 1.0 mV | 0.719 mV | 0.969 mV | 0.656 mV | extracted | met; sample 1 at each corner |
-| Offset with the DCIA held in reset, worst sample (`offset_raw`) | reported | 8.03 mV | 8.16 mV | 8.03 mV | extracted | sample 7 at each corner |
+| Comparator offset after 32 conversions, worst sample (`offset`) | at most 1.0 mV | 0.719 mV | 0.969 mV | 0.656 mV | extracted | met; sample 10 at each corner |
+| Settled offset over thirty samples with the converter's decap (`offset_spread`, outside CI) | at most 1.0 mV | | 0.969 mV | | extracted | met in `make offset-spread` (working tree of commit 473fd15), one search step inside |
+| Offset with the DCIA held in reset, worst sample (`offset_raw`) | reported | 6.59 mV | 6.78 mV | 6.47 mV | extracted | sample 3 at each corner |
 | Recovery, wrong decisions of 20, controls timed by the logic on the kit's cells | 0 | 0 | 0 | 0 | extracted | met |
 | Supply square wave, wrong decisions of 320 over 16 edge phases | 0 | 0 | 0 | 0 | extracted | met |
-| Comparator input noise, estimate from `.noise` | at most 200 uV (stretch) | 99.5 uV | 101.5 uV | 100.6 uV | extracted | met |
-| Phase margin of the offset loop (`dcia_pm`) | at least 55 deg | 60.0 deg | 59.7 deg | 56.6 deg | extracted | met |
+| Comparator input noise, estimate from `.noise` | at most 200 uV (stretch) | 99.5 uV | 101.4 uV | 100.6 uV | extracted | met |
+| Phase margin of the offset loop (`dcia_pm`) | at least 55 deg | 59.9 deg | 59.6 deg | 56.5 deg | extracted | met |
 | Worst margin of the DCIA amplifier and the CMFB loops (`loops_pm`) | at least 45 deg | 30.5 deg | 29.3 deg | 30.8 deg | extracted | unmet: the DCIA amplifier with the window open |
 | Bias start-up after 1 us and 100 us supply ramps | at most 10 us | 0 us | 0 us | 0 us | schematic | met |
-| Eight levels from their fitted line (`conversion_tt` at tt, `levels` at every corner) | at most 1.5 LSB | 0.277 LSB | 0.358 LSB | 0.427 LSB | schematic | met |
-| Gain error of the eight-level fit, comparator on its schematic | reported | +2.6% | +2.0% | +3.4% | schematic | |
+| Eight levels from their fitted line (`conversion_tt` at tt, `levels` at every corner) | at most 1.5 LSB | 1.143 LSB | 0.708 LSB | 0.740 LSB | schematic | met |
+| Gain error of the eight-level fit, comparator on its schematic | reported | +3.2% | +2.4% | +4.2% | schematic | |
 | Eight levels from a reset start, their fitted line (`levels_from_reset`, outside CI) | at most 1.5 LSB | | | 0.658 LSB | extracted | met in `make reset-levels` (commit 281b925, before the fold reset) |
 | Gain error of the reset-start fit (outside CI) | reported | | | +6.37% | extracted | commit 281b925, before the fold reset |
-| Model against transistors on the eight codes (`model_agreement`) | at most 1 LSB | 0 LSB | 1 LSB | 1 LSB | model and schematic | met |
-| Power from VDD and VREF over whole conversions | at most 800 uW at tt | 313 uW | | | schematic | met |
-| SNDR, -1 dBFS tone in bin 509 of 2048 (`sndr`) | at least 56 dB | 60.72 dB | 59.53 dB | 61.00 dB | model | met; 58 dB stretch met |
+| Model against transistors on the eight codes (`model_agreement`) | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and schematic | met |
+| Power from VDD and VREF over whole conversions | at most 800 uW at tt | 312 uW | | | schematic | met |
+| SNDR, -1 dBFS tone in bin 509 of 2048 (`sndr`) | at least 56 dB | 57.17 dB | 58.05 dB | 59.51 dB | model | met; 58 dB stretch missed at tt (pending) |
 | Failures of the logic bench around the model (`logic_bench`) | 0 | 0 | | | RTL in Icarus | met |
 | Unknown outputs after reset in Icarus (`logic_reset`) | 0 | 0 | | | RTL in Icarus | met |
 | Router and DRC violations of the logic's flow (`flow_violations`) | 0 | 0 | | | routed logic | met |
@@ -66,32 +66,32 @@ together, as the chip starts, at ff, where the DCIA's hold between null windows 
 it converts 0 V twice, once in each chopper state, and then four levels, so that each chopper state converts
 levels of both signs. Its two runs cost about 90 CPU-minutes, which CI cannot hold within its time, so it runs
 outside CI (`make reset-levels`). In its run on commit 281b925 every 0 V code was 512 and the eight levels were
-0.658 LSB from their line, with a gain error of +6.37%. That run predates the fold reset, which lowered the
-top-plate parasitic that sets the gain error, and it has not been repeated. The gain error that `levels` reports
+0.658 LSB from their line, with a gain error of +6.37%. That run predates the fold reset and has not been
+repeated. The gain error that `levels` reports
 is the schematic's; on the present drawn core it is not measured. `startup` simulates `bias` alone.
 
 The margins of `stability` at tt, ss and ff were 53.3, 50.2 and 55.2 deg for the DCIA amplifier in hold, 30.5,
-29.3 and 30.8 deg with the window open, and at least 46.4 deg for the three CMFB loops. `noise` measured the
+29.3 and 30.8 deg with the window open, and at least 46.0 deg for the three CMFB loops. `noise` measured the
 loop factor a as 0.431, 0.322 and 0.533 and integrated from 34.3, 25.6 and 42.4 kHz. The window-open margin was
 hidden until the bench brought phases a turn away back into range (note "DCIA margin with the window open, hidden
 by a phase a turn away").
 
-The settled offset of each sample is its unchopped half-sum: the loop nulls the half-difference to within 0.250,
-0.375 and 0.156 mV at tt, ss and ff. Sample 1 settles at -0.625, -0.844 and -0.594 mV of half-sum against -0.844,
--1.031 and -0.813 mV raw, with the DCIA's own offset at 2.24, 2.24 and 2.25 mV; the note "DCIA offset in the
-unchopped offset" takes the half-sum apart into the DCIA's offset through the aux pair, the latch offset and a
-fixed remainder. The standard deviation of the twenty settled states is 0.315, 0.448 and 0.269 mV, so the 1.0 mV
-limit is 3.2, 2.2 and 3.7 standard deviations. The review asked for four at every corner, and every corner is
-short of it (pending). Part of this is the fold reset M40: on the same draw at ss, with only M40's gate held at
-`vss`, sample 1 settled at 0.781 mV instead of 0.969 mV and sample 5 at 0.719 mV instead of 0.906 mV (note "Fold
-node left at the supply by a full-scale input, under the logic's own timing"). The bench runs with device bypass,
-which moved 7 of the 120 thresholds of the 30 samples by one step of the search (0.0625 mV) against full
-evaluation in the CI run of commit af7f3d3 (pending; note "CI past its time on a slower machine"). The standard
-deviation of `raw_difference_mv` is 4.72, 4.81 and 4.68 mV, against a DCIA reach of 21.6, 19.6 and 23.7 mV
-(below), or 4.6, 4.1 and 5.1 standard deviations. The search of `offset` covers +-32 mV, so no raw figure is
-clipped. The kit draws each device's mismatch in netlist order, so adding M40 made the ten samples of this run
-other draws than those of the runs before it: the largest raw offset is 8.16 mV at ss (sample 7), where the draw
-before reached 10.47 mV.
+The settled offset of each sample is its unchopped half-sum: the loop nulls the half-difference to within 0.188,
+0.188 and 0.125 mV at tt, ss and ff. The standard deviation of the twenty settled states is 0.378, 0.471 and 0.336
+mV, so the 1.0 mV limit is 2.6, 2.1 and 3.0 standard deviations. The review asked for four at every corner, and
+every corner is short of it (pending). `make offset-spread` runs thirty samples at ss with the converter's 100 pF
+decap on the supply: on the working tree of commit 473fd15 the worst settled at 0.969 mV, one step of the search
+inside the limit, with a standard deviation of 0.393 mV. The fold reset moves the half-sum of its three worst
+samples by 0.03 to 0.06 mV, where its first form moved it by 0.19 to 0.31 mV away from zero and left the worst of
+thirty at 1.344 mV (note "Unchopped offset from the fold reset's release"). The note "DCIA offset in the unchopped
+offset" takes the half-sum apart into the DCIA's offset through the aux pair, the latch offset and a fixed
+remainder. The bench runs with device bypass, which moved 7 of the 120 thresholds of the 30 samples by one step of
+the search (0.0625 mV) against full evaluation in the CI run of commit af7f3d3 (pending; note "CI past its time on
+a slower machine"). The standard deviation of `raw_difference_mv` is 3.20, 3.24 and 3.19 mV over the ten samples
+and 4.61 mV over the thirty at ss, against a DCIA reach of 21.6, 19.6 and 23.7 mV (below). The search of `offset`
+covers +-32 mV, so no raw figure is clipped: the largest is 6.78 mV at ss (sample 3) in CI and 12.3 mV in the
+thirty. The kit draws each device's mismatch in netlist order, so the fold reset's stacks made these samples other
+draws than those of the runs before them.
 
 ## Real-number model
 
@@ -111,15 +111,16 @@ gives the bench:
 
 Nothing is fitted from the codes that the model is compared with. The `model` bench converts a -1 dBFS tone in
 bin 509 of 2048 after 32 conversions from reset and prints `sndr_db`, `sfdr_db` and `enob` (`scripts/spectrum.py`:
-the tone's bin alone, DC excluded, fs/2 counted once). In the CI run it gave 60.72 to 60.92 dB at tt, 59.53 to
-59.81 dB at ss and 61.00 to 61.24 dB at ff, and 60.79 dB at tt with nominal devices (`sndr_typical`). The
-top-plate parasitic that the model's AC fit measures with the comparator in reset is about 240 fF a side from 0 to
-0.4 V on the drawn core and rises to about 370 fF at 1.2 V at tt and ss, still above the plan's 3% of the array;
-before the fold reset it fell from about 430 fF at 0 V to 290 fF at 0.6 V, and its third harmonic set the SNDR at
-57.2 to 59.6 dB (CI run of commit 8a78dc4). What sets the SNDR now has not been taken apart. `levels` fits the
-model the same way and converts its eight levels: the codes agree at tt and differ by at most 1 LSB at ss and ff,
-where the model's gain error is 1.97% and 3.38% against the transistors' 2.05% and 3.45%. The fits took 163 to
-270 CPU-seconds a sample in the CI run, against the plan's one minute
+the tone's bin alone, DC excluded, fs/2 counted once). In the CI run it gave 57.17 to 57.55 dB at tt, 58.05 to
+58.30 dB at ss and 59.51 to 59.84 dB at ff, and 57.48 dB at tt with nominal devices (`sndr_typical`), so the 58 dB
+stretch misses at tt (pending). The top-plate parasitic that the model's AC fit measures with `prst` high and
+`latclk` low, as in phase 1 when the plates are sampled, falls from about 430 fF a side at 0 to 0.3 V to 290 fF at
+0.6 V on the drawn core at tt, because the fold reset is open there and the fold nodes follow the input. With the
+fold reset's first form, which also conducted in phase 1, it was about 240 to 370 fF and the model gave 59.53 to
+61.00 dB at worst (note "Unchopped offset from the fold reset's release"). `levels` fits the model the same way and
+converts its eight levels: the codes agree at ss and differ by at most 1 LSB at tt and ff, where the model's gain
+error is 3.09% and 4.09% against the transistors' 3.22% and 4.22%. The fits took 163 to
+270 CPU-seconds a sample in the CI run of commit 01c5263, against the plan's one minute
 (pending; the machine is slower than the one of the earlier runs, note "CI past its time on a slower machine").
 
 Outside CI, at CORNER=tt|ss|ff:
@@ -130,6 +131,7 @@ Outside CI, at CORNER=tt|ss|ff:
 | `make sampler-record` | a coherent clocked transistor record of the sampler, 64 conversions with 15 cycles, beside the model's sampler terms | held-value SNDR 81.8, 71.3 and 78.9 dB on transistors against 82.1, 72.5 and 80.4 dB in the model (commit 05a9505) |
 | `make mismatch-figure` | the model with each bit's deviation scaled by six, the kit's separate MIM model file against the simulated one | 55.89 to 58.25 dB on the four tt samples of commit 61271d8 |
 | `make converter-record` | the whole converter on transistors with the drawn core, a coherent -1 dBFS tone of 3 cycles in 16 conversions after two from reset, beside the model fitted at the same corner on the same netlist | at ff: 59.30 dB SNDR on transistors and 61.21 dB on the model, every code within 1 LSB (0.75 LSB rms); an ideal quantiser at the same 16 instants gives 64.72 dB (commit 7fa66b9) |
+| `make offset-spread` | at ss only: `offset` on thirty samples with the converter's 100 pF decap on the supply, with the row `offset_spread` (at most 1.0 mV), then the three worst again with the fold reset's `prst` gates at `vss` | 0.969 mV worst (sample 10), standard deviation of the settled states 0.393 mV; the fold reset moves the three worst by 0.03 to 0.06 mV (working tree of commit 473fd15); 1.344 mV on commit 94aec2d |
 | `make reset-levels` | at ff only: the whole converter with the drawn core from a release of `rst_n` and `dcia_rst_n`, two runs of 0 V twice and four levels, with the row `levels_from_reset` (at most 1.5 LSB) | 0.658 LSB from the line, gain error +6.37%, every 0 V code 512 in both chopper states (commit 281b925) |
 
 ## Logic and its flow
@@ -159,6 +161,7 @@ The procedures they share are in `layout/lib.tcl`, and `layout/png.py` draws the
 | Gm1 input pair, DCIA input pair | fingers AABBBBAA between shared sources, a dummy finger at each end |
 | Gm1 aux pair | 2 x 2 common centroid |
 | Gm1 current sources and cascodes | single fingers in ABBA groups |
+| Gm1 fold reset stacks | mirrored about Gm1's axis, on either side of the sinks |
 | Gm2 pair and loads, latch input and cross-coupled pairs | mirrored about the core's axis |
 | res_high_po pairs (Rint, Rz, Gm2 CMFB) | ABBA segments with a dummy at each end |
 | integrating, window and output MIM capacitors | mirrored pairs |
@@ -173,18 +176,18 @@ generators require it: long resistors are series segments of the kit's own lengt
 `signoff run signoff/himmel_sar_core.toml` checks the core alone: DRC in Magic and KLayout, LVS with netgen,
 capacitance extraction and `core_recovery` on the extracted netlist at the three corners.
 
-In the CI run of commit c40f9df every check of that configuration passed: DRC with no error in either deck, LVS
-matched for `cmp_core` (199 devices, 20 ports), `bias` and `vcm_gen`, and `core_recovery` gave 0 wrong decisions
+In the CI run of commit 473fd15 every check of that configuration passed: DRC with no error in either deck, LVS
+matched for `cmp_core` (222 devices and 102 nets in netgen's count of the top cell), `bias` and `vcm_gen`, and `core_recovery` gave 0 wrong decisions
 at tt, ss and ff on the extracted core. The planted layout fault (a latch input whose source is drawn onto `vss`)
 failed LVS, as it must.
 
 Each DCIA window switch is a T whose middle node a clamp holds at `vcm` while the window is closed, so `vcm` runs
 along the core's bottom channel to the DCIA (note "DCIA window switches leaking into the integrators at ff"). The
-areas and wiring below are those of the Magic extraction of commit 01c5263.
+areas and wiring below are those of the Magic extraction of commit 473fd15.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| `cmp_core` | 77,363 um2 (320.2 x 241.6 um) | 3,661 fF |
+| `cmp_core` | 80,050 um2 (331.3 x 241.6 um) | 3,746 fF |
 | `bias` | 2,116 um2 | 137 fF |
 | `vcm_gen` | 40,267 um2 | 3,140 fF |
 
@@ -194,8 +197,10 @@ core's differential pairs"). The first mirror-image routes lengthened the fold n
 slowly ("Slow full-scale recovery from long fold-node routes"). The extracted benches then showed 52 deg of
 offset-loop margin, which C5 and C6 of 72 fF and shields between the halves of the aux pair restored ("Offset
 loop and Gm1 CMFB margins lost on the drawn core"). With the logic on the kit's cells a full-scale input still left
-a fold node at the supply through the reset, and the fold reset M40 now stands beside the output reset in Gm1's
-cascode row ("Fold node left at the supply by a full-scale input, under the logic's own timing").
+a fold node at the supply through the reset, and a fold reset now joins the fold nodes until `latclk` falls ("Fold
+node left at the supply by a full-scale input, under the logic's own timing"). Its first form opened with the
+outputs and enlarged the unchopped offset, and its two stacks now stand in Gm1's sink row ("Unchopped offset from
+the fold reset's release").
 
 ## Crossings and clock duty
 
@@ -203,7 +208,7 @@ The locked corners pair slow devices with a low supply and cold, and fast device
 `make crossings` runs each process at the three other combinations of 1.62 or 1.98 V and -20 or 85 C (six
 crossings besides the locked two), with the comparator benches on the extracted core and without mismatch, except
 `offset`, which takes two samples. The runs below were made on commit 4f7a65b (2026-12-25), before the fold reset
-M40 was added, and have not been repeated since; `recovery`'s crossings are in the table after them.
+was added, and have not been repeated since; `recovery`'s crossings are in the table after them.
 
 | Figure (worst of the run) | ss_1.98_-20 | ss_1.62_85 | ss_1.98_85 | ff_1.62_-20 | ff_1.62_85 | ff_1.98_-20 |
 |---|---|---|---|---|---|---|
@@ -227,15 +232,15 @@ and 7.7 ns of settling at ss, and 0.27 ns and 5.6 ns at ff (working tree on comm
 were not run at those two corners.
 
 `make recovery-crossings` runs `recovery` at tt, ss and ff with 1.62 and 1.98 V and -20 and 85 C, each
-crossing's controls timed by its own runs of the logic on the kit's cells. On the working tree of commit c40f9df
-(2026-12-27; ten crossings ran before the `prst` check's tolerance went from 0.1 to 0.25 ns, which changes no deck,
-and the two ff crossings at 1.62 V that it had stopped ran again after it) every crossing gave 0 wrong of 20. The weakest preamplifier output on the input's side 1 ns before the latch edge, in mV:
+crossing's controls timed by its own runs of the logic on the kit's cells. On the working tree of commit 473fd15
+(2026-12-27, the same circuit and benches) every crossing gave 0 wrong of 20. The weakest preamplifier output on
+the input's side 1 ns before the latch edge, in mV:
 
 | Process | 1.62 V, -20 C | 1.62 V, 85 C | 1.98 V, -20 C | 1.98 V, 85 C |
 |---|---|---|---|---|
-| tt | 34.1 | 33.6 | 36.9 | 36.2 |
-| ss | 27.5 | 27.7 | 31.2 | 30.3 |
-| ff | 42.2 | 41.0 | 45.0 | 44.6 |
+| tt | 34.9 | 33.7 | 37.4 | 36.7 |
+| ss | 27.8 | 27.8 | 31.8 | 30.7 |
+| ff | 42.5 | 41.1 | 45.5 | 44.4 |
 
 `make duty` runs `offset` with ten samples at ss with 55% clock duty and at ff with 45%.
 
@@ -363,10 +368,10 @@ tested in the next two, 20 decisions of +-2 mV. The `levels` bench runs the whol
 kit's transistor-level cells. The `model`, `logic` and `flow` benches are described above. Four faults are
 planted, each in a copy of the project:
 
-| Fault | Patch | Must fail | CI run of commit c40f9df |
+| Fault | Patch | Must fail | CI run of commit 473fd15 |
 |---|---|---|---|
 | the bias start-up device feeds `nbias`, so the bias stalls at about 70 nA at ss | `tests/faults/bias_startup_stall.patch` | `startup` | failed: 160 us at ss |
-| two units of the MSB wired to bit 7's bottom plate on each side | `tests/faults/cdac_msb_units_on_bit7.patch` | `sndr_typical`, the model fitted to nominal devices at tt | failed: 43.42 dB |
+| two units of the MSB wired to bit 7's bottom plate on each side | `tests/faults/cdac_msb_units_on_bit7.patch` | `sndr_typical`, the model fitted to nominal devices at tt | failed: 44.29 dB |
 | the LSB register takes bit 0's decision | `tests/faults/lsb_register_early.patch` | `logic_bench` | failed: 206 failures |
 | a latch input's source drawn onto `vss` | `tests/faults/latch_input_source_on_vss.patch` | LVS of `cmp_core` | failed LVS |
 
@@ -374,7 +379,7 @@ planted, each in a copy of the project:
 fault is tried on `sndr_typical`, one nominal model run, rather than on the twelve sampled runs of `sndr`, to keep
 CI within its time.
 
-CPU time and memory in that CI run, on this 8-core machine at 2.0 GHz with nothing else running. The command
+CPU time and memory in the CI run of commit c40f9df, on this 8-core machine at 2.0 GHz with nothing else running. The command
 benches record the CPU of each ngspice process they start, which is the figure below. The decks are given by
 ngspice's own "Total analysis time", which counts elapsed time and runs high while other runs share the cores.
 
@@ -402,6 +407,11 @@ thirty samples and `levels`' converter runs, which sign-off starts after 53 minu
 the order of the limits' rows, are what is left to cut. The note "CI past its time on a slower machine" has the
 earlier changes and the levers that changed figures or did not help. A command
 bench starts no more ngspice runs at once than the cores it may use.
+
+The CI run of commit 473fd15 shared the machine for its first hour with `make offset-spread` and `make
+recovery-crossings`, so its wall time (128 minutes) and ngspice's analysis times ran high, and its table is not
+given. By `time`, `signoff run` and its children used 693.3 and 29.9 CPU-minutes for the two configurations, 723 in
+all, and the peak memory was 13.81 GB.
 
 The short block benches are make targets outside CI, one corner a run: `make sampler-ron CORNER=ss`,
 `make strongarm-margin`, `make cdac-settle CORNER=tt` and `make dcia-range CORNER=ss`. `make crossings` and

@@ -88,7 +88,7 @@ offset, run of commit 281b925); it has not been measured on the present core.
 
 <!-- tables written by scripts/datasheet.py: begin -->
 
-Written by `scripts/datasheet.py` from sign-off's `spec/table.md` and `spec/values.csv` of the CI run of commit c40f9df.
+Written by `scripts/datasheet.py` from sign-off's `spec/table.md` and `spec/values.csv` of the CI run of commit 473fd15.
 Each figure is the worst of its corner, over every mismatch sample where the row takes samples.
 The logic and flow rows have one figure, shown under tt; the flow's own figure is the worst of its slow
 and fast libraries.
@@ -98,20 +98,20 @@ Configuration `himmel_sar`:
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
 | Comparator offset after 32 conversions of DCIA settling, worst chopper state | `offset` | at most 1 mV | 0.7188 | 0.9688 | 0.6562 | extracted cmp_core (bias, vcm_gen schematic) | met |
-| Comparator offset with the DCIA held in reset, worst chopper state | `offset_raw` | reported (stretch) | 8.031 | 8.156 | 8.031 | extracted cmp_core (bias, vcm_gen schematic) | measured (stretch) |
+| Comparator offset with the DCIA held in reset, worst chopper state | `offset_raw` | reported (stretch) | 6.594 | 6.781 | 6.469 | extracted cmp_core (bias, vcm_gen schematic) | measured (stretch) |
 | Wrong decisions on +-1 mV applied 100 ns before the latch edge after an opposite full-scale input | `recovery` | at most 0 | 0 | 0 | 0 | extracted cmp_core (bias, decap, vcm_gen schematic) | met |
 | Wrong decisions on +-2 mV inputs with a 50 mVpp, 3 MHz square wave of 2 ns edges on the supply | `supply_square` | at most 0 | 0 | 0 | 0 | extracted cmp_core (bias, vcm_gen schematic) | met |
-| Comparator input-referred noise, estimated from .noise | `noise` | at most 200 uV (stretch) | 99.53 | 101.5 | 100.6 | extracted cmp_core (bias, vcm_gen schematic) | met (stretch) |
-| Phase margin of the DCIA offset loop | `dcia_pm` | at least 55 deg | 59.99 | 59.69 | 56.57 | extracted cmp_core (bias, vcm_gen schematic) | met |
-| Least phase margin of the other feedback amplifiers (CMFB loops, DCIA integrator amplifier) | `loops_pm` | at least 45 deg | 30.52 | 29.28 | 30.85 | extracted cmp_core (bias, vcm_gen schematic) | missed (pending) |
+| Comparator input-referred noise, estimated from .noise | `noise` | at most 200 uV (stretch) | 99.53 | 101.4 | 100.6 | extracted cmp_core (bias, vcm_gen schematic) | met (stretch) |
+| Phase margin of the DCIA offset loop | `dcia_pm` | at least 55 deg | 59.89 | 59.6 | 56.46 | extracted cmp_core (bias, vcm_gen schematic) | met |
+| Least phase margin of the other feedback amplifiers (CMFB loops, DCIA integrator amplifier) | `loops_pm` | at least 45 deg | 30.5 | 29.27 | 30.83 | extracted cmp_core (bias, vcm_gen schematic) | missed (pending) |
 | Bias currents within 5% of final after the supply ramps, 1 us and 100 us ramps | `startup` | at most 10 us | 0 | 0 | 0 | schematic | met |
-| Eight DC levels within 1.5 LSB of their fitted line, typical | `conversion_tt` | at most 1.5 LSB | 0.277 |  |  | schematic | met |
-| Eight DC levels within +-90% of full scale, worst distance from their fitted line | `levels` | at most 1.5 LSB | 0.277 | 0.358 | 0.427 | schematic | met |
-| Gain error of the eight-level fit | `gain_error` | reported (stretch) | 2.56 | 2.046 | 3.445 | schematic | measured (stretch) |
-| Model against transistors on the eight codes | `model_agreement` | at most 1 LSB | 0 | 1 | 1 | model against schematic | met |
-| Average power from VDD and VREF over whole conversions | `power` | at most 800 uW | 312.8 |  |  | schematic | met |
-| SNDR of a -1 dBFS coherent tone in bin 509 of 2048 on the model | `sndr` | at least 56 dB | 60.72 | 59.53 | 61 | model | met |
-| SNDR stretch on the model | `sndr_stretch` | at least 58 dB (stretch) | 60.72 | 59.53 | 61 | model | met (stretch) |
+| Eight DC levels within 1.5 LSB of their fitted line, typical | `conversion_tt` | at most 1.5 LSB | 1.143 |  |  | schematic | met |
+| Eight DC levels within +-90% of full scale, worst distance from their fitted line | `levels` | at most 1.5 LSB | 1.143 | 0.708 | 0.74 | schematic | met |
+| Gain error of the eight-level fit | `gain_error` | reported (stretch) | 3.215 | 2.43 | 4.22 | schematic | measured (stretch) |
+| Model against transistors on the eight codes | `model_agreement` | at most 1 LSB | 1 | 0 | 1 | model against schematic | met |
+| Average power from VDD and VREF over whole conversions | `power` | at most 800 uW | 312.2 |  |  | schematic | met |
+| SNDR of a -1 dBFS coherent tone in bin 509 of 2048 on the model | `sndr` | at least 56 dB | 57.17 | 58.05 | 59.51 | model | met |
+| SNDR stretch on the model | `sndr_stretch` | at least 58 dB (stretch) | 57.17 | 58.05 | 59.51 | model | missed (stretch) |
 | Failures of the self-checking bench around the model | `logic_bench` | at most 0 | 0 |  |  | RTL in Icarus | met |
 | Unknown outputs after reset in Icarus | `logic_reset` | at most 0 | 0 |  |  | RTL in Icarus | met |
 | Router and DRC violations of the logic's stock flow | `flow_violations` | at most 0 | 0 |  |  | routed logic | met |
@@ -136,25 +136,26 @@ offset, the offset loop's factor and the comparator's noise from `.noise`. Nothi
 record starts 32 conversions after reset, the tone is -1 dBFS in bin 509 of 2048 (124.3 kHz), and the signal is
 that bin alone.
 
-In the CI run of commit 01c5263 the model bench gave, over four mismatch samples at each corner:
+In the CI run of commit 473fd15 the model bench gave, over four mismatch samples at each corner:
 
 | Corner | SNDR | SFDR | ENOB | Loop factor | Comparator noise (`.noise` estimate) |
 |---|---|---|---|---|---|
-| tt | 60.72 to 60.92 dB | 69.92 to 71.86 dB | 9.79 to 9.83 | 0.41 to 0.45 | 92.6 to 103.1 uV |
-| ss | 59.53 to 59.81 dB | 65.21 to 66.05 dB | 9.60 to 9.64 | 0.28 to 0.38 | 94.3 to 106.7 uV |
-| ff | 61.00 to 61.24 dB | 71.98 to 75.24 dB | 9.84 to 9.88 | 0.51 to 0.53 | 95.5 to 105.9 uV |
+| tt | 57.17 to 57.55 dB | 60.05 to 60.62 dB | 9.20 to 9.27 | 0.41 to 0.46 | 93.4 to 105.7 uV |
+| ss | 58.05 to 58.30 dB | 62.31 to 62.68 dB | 9.35 to 9.39 | 0.28 to 0.39 | 95.9 to 110.5 uV |
+| ff | 59.51 to 59.84 dB | 64.85 to 65.41 dB | 9.59 to 9.65 | 0.53 to 0.55 | 96.1 to 105.7 uV |
 
-The worst corner is ss, where sample 1 gives 59.5 dB against the 56 dB limit and the 58 dB stretch figure. The
-spectrum below is that record.
+The worst corner is tt, where sample 1 gives 57.17 dB against the 56 dB limit, below the 58 dB stretch figure
+(pending). The spectrum below is the record of sample 1 at ss in the CI run of commit 01c5263, when the fold reset
+still conducted in phase 1 (59.5 dB), and has not been drawn again.
 
 ![Model spectrum at the worst corner](spectrum.png)
 
 The top-plate parasitic of the sampler, the comparator input and its wiring, which the model's AC fit measures with
-the comparator held in reset, is about 240 fF a side from 0 to 0.4 V on the drawn core and rises to about 370 fF
-at 1.2 V at tt and ss (CI run of commit 01c5263). Before Gm1's fold nodes were held together during the reset it
-fell from about 430 fF at 0 V to 290 fF at 0.6 V, and its third harmonic set the SNDR at 57.2 to 59.6 dB (CI run
-of commit 8a78dc4; note "Fold node left at the supply by a full-scale input, under the logic's own timing"). What
-sets the SNDR now has not been taken apart.
+`prst` high and `latclk` low, as in phase 1 when the plates are sampled, falls from about 430 fF a side at 0 to
+0.3 V to 290 fF at 0.6 V on the drawn core at tt (CI run of commit 473fd15), because the fold reset is open in
+phase 1 and Gm1's fold nodes follow the input. With the fold reset's first form, which also conducted in phase 1,
+it was about 240 fF from 0 to 0.4 V rising to 370 fF at 1.2 V, and the SNDR was 59.53 to 61.00 dB at worst (CI run
+of commit 01c5263; note "Unchopped offset from the fold reset's release").
 
 The model is checked against the transistors on a record short enough to simulate whole. `make converter-record`
 runs the whole converter with the drawn core from a reset, two conversions and then 16 of a coherent -1 dBFS tone
@@ -194,7 +195,9 @@ transistors' 0.1 to 0.6 ns later sampling instant is taken out (commit 05a9505).
 `levels` converts eight DC levels through the whole converter on transistors (the comparator on its schematic)
 and fits a line through the codes. The real-number model, fitted the same way, converts the same levels.
 
-In the CI run of commit 01c5263 the codes were:
+In the CI run of commit 01c5263, with the fold reset's first form, the codes were as below. In the CI run of
+commit 473fd15 the distances from the line were 1.143, 0.708 and 0.740 LSB and the gain errors +3.22, +2.43 and
++4.22% at tt, ss and ff (table above), and its codes are not tabled here.
 
 | Input | tt, transistors | tt, model | ss, transistors | ss, model | ff, transistors | ff, model |
 |---|---|---|---|---|---|---|
@@ -231,7 +234,9 @@ The eight levels lie within 0.658 LSB of their line, and the gain error is +6.36
 `offset` searches the comparator's threshold in both chopper states with the offset loop in reset, lets the loop
 settle for 32 conversions from reset, and searches again, on the drawn and extracted core with ten mismatch
 samples at every corner. The settled offset is the half-sum of the two states, because the loop nulls their
-difference.
+difference. `make offset-spread` runs the same bench on thirty samples at ss with the converter's 100 pF decap on
+the supply; on the working tree of commit 473fd15 the worst settled at 0.969 mV, with a standard deviation of
+0.393 mV over the sixty settled states.
 
 The plot shows the DCIA's output difference after each null window from reset for sample 1 at ss, the worst
 sample of the CI run of commit 01c5263. The output takes one value in each chopper state, about 16 mV apart, and
@@ -239,11 +244,13 @@ both values creep towards their last ones: within 0.08 mV after eight windows an
 sample's offset was 2.34 mV raw and 0.969 mV settled in the worse chopper state. The offset bench runs with device
 bypass, which can move a threshold by one step of its search (0.0625 mV).
 
+In the CI run of commit 473fd15:
+
 | Corner | Worst settled offset | Worst raw offset |
 |---|---|---|
-| tt | 0.719 mV | 8.03 mV |
-| ss | 0.969 mV | 8.16 mV |
-| ff | 0.656 mV | 8.03 mV |
+| tt | 0.719 mV | 6.59 mV |
+| ss | 0.969 mV | 6.78 mV |
+| ff | 0.656 mV | 6.47 mV |
 
 ![DCIA output after each null window](settling.png)
 
@@ -273,9 +280,9 @@ against valid in the logic's flow").
 
 The comparator core (`cmp_core`: choppers, Gm1, Gm2, StrongARM and DCIA) is drawn in Magic with common-centroid
 input and aux pairs, mirrored second stage and latch, and interdigitated resistors, and is signed off with zero
-DRC errors in Magic and KLayout and an LVS match of 199 devices (CI run of commit 01c5263). It measures 320.2 x
-241.6 um (77,363 um2) with 3,661 fF of extracted wiring capacitance (Magic extraction of commit 01c5263, whose
-drawing is the one that run signed off).
+DRC errors in Magic and KLayout and an LVS match (222 devices and 102 nets in netgen's count of the top cell, CI
+run of commit 473fd15). It measures 331.3 x 241.6 um (80,050 um2) with 3,746 fF of extracted wiring capacitance
+(Magic extraction of commit 473fd15, whose drawing is the one that run signed off).
 
 ![Drawn comparator core](cmp_core.png)
 
@@ -288,13 +295,14 @@ These items stand on the project's pending list, which CI prints, with their bes
 | `loops_pm`, the DCIA amplifier with the window open | 29.3 deg at ss, extracted | at least 45 deg |
 | `dcia_pm` at the ff crossings (1.62 V at -20 C and 85 C, 1.98 V at -20 C) | 49.6 deg | at least 55 deg |
 | `levels` on the drawn core | start 2.2 mV (tt) and 3.3 mV (ff) from the settled loop | 2 mV |
-| settled offset spread at ss | 2.8 standard deviations inside 1.0 mV | four |
+| settled offset spread at ss | 2.5 standard deviations inside 1.0 mV over thirty samples (`make offset-spread`, worst 0.969 mV) | four |
+| `offset_spread` in CI | 0.969 mV at ss, met outside CI (`make offset-spread`) | in CI |
+| SNDR stretch on the model | 57.17 dB at tt | 58 dB (stretch) |
 | `dec` path with the slow library at -40 C | -0.201 ns | 0 ns |
 | block fits of the model | 163 to 270 CPU-seconds a sample in the CI run of commit 01c5263 | one CPU-minute |
-| CI's CPU and time | 770 CPU-minutes by `time`, 104 minutes on 8 cores (CI run of commit c40f9df); about 119 minutes expected on the CI machine | 240 ngspice CPU-minutes; 120 minutes |
+| CI's CPU and time | 723 CPU-minutes by `time` (CI run of commit 473fd15, on a shared machine); 104 minutes on 8 cores alone (CI run of commit c40f9df), about 119 minutes expected on the CI machine | 240 ngspice CPU-minutes; 120 minutes |
 | `offset` with full device evaluation | device bypass moves 7 of 120 thresholds by 0.0625 mV | the same figures |
 | `reset_levels` in CI | 0.658 LSB at ff, met outside CI (`make reset-levels`) | in CI |
-| the comparator benches with the converter's 100 pF decap | sample 1's offset at ss moves by millivolts with it | not yet explained |
 
 `loops_pm` and the ff crossings were each tried with three compensation families, and no change keeps 1 pF
 integrators and meets both loops (note "DCIA margin with the window open, hidden by a phase a turn away").

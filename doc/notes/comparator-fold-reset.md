@@ -40,21 +40,18 @@ the latch edge, so its decisions are not quoted.)
 
 ## Fix
 
-M40, an lvt NMOS of W = 1 um and L = 0.15 um like the output reset M38, joins the cascode sources `fbp` and `fbn`
-while `prst` is high. The choppers connect those nodes to `fap` and `fan`, so during the reset the fold nodes stay
-together even under full scale, and the step to 1 mV finds them at their operating point. A scratch copy of the
-same ss deck with the switch added to the extracted netlist held `fap - fan` within 30 mV under full scale and within
-1.4 mV at the release, and gave preamplifier outputs of 27 to 31 mV with the input's sign in both chopper states,
-0 wrong of 20.
+A fold reset joins `fap` and `fan`, ahead of the fold chopper, from the decision until `latclk` falls at the next
+rising clock edge, so during the reset the fold nodes stay together even under full scale, and the step to 1 mV
+finds them at their operating point. It is two stacks of lvt NMOS, each a device on `prst` in series with one on
+`latclk` (M40 to M43, W = 0.5 um and L = 0.15 um). A scratch copy of the ss deck above with the first form's switch
+added to the extracted netlist held `fap - fan` within 30 mV under full scale and within 1.4 mV at the release, and
+gave preamplifier outputs of 27 to 31 mV with the input's sign in both chopper states, 0 wrong of 20.
 
-M40 is off while the preamplifier amplifies and while the DCIA's window is open, so it adds no noise and leaves the
-loops as they were but for its junctions. It is drawn as two halves of W = 0.5 um on either side of M38 in the NMOS
-cascode row, `fbp` on their outer strips and `fbn` on the inner ones, on tracks the row already had; the wiring of
-`fbp` and `fbn` grew from 30.5 and 30.3 fF to 32.1 and 32.0 fF, and the core kept its area. Its charge at the
-release lands on the fold nodes, after the fold chopper, so any mismatch of it is unchopped; about 0.7 fC a side,
-against Gm1's 125 uS over the 80 ns amplify phase, is 0.07 mV at the input if all of it were mismatch.
+The first form of the fix, a single M40 of W = 1 um on `prst` across the cascode sources `fbp` and `fbn`, opened
+together with the output resets and enlarged the unchopped offset by about a third. Its runs are below. The stacks
+open about 6 ns before `prst` at ss (note "Unchopped offset from the fold reset's release").
 
-## Runs after the fix
+## Runs of the first form
 
 `signoff sim signoff/himmel_sar.toml recovery` on the working tree with M40 drawn (2026-12-26, beside the runs
 above) gave 0 wrong of 20 at each locked corner. The weakest preamplifier output on the input's side was 35.8 mV
@@ -86,19 +83,12 @@ speed.
 
 The kit draws each device's mismatch in netlist order, so a new device gives every later device another draw:
 the ten `offset` samples of the CI run of commit 01c5263 are other draws than those of commit 8a78dc4, and their
-figures cannot be compared sample by sample. To see M40's own part, sample 1 and sample 5 at ss were run again on
-that run's netlist with only M40's two gates moved from `prst` to `vss` (`bench/offset.py` outside signoff on
-the run's header and cell netlist, 2026-12-27). Sample 1 settled at -0.781 and -0.531 mV in the two chopper
-states against -0.969 and -0.719 mV with M40 working, and sample 5 at +0.156 and +0.719 mV against +0.281 and
-+0.906 mV; the same sample 1 with the netlist unchanged gave -0.969 and -0.719 mV again. So M40 moves each
-settled state by 0.12 to 0.19 mV, away from zero in both samples, which is more than the 0.07 mV that all of its
-channel charge would give. The mechanism is not found. The worst settled offset is 0.969 mV at ss, within the
-1.0 mV limit, and the standard deviation of the settled states is 0.448 mV there (pending row offset_margin).
-Putting the switch before the fold chopper, on `fap` and `fan`, would make its share chopped; that is not built.
+figures cannot be compared sample by sample. M40's own share of the settled offset is in the note on its release.
 
-The model's AC fit of the top-plate parasitic holds the comparator in reset. There the fold nodes no longer
-swing with the input, and the parasitic went from about 430 fF a side at 0 V falling to 290 fF at 0.6 V (CI run
-of commit 8a78dc4) to about 240 fF from 0 to 0.4 V, rising to about 370 fF at 1.2 V (tt, sample 1, CI run of
-commit 01c5263). With it the model's SNDR went from 57.18 to 59.29 dB at worst to 59.53 to 61.00 dB, and the
-schematic converter of `levels` from 1.143, 0.708 and 0.740 LSB with gain errors of +3.2, +2.4 and +4.2% to
-0.277, 0.358 and 0.427 LSB with +2.6, +2.0 and +3.4%.
+With M40 alone on `prst`, the model's AC fit of the top-plate parasitic, which holds the comparator in reset with
+`prst` high and `latclk` low, found the fold nodes held, and the parasitic went from about 430 fF a side at 0 V
+falling to 290 fF at 0.6 V (CI run of commit 8a78dc4) to about 240 fF from 0 to 0.4 V, rising to about 370 fF at
+1.2 V (tt, sample 1, CI run of commit 01c5263). With it the model's SNDR went from 57.18 to 59.29 dB at worst to
+59.53 to 61.00 dB, and the schematic converter of `levels` from 1.143, 0.708 and 0.740 LSB with gain errors of
++3.2, +2.4 and +4.2% to 0.277, 0.358 and 0.427 LSB with +2.6, +2.0 and +3.4%. The stacks are open in that state,
+as they are in phase 1 of a conversion, so the fit sees the fold nodes free again.
