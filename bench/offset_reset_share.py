@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import statistics
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -44,9 +45,7 @@ def samples(run_folder, bench):
 
 def state_spread(found):
     """Standard deviation of the settled offsets of both chopper states over the samples."""
-    states = [printed[name] for *_, printed in found for name in ("settled_chop1_mv", "settled_chop0_mv")]
-    mean = sum(states) / len(states)
-    return (sum((value - mean) ** 2 for value in states) / (len(states) - 1)) ** 0.5
+    return statistics.stdev(printed[name] for *_, printed in found for name in ("settled_chop1_mv", "settled_chop0_mv"))
 
 
 def worst_samples(found, count):
